@@ -1,0 +1,142 @@
+"""The converter's conversions, read off a whole-converter transient.
+
+Timing of the back end (rtl/gf_backend.sv): the comparators sample on CLK's
+rising edge m; the back end captures T on the falling edge after it and
+registers the code into D on the next falling edge.  So D, read just before
+the falling edge that follows rising edge m (at edge m + ``read_ns``), holds
+the sample of rising edge m - 2, and READY read at that instant says whether
+that conversion is flagged valid.
+
+``conversions(t, clk, dbits, ready, vd, vdd)`` returns, for every rising edge
+m >= 2 that has a read instant inside the record: the sampling instant (edge
+m - 2), Vd at that instant, the code (D3..D0, most significant first) and
+READY (True or False).  A bit between 0.3 and 0.7 vdd at a read instant is
+refused (it was switching when it should hold).
+
+CLI (a bench's post step; files are read from $SIGNOFF_DIR or --dir):
+    python3 -m measure.conversions ramp    ramp.txt: the first 200 valid
+        conversions -> ramp.codes_seen, t1..t15, DNL, INL, offset, gain error
+    python3 -m measure.conversions sine    sine.txt: the 128 valid conversions
+        from --skip on -> sine.sndr_db, sine.enob_bits (transistors)
+A record with fewer valid conversions than asked prints the figures it can
+(codes_seen counts what there is) and exits 2: a short record is never a pass.
+"""
+
+import argparse
+import os
+import sys
+
+import numpy as np
+
+from . import MeasureError, as_scalar, as_vector, same_length
+from .ramp import MissingCodeError, codes_from_bits, dnl_inl, transitions_from_ramp
+from .sndr import analyse
+from .wake import crossings
+from .wrdata import read_wrdata
+
+
+def conversions(t, clk, dbits, ready, vd, vdd, read_ns=1.9):
+    """Conversions of a transient; see the module docstring.  Returns a dict of
+    arrays: t_sample, vd, code, ready."""
+    vdd = as_scalar(vdd, "vdd", positive=True)
+    t = as_vector(t, "time", min_len=2)
+    clk = as_vector(clk, "clk")
+    ready = as_vector(ready, "ready")
+    vd = as_vector(vd, "vd")
+    for name, v in (("clk", clk), ("ready", ready), ("vd", vd)):
+        same_length(t, v, "time", name)
+    edges = crossings(t, clk, vdd / 2, "rise")
+    if edges.size < 3:
+        raise MeasureError(f"clk: {edges.size} rising edges, need at least 3")
+    t_read = edges[2:] + read_ns * 1e-9
+    keep = t_read <= t[-1]
+    t_read = t_read[keep]
+    t_samp = edges[:-2][keep]
+    if t_read.size == 0:
+        raise MeasureError("no read instant inside the record")
+    bits = []
+    for j, b in enumerate(dbits):
+        b = as_vector(b, f"d{3 - j}")
+        same_length(t, b, "time", f"d{3 - j}")
+        bits.append(np.interp(t_read, t, b))
+    code = codes_from_bits(bits, vdd, "D")
+    rdy = np.interp(t_read, t, ready)
+    mid = np.flatnonzero((rdy > 0.3 * vdd) & (rdy < 0.7 * vdd))
+    if mid.size:
+        raise MeasureError(f"ready: {rdy[mid[0]]:.4g} V at read instant {t_read[mid[0]]:.6g} s "
+                           f"is neither 0 nor 1")
+    return {"t_sample": t_samp, "vd": np.interp(t_samp, t, vd), "code": code,
+            "ready": rdy >= 0.7 * vdd}
+
+
+def _load(path, vdd):
+    d = read_wrdata(path)
+    need = ["v(clk)", "v(inp)", "v(inn)", "v(d3)", "v(d2)", "v(d1)", "v(d0)", "v(ready)"]
+    v = {n: d[n] for n in need}
+    return conversions(d.t, v["v(clk)"], [v["v(d3)"], v["v(d2)"], v["v(d1)"], v["v(d0)"]],
+                       v["v(ready)"], v["v(inp)"] - v["v(inn)"], vdd)
+
+
+def _valid(c, skip, n, what):
+    idx = np.flatnonzero(c["ready"])
+    if idx.size and np.any(np.diff(idx) != 1):
+        raise MeasureError(f"{what}: READY fell after rising")
+    idx = idx[skip:skip + n]
+    return idx
+
+
+def main(argv=None):
+    p = argparse.ArgumentParser(prog="python3 -m measure.conversions", description=__doc__,
+                                formatter_class=argparse.RawDescriptionHelpFormatter)
+    p.add_argument("bench", choices=["ramp", "sine"])
+    p.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
+    p.add_argument("--vdd", type=float, default=None,
+                   help="default: $SIGNOFF_VDD")
+    p.add_argument("--skip", type=int, default=0, help="valid conversions to skip first")
+    a = p.parse_args(argv)
+    vdd = a.vdd if a.vdd is not None else os.environ.get("SIGNOFF_VDD")
+    if vdd is None:
+        print("error: no vdd (give --vdd or set SIGNOFF_VDD)", file=sys.stderr)
+        return 2
+    path = os.path.join(a.dir, f"{a.bench}.txt")
+    try:
+        c = _load(path, vdd)
+        if a.bench == "ramp":
+            idx = _valid(c, a.skip, 200, "ramp")
+            codes = c["code"][idx]
+            print(f"ramp.conversions = {idx.size}")
+            print(f"ramp.codes_seen = {len(set(codes.tolist()))}")
+            if idx.size < 200:
+                print(f"error: ramp: {idx.size} valid conversions, 200 needed", file=sys.stderr)
+                return 2
+            try:
+                tk = transitions_from_ramp(c["vd"][idx], codes)
+            except MissingCodeError as e:
+                print(f"ramp: {e}", file=sys.stderr)
+                return 0
+            lin = dnl_inl(tk)
+            for k, x in enumerate(tk, 1):
+                print(f"ramp.t{k} = {x:.6g}")
+            print(f"ramp.dnl_max_lsb = {lin.dnl_max_lsb:.4f}")
+            print(f"ramp.inl_max_lsb = {lin.inl_max_lsb:.4f}")
+            print(f"ramp.offset_lsb = {lin.offset_lsb:.4f}")
+            print(f"ramp.gain_error_pct = {lin.gain_error_pct:.4f}")
+        else:
+            idx = _valid(c, a.skip, 128, "sine")
+            print(f"sine.conversions = {idx.size}")
+            if idx.size < 128:
+                print(f"error: sine: {idx.size} valid conversions after skipping {a.skip}, "
+                      f"128 needed", file=sys.stderr)
+                return 2
+            r = analyse(c["code"][idx].astype(float))
+            print(f"sine.sndr_db = {r.sndr_db:.4f}")
+            print(f"sine.enob_tran_bits = {r.enob:.4f}")
+            print(f"sine.t_first_ns = {c['t_sample'][idx[0]] * 1e9:.4f}")
+    except (MeasureError, OSError) as e:
+        print(f"error: {e}", file=sys.stderr)
+        return 2
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
