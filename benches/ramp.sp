@@ -20,9 +20,9 @@ VCLK CLK 0 PULSE(0 {vdd} 1n 50p 50p 1.95n 4n)
 VPD  PD  0 PWL(0 {vdd} {tpdf - 25p} {vdd} {tpdf + 25p} 0)
 VINP INPS 0 PWL(0 {vcm - 0.2} {tr0} {vcm - 0.2} {tr1} {vcm + 0.2})
 VINN INNS 0 PWL(0 {vcm + 0.2} {tr0} {vcm + 0.2} {tr1} {vcm - 0.2})
-.options method=gear reltol=1e-4
+.options method=gear
 .save v(CLK) v(INP) v(INN) v(D0) v(D1) v(D2) v(D3) v(READY)
-.tran 5p {tstop} 0 10p
+.tran 5p {tstop} 0 50p
 .control
 set wr_singlescale
 set wr_vecnames

@@ -104,8 +104,8 @@ def main(argv=None):
         if a.bench == "ramp":
             idx = _valid(c, a.skip, 200, "ramp")
             codes = c["code"][idx]
-            print(f"ramp.conversions = {idx.size}")
-            print(f"ramp.codes_seen = {len(set(codes.tolist()))}")
+            print(f"conversions = {idx.size}")
+            print(f"codes_seen = {len(set(codes.tolist()))}")
             if idx.size < 200:
                 print(f"error: ramp: {idx.size} valid conversions, 200 needed", file=sys.stderr)
                 return 2
@@ -116,22 +116,22 @@ def main(argv=None):
                 return 0
             lin = dnl_inl(tk)
             for k, x in enumerate(tk, 1):
-                print(f"ramp.t{k} = {x:.6g}")
-            print(f"ramp.dnl_max_lsb = {lin.dnl_max_lsb:.4f}")
-            print(f"ramp.inl_max_lsb = {lin.inl_max_lsb:.4f}")
-            print(f"ramp.offset_lsb = {lin.offset_lsb:.4f}")
-            print(f"ramp.gain_error_pct = {lin.gain_error_pct:.4f}")
+                print(f"t{k} = {x:.6g}")
+            print(f"dnl_max_lsb = {lin.dnl_max_lsb:.4f}")
+            print(f"inl_max_lsb = {lin.inl_max_lsb:.4f}")
+            print(f"offset_lsb = {lin.offset_lsb:.4f}")
+            print(f"gain_error_pct = {lin.gain_error_pct:.4f}")
         else:
             idx = _valid(c, a.skip, 128, "sine")
-            print(f"sine.conversions = {idx.size}")
+            print(f"conversions = {idx.size}")
             if idx.size < 128:
                 print(f"error: sine: {idx.size} valid conversions after skipping {a.skip}, "
                       f"128 needed", file=sys.stderr)
                 return 2
             r = analyse(c["code"][idx].astype(float))
-            print(f"sine.sndr_db = {r.sndr_db:.4f}")
-            print(f"sine.enob_tran_bits = {r.enob:.4f}")
-            print(f"sine.t_first_ns = {c['t_sample'][idx[0]] * 1e9:.4f}")
+            print(f"sndr_db = {r.sndr_db:.4f}")
+            print(f"enob_tran_bits = {r.enob:.4f}")
+            print(f"t_first_ns = {c['t_sample'][idx[0]] * 1e9:.4f}")
     except (MeasureError, OSError) as e:
         print(f"error: {e}", file=sys.stderr)
         return 2

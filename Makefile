@@ -1,0 +1,31 @@
+# Gimlet-Flash: a 4-bit 250 MS/s flash ADC hard macro on IHP SG13G2.
+#   make          build the back end, convert the 200-cycle ramp at typical (signoff sim ... ramp --corner tt)
+#                 and plot code against input (build/ramp_tt.png; docs/ramp_tt.png is a committed copy)
+#   make test     the measurement and back-end tests (pytest)
+#   make tables   the gm/ID and latch-delay sizing tables (sizing/tables, generated)
+#   make backend  the Verilated back end for ngspice d_cosim (build/rtl/gf_backend_cosim.so)
+#   make signoff  the whole sign-off run (signoff run signoff/gimlet_flash.toml)
+PYTHON ?= python3
+CONFIG := signoff/gimlet_flash.toml
+RAMP_DIR := build/signoff/gimlet_flash.sim.ramp/spec/ramp/tt
+
+include rtl/build.mk
+
+.PHONY: all ramp test tables signoff
+all: build/ramp_tt.png
+
+$(RAMP_DIR)/ramp.txt: backend
+	signoff sim $(CONFIG) ramp --corner tt | tee build/ramp_tt.log
+	@test -f $@ || { echo "ramp: no $@" >&2; exit 1; }
+
+build/ramp_tt.png: $(RAMP_DIR)/ramp.txt benches/plot_ramp.py
+	$(PYTHON) benches/plot_ramp.py $(RAMP_DIR) 1.2 $@
+
+test: backend
+	$(PYTHON) -m pytest -q
+
+tables:
+	$(MAKE) -C sizing tables
+
+signoff: backend
+	signoff run $(CONFIG)

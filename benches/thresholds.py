@@ -1,0 +1,284 @@
+#!/usr/bin/env python3
+"""thresholds: the 15 transition levels of the whole core, clocked, by a bisection of all 15 at once.
+
+Definition (benches.md): T_k is the DC Vd = v(INP) - v(INN) at which comparator k's output Tk changes,
+found to 0.01 LSB (0.5 mV) on the whole core with its ladder, clocked at 250 MS/s, at the corner and seed.
+
+Method (DR10): each pass is one ngspice transient (benches/thresholds_pass.sp) that starts from an
+operating point with PD and CLK low, runs a warm-up cycle and then one cycle per comparator still being
+searched, cycle j holding Vd at that comparator's current estimate. In every cycle all fifteen outputs are
+read, and each reading bounds its comparator: Tk low at Vd means T_k >= Vd (lower bound L_k), Tk high means
+T_k < Vd (upper bound U_k). Each comparator starts in the window ideal T_k +- 25 mV (0.5 LSB), so seven
+passes of 16 cycles halve 50 mV to 0.39 mV. A window edge is a guess, not a bound: a comparator whose
+proven bracket is not yet 0.5 mV wide after that (its level at or beyond an edge) gets short further
+passes, which test the edge and, once the level is proven outside, widen the window by 1 LSB at a time.
+T_k is the middle of its final bracket, within 0.25 mV.
+
+Prints thresholds.t1 .. t15 (V), dnl_max_lsb, inl_max_lsb, offset_lsb, gain_error_pct (measure.ramp.dnl_inl),
+out_of_window (comparators whose level lies outside ideal +- 0.5 LSB), passes and cycles (cost).
+Exits non-zero when an ngspice run fails, a reading is missing or unparsed, or a level is not found.
+
+Environment (the sign-off tool's): SIGNOFF_DIR (work there), SIGNOFF_HEADER and SIGNOFF_NETLIST (each a file
+to include, or its text), SIGNOFF_VDD, SIGNOFF_CORNER, SIGNOFF_SEED. Run from the project root.
+"""
+
+import math
+import os
+import re
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from measure import MeasureError  # noqa: E402
+from measure.ramp import dnl_inl, ideal_transitions  # noqa: E402
+
+N = 15                  # comparators
+LSB = 0.05              # V (architecture.md, section 1)
+HALF_WINDOW = 0.5 * LSB  # start window ideal +- 0.5 LSB
+RES = 0.5e-3            # a level is found when its proven bracket is at most this wide (0.01 LSB)
+MAIN_PASSES = 7         # 50 mV / 2^7 = 0.39 mV
+MAX_PASSES = 24         # main passes plus the short passes of levels found at or beyond a window edge
+VD_LIMIT = 0.8          # no level is sought beyond +-0.8 V (twice full scale)
+TOLERATED = 1e-3        # a reading that contradicts a proven bound by at most this is noted and dropped
+
+T0 = 1e-9               # rising edge j begins at T0 + j x TCLK (j = 0 is the warm-up cycle)
+TCLK = 4e-9
+T_STEP = 2.35e-9        # Vd steps 0.3 ns after the falling edge (which begins 2 ns after the rising edge)
+T_RAMP = 50e-12
+T_READ = 50e-12         # Tk is read this long before the next rising edge begins
+
+TEMPLATE = ROOT / "benches" / "thresholds_pass.sp"
+MEAS_RE = re.compile(r"^\s*([a-z][a-z0-9_]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
+
+
+class BenchError(Exception):
+    pass
+
+
+def env(name):
+    v = os.environ.get(name)
+    if v is None or v.strip() == "":
+        raise BenchError(f"environment variable {name} is not set")
+    return v
+
+
+def include_file(value, workdir, name):
+    """The path to .include: the value itself if it names an existing file, else the value's text written
+    to a file in the work folder."""
+    v = value.strip()
+    if "\n" not in v and Path(v).is_file():
+        return str(Path(v).resolve())
+    p = workdir / name
+    p.write_text(value if value.endswith("\n") else value + "\n")
+    return str(p)
+
+
+def pwl_points(vds):
+    """PWL time-value pairs of Vd/2 for cycles 1..n holding vds[0..n-1] (cycle 1 holds vds[0] from t = 0,
+    through the warm-up)."""
+    pts = [(0.0, vds[0] / 2)]
+    for j in range(2, len(vds) + 1):
+        t = T0 + (j - 1) * TCLK + T_STEP
+        pts.append((t, vds[j - 2] / 2))
+        pts.append((t + T_RAMP, vds[j - 1] / 2))
+    return " ".join(f"{t:.6e} {v:.9g}" for t, v in pts)
+
+
+def make_deck(npass, vds, header, netlist):
+    n = len(vds)
+    meas = []
+    for j in range(1, n + 1):
+        t_edge = T0 + j * TCLK
+        t_read = T0 + (j + 1) * TCLK - T_READ
+        meas.append(f".meas tran vp{j} FIND v(INP) AT={t_edge:.6e}")
+        meas.append(f".meas tran vn{j} FIND v(INN) AT={t_edge:.6e}")
+        for k in range(1, N + 1):
+            meas.append(f".meas tran q{j}_{k} FIND v(T{k}) AT={t_read:.6e}")
+    fields = {
+        "PASS": str(npass), "NCYC": str(n), "HEADER": header, "NETLIST": netlist, "ROOT": str(ROOT),
+        "PWL": pwl_points(vds), "TSTOP": f"{T0 + (n + 1) * TCLK:.6e}", "MEAS": "\n".join(meas),
+    }
+    text = TEMPLATE.read_text()
+    for key, val in fields.items():
+        text = text.replace(f"@{key}@", val)
+    left = re.findall(r"@[A-Z]+@", text)
+    if left:
+        raise BenchError(f"template fields not filled: {left}")
+    return text
+
+
+def run_pass(workdir, npass, vds, header, netlist, vdd):
+    """One ngspice transient; returns per cycle the measured Vd at its sampling edge and the 15 readings."""
+    deck = workdir / f"pass{npass:02d}.sp"
+    log = workdir / f"pass{npass:02d}.log"
+    deck.write_text(make_deck(npass, vds, header, netlist))
+    with open(log, "w") as f:
+        r = subprocess.run(["ngspice", "-b", deck.name], cwd=workdir, stdout=f, stderr=subprocess.STDOUT)
+    text = log.read_text(errors="replace")
+    if r.returncode != 0:
+        raise BenchError(f"pass {npass}: ngspice exited {r.returncode} (see {log})")
+    for bad in ("simulation(s) aborted", "Timestep too small", "timestep too small", "run simulation(s) aborted"):
+        if bad in text:
+            raise BenchError(f"pass {npass}: ngspice: '{bad}' (see {log})")
+    if "Transient op started" in text or "transient op started" in text:
+        print(f"thresholds: pass {npass}: the operating point failed and became a transient one", file=sys.stderr)
+    vals = {}
+    for line in text.splitlines():
+        m = MEAS_RE.match(line.lower())
+        if m:
+            vals[m.group(1)] = float(m.group(2))
+    cycles = []
+    for j in range(1, len(vds) + 1):
+        names = [f"vp{j}", f"vn{j}"] + [f"q{j}_{k}" for k in range(1, N + 1)]
+        miss = [x for x in names if x not in vals]
+        if miss:
+            raise BenchError(f"pass {npass}: measures missing or unparsed: {miss[:5]} (see {log})")
+        q = [vals[f"q{j}_{k}"] for k in range(1, N + 1)]
+        for k, v in enumerate(q, 1):
+            if not (-0.1 * vdd <= v <= 1.1 * vdd):
+                raise BenchError(f"pass {npass}, cycle {j}: v(T{k}) = {v:g} V, outside 0..vdd")
+            if 0.3 * vdd < v < 0.7 * vdd:
+                print(f"thresholds: pass {npass}, cycle {j}: v(T{k}) = {v:.3f} V undecided at the read "
+                      f"(Vd = {vds[j - 1]:.6f} V); taken as {'high' if v > vdd / 2 else 'low'}", file=sys.stderr)
+        cycles.append((vals[f"vp{j}"] - vals[f"vn{j}"], [v > vdd / 2 for v in q]))
+    return cycles
+
+
+class Search:
+    """Bounds and window of each comparator; L_k <= T_k < U_k once proven."""
+
+    def __init__(self):
+        self.ideal = ideal_transitions(4, LSB)
+        self.lo = [-math.inf] * N       # proven lower bounds (Tk low there)
+        self.hi = [math.inf] * N        # proven upper bounds (Tk high there)
+        self.wlo = [t - HALF_WINDOW for t in self.ideal]   # window edges (guesses)
+        self.whi = [t + HALF_WINDOW for t in self.ideal]
+        self.elo = [0.0] * N            # pin Vd minus set Vd at the readings that set lo and hi
+        self.ehi = [0.0] * N
+        self.dropped = 0
+
+    def observe(self, k, vd, high, pin_err):
+        if high:
+            if vd <= self.lo[k]:
+                self._contradiction(k, vd, high, self.lo[k] - vd)
+            elif vd < self.hi[k]:
+                self.hi[k], self.ehi[k] = vd, pin_err
+        else:
+            if vd >= self.hi[k]:
+                self._contradiction(k, vd, high, vd - self.hi[k])
+            elif vd > self.lo[k]:
+                self.lo[k], self.elo[k] = vd, pin_err
+
+    def level(self, k):
+        """T_k at the pins: the middle of the bracket of set values, moved by the mean pin error (the drop
+        across the 100 ohm legs) of the two readings that bound it."""
+        return 0.5 * (self.lo[k] + self.hi[k]) + 0.5 * (self.elo[k] + self.ehi[k])
+
+    def _contradiction(self, k, vd, high, by):
+        msg = (f"comparator {k + 1}: T{k + 1} {'high' if high else 'low'} at Vd = {vd * 1e3:.3f} mV against "
+               f"the proven bracket [{self.lo[k] * 1e3:.3f}, {self.hi[k] * 1e3:.3f}] mV")
+        if by > TOLERATED:
+            raise BenchError(msg + ": the output is not a single DC threshold")
+        self.dropped += 1
+        print(f"thresholds: {msg} (by {by * 1e3:.3f} mV): reading dropped", file=sys.stderr)
+
+    def found(self, k):
+        return self.hi[k] - self.lo[k] <= RES
+
+    def next_test(self, k):
+        """Next Vd for comparator k: the middle of its bracket, where a window edge stands in for a bound
+        not yet proven; an edge is tested itself once the bracket against it is narrow; an edge beyond
+        which the level is proven moves out by 1 LSB."""
+        lo, hi = self.lo[k], self.hi[k]
+        if hi <= self.wlo[k]:
+            self.wlo[k] = hi - LSB
+        if lo >= self.whi[k]:
+            self.whi[k] = lo + LSB
+        a = max(lo, self.wlo[k])
+        b = min(hi, self.whi[k])
+        if b - a <= RES:
+            if lo < self.wlo[k]:
+                return self.wlo[k]
+            if hi > self.whi[k]:
+                return self.whi[k]
+        v = 0.5 * (a + b)
+        if abs(v) > VD_LIMIT:
+            raise BenchError(f"comparator {k + 1}: no transition found within +-{VD_LIMIT} V "
+                             f"(bracket [{lo:g}, {hi:g}] V)")
+        return v
+
+
+def main():
+    t_start = time.time()
+    workdir = Path(env("SIGNOFF_DIR")).resolve()
+    workdir.mkdir(parents=True, exist_ok=True)
+    header = include_file(env("SIGNOFF_HEADER"), workdir, "thresholds_header.inc")
+    netlist = include_file(env("SIGNOFF_NETLIST"), workdir, "thresholds_netlist.inc")
+    try:
+        vdd = float(env("SIGNOFF_VDD"))
+    except ValueError:
+        raise BenchError(f"SIGNOFF_VDD = {os.environ['SIGNOFF_VDD']!r} is not a number")
+    corner = os.environ.get("SIGNOFF_CORNER", "?")
+    seed = os.environ.get("SIGNOFF_SEED", "?")
+
+    s = Search()
+    npass = 0
+    ncycles = 0
+    while True:
+        todo = [k for k in range(N) if not s.found(k)]
+        if not todo:
+            break
+        if npass >= MAX_PASSES:
+            raise BenchError(f"levels not found after {npass} passes: comparators {[k + 1 for k in todo]}")
+        npass += 1
+        tests = [(s.next_test(k), k) for k in todo]
+        vds = [v for v, _ in tests]
+        if npass > MAIN_PASSES:
+            # short pass: each test preceded by a cycle 1 LSB below, as in the staircase of the main passes
+            vds = []
+            for v, _ in sorted(tests):
+                if not vds or not (0.8 * LSB <= v - vds[-1] <= 1.2 * LSB):
+                    vds.append(v - LSB)
+                vds.append(v)
+        cycles = run_pass(workdir, npass, vds, header, netlist, vdd)
+        ncycles += len(vds) + 1
+        err = max(abs(vd_meas - vd) for (vd_meas, _), vd in zip(cycles, vds))
+        print(f"thresholds: pass {npass}: {len(vds)} cycles, {len(todo)} levels open, "
+              f"input error at the sampling edges {err * 1e6:.1f} uV", file=sys.stderr)
+        if err > 1e-3:
+            raise BenchError(f"pass {npass}: Vd at a sampling edge is {err * 1e3:.2f} mV from its set value")
+        for vd, (vd_pin, highs) in zip(vds, cycles):
+            for k in range(N):
+                s.observe(k, vd, highs[k], vd_pin - vd)
+
+    t = [s.level(k) for k in range(N)]
+    corr = max(abs(0.5 * (s.elo[k] + s.ehi[k])) for k in range(N))
+    print(f"thresholds: levels moved from set to pin Vd by at most {corr * 1e6:.1f} uV", file=sys.stderr)
+    try:
+        lin = dnl_inl(t, LSB, 4)
+    except MeasureError as e:
+        raise BenchError(f"levels {['%.5f' % x for x in t]}: {e}")
+    oow = sum(1 for k in range(N) if abs(t[k] - s.ideal[k]) > HALF_WINDOW)
+    for k in range(N):
+        print(f"thresholds.t{k + 1} = {t[k]:.6f}")
+    print(f"thresholds.dnl_max_lsb = {lin.dnl_max_lsb:.4f}")
+    print(f"thresholds.inl_max_lsb = {lin.inl_max_lsb:.4f}")
+    print(f"thresholds.offset_lsb = {lin.offset_lsb:.4f}")
+    print(f"thresholds.gain_error_pct = {lin.gain_error_pct:.4f}")
+    print(f"thresholds.out_of_window = {oow}")
+    print(f"thresholds.passes = {npass}")
+    print(f"thresholds.cycles = {ncycles}")
+    print(f"thresholds: corner {corner}, seed {seed}: {npass} passes, {ncycles} cycles, "
+          f"{time.time() - t_start:.0f} s", file=sys.stderr)
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except BenchError as e:
+        print(f"thresholds: error: {e}", file=sys.stderr)
+        sys.exit(1)
