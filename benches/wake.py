@@ -17,7 +17,7 @@ In each wake PD falls 50 ps before a rising CLK edge (edge 1 of the back end's c
 READY, DR7), and the run goes on to the read instant of the 8th conversion after READY's rise.
 
 Figures (stdout, 'name = value'):
-  wake.tap_error_lsb  worst over the runs of: max over taps 9..23 of |v - v_final|, and max over
+  wake.tap_error_lsb  (only with the warm case, see main) worst over the runs of: max over taps 9..23 of |v - v_final|, and max over
                       comparators k of |e(8+k) - e(24-k)|, in LSB (50 mV), at READY's rise and at
                       the sampling edge of the first conversion READY flags valid (two rising edges
                       before READY's).  If READY never rises, the 24th rising edge after PD falls
@@ -187,12 +187,18 @@ def main():
         print("error: SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_VDD must be set", file=sys.stderr)
         return 2
     vdd = float(vdd)
-    only = sys.argv[1:]  # optional case names, for work outside sign-off
+    # The warm case (10 us of sleep) ran past 40 minutes of ngspice in the issue 2 run, so it runs only when
+    # asked (`python3 benches/wake.py warm_c8`, or WAKE_WARM=1); without it tap_error_lsb is not printed, only
+    # cold_tap_error_lsb, and the wake_taps row stays open on signoff/pending.
+    only = sys.argv[1:]
+    warm = os.environ.get("WAKE_WARM") == "1" or "warm_c8" in only
     try:
         vf_g = parse_final(run("final", deck_final(hdr, net, 0.025), wd))
         worst_te, errors, worst_rdy = 0.0, 0, None
         for name, start, vd, code in CASES:
             if only and name not in only:
+                continue
+            if start == "warm" and not warm:
                 continue
             text, t_e1 = deck_wake(hdr, net, vd, start)
             run(name, text, wd)
@@ -212,7 +218,11 @@ def main():
     except (RuntimeError, MeasureError, OSError, KeyError) as e:
         print(f"error: {e}", file=sys.stderr)
         return 1
-    print(f"tap_error_lsb = {worst_te:.4f}")
+    if warm:
+        print(f"tap_error_lsb = {worst_te:.4f}")
+    else:
+        print(f"cold_tap_error_lsb = {worst_te:.4f}")
+        print("wake: the warm case was not run, so tap_error_lsb is not given", file=sys.stderr)
     print(f"code_errors = {errors}")
     if worst_rdy is not None:
         print(f"ready_ns = {worst_rdy:.3f}")
