@@ -139,10 +139,10 @@ def run_pass(workdir, npass, vds, header, netlist, vdd):
         q = [vals[f"q{j}_{k}"] for k in range(1, N + 1)]
         for k, v in enumerate(q, 1):
             if not (-0.1 * vdd <= v <= 1.1 * vdd):
-                raise BenchError(f"pass {npass}, cycle {j}: v(T{k}) = {v:g} V, outside 0..vdd")
+                raise BenchError(f"pass {npass}, cycle {j}: v(T{k}) at {v:g} V, outside 0..vdd")
             if 0.3 * vdd < v < 0.7 * vdd:
-                print(f"thresholds: pass {npass}, cycle {j}: v(T{k}) = {v:.3f} V undecided at the read "
-                      f"(Vd = {vds[j - 1]:.6f} V); taken as {'high' if v > vdd / 2 else 'low'}", file=sys.stderr)
+                print(f"thresholds: pass {npass}, cycle {j}: v(T{k}) at {v:.3f} V, undecided at the read "
+                      f"(Vd {vds[j - 1]:.6f} V); taken as {'high' if v > vdd / 2 else 'low'}", file=sys.stderr)
         cycles.append((vals[f"vp{j}"] - vals[f"vn{j}"], [v > vdd / 2 for v in q]))
     return cycles
 
@@ -178,7 +178,7 @@ class Search:
         return 0.5 * (self.lo[k] + self.hi[k]) + 0.5 * (self.elo[k] + self.ehi[k])
 
     def _contradiction(self, k, vd, high, by):
-        msg = (f"comparator {k + 1}: T{k + 1} {'high' if high else 'low'} at Vd = {vd * 1e3:.3f} mV against "
+        msg = (f"comparator {k + 1}: T{k + 1} {'high' if high else 'low'} at Vd {vd * 1e3:.3f} mV against "
                f"the proven bracket [{self.lo[k] * 1e3:.3f}, {self.hi[k] * 1e3:.3f}] mV")
         if by > TOLERATED:
             raise BenchError(msg + ": the output is not a single DC threshold")
@@ -220,7 +220,7 @@ def main():
     try:
         vdd = float(env("SIGNOFF_VDD"))
     except ValueError:
-        raise BenchError(f"SIGNOFF_VDD = {os.environ['SIGNOFF_VDD']!r} is not a number")
+        raise BenchError(f"SIGNOFF_VDD {os.environ['SIGNOFF_VDD']!r} is not a number")
     corner = os.environ.get("SIGNOFF_CORNER", "?")
     seed = os.environ.get("SIGNOFF_SEED", "?")
 
