@@ -4,12 +4,14 @@
 #   make test     the measurement and back-end tests (pytest)
 #   make tables   the gm/ID and latch-delay sizing tables (sizing/tables, generated)
 #   make backend  the Verilated back end for ngspice d_cosim (build/rtl/gf_backend_cosim.so)
+#   make layout   the drawn slice build/layout/gf_slice.gds and its plot (layout/layout.mk; signoff/gf_slice.toml checks it)
 #   make signoff  the whole sign-off run (signoff run signoff/gimlet_flash.toml)
 PYTHON ?= python3
 CONFIG := signoff/gimlet_flash.toml
 RAMP_DIR := build/signoff/gimlet_flash.sim.ramp/spec/ramp/tt
 
 include rtl/build.mk
+include layout/layout.mk
 
 .PHONY: all ramp test tables signoff
 all: build/ramp_tt.png

@@ -3,9 +3,10 @@
 *   .param iref   (50 uA unless the bench says otherwise)
 *   sources on nodes CLK, PD, INPS, INNS (the input source's two legs, before the 100 ohm of each leg),
 *   the d_cosim model line for gf_backend_lib (needs $ROOT, which only the deck's own text gets), and
-*   .include of gf_backend.inc, gf_slice.spice and gf_core.spice.
+*   .include of gf_backend.inc and gf_core.spice (gf_slice, drawn and extracted, and the other cells come from the
+*   sign-off tool's cell list: signoff/gimlet_flash.toml).
 * Supplies: VDD and the ladder's references from the corner's params (signoff: vdd, vrefp, vrefn).
-* IREF (issue 4, case 1): a reference current that stays ON through power-down and wake, from its own supply
+* IREF (second review of the plan, case 1): a reference current that stays ON through power-down and wake, from its own supply
 *   node IRS at vdd, through a source whose output cannot rise above that supply: I = iref (1 - exp(-(v(IRS) - v(IREF)) / 50 mV)),
 *   zero when the pin reaches IRS. In PD the core cuts the mirror's input, the pin floats up to IRS and the
 *   source delivers only the pin's leakage. pd_current counts it: I(VDD) + I(VREFP) + I(VIRS).

@@ -1,5 +1,5 @@
 * pdcur: power-down current of the analog blocks with the clock stopped low (pd_current row; benches.md, pdcur)
-* The converter runs for five cycles, PD rises at 20 ns and CLK stops low with it; IREF stays on (issue 4), so a
+* The converter runs for five cycles, PD rises at 20 ns and CLK stops low with it; IREF stays on (second review of the plan, case 1), so a
 * mirror input that PD fails to cut shows here. The figure is the mean of I(VDD) + I(VREFP) + I(IREF's supply)
 * from 1.0 to 1.5 us, from the transient (a failed operating point would silently become a transient one).
 * Prints pdcur.idd_pd_ua and its parts in nA: pdcur.i_vdd_na, pdcur.i_vrefp_na, pdcur.i_iref_na, and pdcur.t_pd_v
@@ -7,7 +7,6 @@
 .param iref = 50u
 .model gf_backend_lib d_cosim simulation="$ROOT/build/rtl/gf_backend_cosim.so" delay=10p
 .include $ROOT/benches/gf_backend.inc
-.include $ROOT/ip/gf_slice.spice
 .include $ROOT/ip/gf_core.spice
 .include $ROOT/benches/gf_fixture.inc
 VCLK CLK 0 PULSE(0 {vdd} 1n 50p 50p 1.95n 4n 5)

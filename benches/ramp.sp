@@ -2,7 +2,7 @@
 * PD falls 50 ps before rising edge 1 (edge m crosses vdd/2 at tclk0 + m x 4 ns, with tclk0 = 1 ns + 25 ps);
 * READY rises after edge 24 and flags D from sample 22 on (D is registered on the falling edge after the
 * sample's one, and read just before the next falling edge). The ramp of Vd runs from -0.4 V at edge 22 to
-* +0.4 V at edge 221 (200 samples, 4.02 mV apart), flat outside. IREF stays on throughout (issue 4).
+* +0.4 V at edge 221 (200 samples, 4.02 mV apart), flat outside. IREF stays on throughout (second review of the plan, case 1).
 * Prints (benches/sample_codes.py, run by signoff as this bench's post): ramp.codes_seen, ramp.t1 .. t15 (V),
 * ramp.dnl_max_lsb, ramp.inl_max_lsb, ramp.offset_lsb, ramp.gain_error_pct, ramp.conversions.
 .param iref = 50u
@@ -13,7 +13,6 @@
 .param tstop = {tclk0 + 224*4n}
 .model gf_backend_lib d_cosim simulation="$ROOT/build/rtl/gf_backend_cosim.so" delay=10p
 .include $ROOT/benches/gf_backend.inc
-.include $ROOT/ip/gf_slice.spice
 .include $ROOT/ip/gf_core.spice
 .include $ROOT/benches/gf_fixture.inc
 VCLK CLK 0 PULSE(0 {vdd} 1n 50p 50p 1.95n 4n)

@@ -3,10 +3,12 @@
 * 0.3776 V peak differential, from the 200 ohm source (100 ohm a leg), common mode vcm. PD falls 50 ps before
 * rising edge 1 (edge m crosses vdd/2 at tclk0 + m x 4 ns); READY rises after edge 24 and flags D from sample 22
 * on; the record is the 128 conversions sampled on edges 22 .. 149, and the deck runs 160 cycles.
-* Prints: sine.analog_power_mw (vdd x mean of I(VDD) + I(VREFP) + I(IREF's supply) from edge 22 to edge 150);
-* by the post step (python3 -m measure.conversions sine): sine.sndr_db and sine.enob_tran_bits (transistors,
-* 128 points). sine.total_power_mw adds the back end's OpenROAD power report, which is not built yet: it is not
-* printed, and the power row stays on signoff/pending.
+* Prints (bare names; signoff adds "sine."): analog_power_mw (vdd x mean of I(VDD) + I(VREFP) + I(IREF's supply)
+* from edge 22 to edge 150); by the post step (python3 -m measure.conversions sine): sndr_db and enob_tran_bits
+* (transistors, 128 points), and the codes against the ideal quantiser of Vd at each sampling edge: code_off (of
+* 128), code_off_max (largest |code - ideal|), code_off_toward_previous (of those off, how many moved toward the
+* previous conversion's code). total_power_mw adds the back end's OpenROAD power report, which is not built yet:
+* it is not printed, and the power row stays on signoff/pending.
 .param iref = 50u
 .param tclk0 = 1.025n
 .param tpdf = {tclk0 + 4n - 50p}
@@ -15,7 +17,6 @@
 .param tstop = {tclk0 + 160*4n}
 .model gf_backend_lib d_cosim simulation="$ROOT/build/rtl/gf_backend_cosim.so" delay=10p
 .include $ROOT/benches/gf_backend.inc
-.include $ROOT/ip/gf_slice.spice
 .include $ROOT/ip/gf_core.spice
 .include $ROOT/benches/gf_fixture.inc
 VCLK CLK 0 PULSE(0 {vdd} 1n 50p 50p 1.95n 4n)

@@ -14,7 +14,7 @@ proven bracket is not yet 0.5 mV wide after that (its level at or beyond an edge
 passes, which test the edge and, once the level is proven outside, widen the window by 1 LSB at a time.
 T_k is the middle of its final bracket, within 0.25 mV.
 
-Prints thresholds.t1 .. t15 (V), dnl_max_lsb, inl_max_lsb, offset_lsb, gain_error_pct (measure.ramp.dnl_inl),
+Prints (bare names; signoff adds the bench's name) t1 .. t15 (V), dnl_max_lsb, inl_max_lsb, offset_lsb, gain_error_pct (measure.ramp.dnl_inl),
 out_of_window (comparators whose level lies outside ideal +- 0.5 LSB), passes and cycles (cost).
 Exits non-zero when an ngspice run fails, a reading is missing or unparsed, or a level is not found.
 
@@ -56,6 +56,14 @@ MEAS_RE = re.compile(r"^\s*([a-z][a-z0-9_]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[
 
 class BenchError(Exception):
     pass
+
+
+class NotSingleThreshold(BenchError):
+    """A comparator's readings contradict a proven bracket: its output is not a single DC threshold."""
+
+    def __init__(self, msg, k, vd, lo, hi):
+        super().__init__(msg)
+        self.k, self.vd, self.lo, self.hi = k, vd, lo, hi
 
 
 def env(name):
@@ -181,7 +189,8 @@ class Search:
         msg = (f"comparator {k + 1}: T{k + 1} {'high' if high else 'low'} at Vd {vd * 1e3:.3f} mV against "
                f"the proven bracket [{self.lo[k] * 1e3:.3f}, {self.hi[k] * 1e3:.3f}] mV")
         if by > TOLERATED:
-            raise BenchError(msg + ": the output is not a single DC threshold")
+            raise NotSingleThreshold(msg + ": the output is not a single DC threshold", k, vd,
+                                     self.lo[k], self.hi[k])
         self.dropped += 1
         print(f"thresholds: {msg} (by {by * 1e3:.3f} mV): reading dropped", file=sys.stderr)
 
@@ -209,6 +218,68 @@ class Search:
             raise BenchError(f"comparator {k + 1}: no transition found within +-{VD_LIMIT} V "
                              f"(bracket [{lo:g}, {hi:g}] V)")
         return v
+
+
+DIAG = """* thresholds: operating point of comparator {k} at Vd = {vd:.6f} V (PD low, CLK low), after a failed search
+.include {header}
+.include {netlist}
+.include {root}/ip/gf_core.spice
+.param iref = 50u
+VVDD   VDD   0 {{vdd}}
+VVREFP VREFP 0 {{vrefp}}
+VVREFN VREFN 0 {{vrefn}}
+VIRS   IRS   0 {{vdd}}
+BIREF  IRS IREF I = {{iref}} * (1 - exp(-max(v(IRS) - v(IREF), 0) / 0.05))
+RSP INPS INP 100
+RSN INNS INN 100
+XCORE VDD 0 INP INN VREFP VREFN IREF CLK PD T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 gf_core
+VCLK CLK 0 0
+VPD  PD  0 0
+VINP INPS 0 {{vcm + {vd:.9g}/2}}
+VINN INNS 0 {{vcm - {vd:.9g}/2}}
+.options method=gear
+.control
+op
+echo "diag_outp = $&v(xcore.xs{k}.op1)"
+echo "diag_outn = $&v(xcore.xs{k}.on1)"
+echo "diag_vbp = $&v(xcore.vbp)"
+echo "diag_vbn = $&v(xcore.vbn)"
+echo "diag_lo = $&v(xcore.tap{lo_tap})"
+echo "diag_rn = $&v(xcore.tap{rn_tap})"
+echo "diag_sa = $&v(xcore.xs{k}.xpa_sa)"
+echo "diag_sb = $&v(xcore.xs{k}.xpa_sb)"
+.endc
+.end
+"""
+
+
+def diagnose(workdir, header, netlist, e):
+    """After a search that found no single DC threshold: the comparator's preamp outputs, its taps and
+    tails, VBP and VBN at an operating point with PD and CLK low, at the Vd of the reading that
+    contradicted and at the ends of its bracket; printed on stderr (the bench still fails)."""
+    k = e.k + 1
+    for tag, vd in (("reading", e.vd), ("bracket low", e.lo), ("bracket high", e.hi)):
+        if not math.isfinite(vd):
+            continue
+        name = f"diag_{tag.replace(' ', '_')}"
+        deck = workdir / f"{name}.sp"
+        deck.write_text(DIAG.format(k=k, vd=vd, header=header, netlist=netlist, root=ROOT,
+                                    lo_tap=8 + k, rn_tap=24 - k))
+        r = subprocess.run(["ngspice", "-b", deck.name], cwd=workdir, capture_output=True, text=True)
+        vals = {}
+        for line in r.stdout.splitlines():
+            m = MEAS_RE.match(line.lower())
+            if m:
+                vals[m.group(1)] = float(m.group(2))
+        if len(vals) < 8:
+            print(f"thresholds: diagnosis at {tag}: operating point failed (see {deck})", file=sys.stderr)
+            continue
+        v = {x[5:]: vals[x] for x in vals}
+        print(f"thresholds: diagnosis, comparator {k}, {tag} Vd {vd * 1e3:.3f} mV, operating point PD low, "
+              f"CLK low: preamp OUTP {v['outp']:.4f} V, OUTN {v['outn']:.4f} V (diff {(v['outp'] - v['outn']) * 1e3:.2f} mV, "
+              f"cm {(v['outp'] + v['outn']) / 2:.4f} V), VBP {v['vbp']:.4f} V, VBN {v['vbn']:.4f} V, "
+              f"tap LO {v['lo']:.4f} V, tap RN {v['rn']:.4f} V, tails SA {v['sa']:.4f} V, SB {v['sb']:.4f} V",
+              file=sys.stderr)
 
 
 def main():
@@ -250,9 +321,13 @@ def main():
               f"input error at the sampling edges {err * 1e6:.1f} uV", file=sys.stderr)
         if err > 1e-3:
             raise BenchError(f"pass {npass}: Vd at a sampling edge is {err * 1e3:.2f} mV from its set value")
-        for vd, (vd_pin, highs) in zip(vds, cycles):
-            for k in range(N):
-                s.observe(k, vd, highs[k], vd_pin - vd)
+        try:
+            for vd, (vd_pin, highs) in zip(vds, cycles):
+                for k in range(N):
+                    s.observe(k, vd, highs[k], vd_pin - vd)
+        except NotSingleThreshold as e:
+            diagnose(workdir, header, netlist, e)
+            raise
 
     t = [s.level(k) for k in range(N)]
     corr = max(abs(0.5 * (s.elo[k] + s.ehi[k])) for k in range(N))
@@ -263,14 +338,14 @@ def main():
         raise BenchError(f"levels {['%.5f' % x for x in t]}: {e}")
     oow = sum(1 for k in range(N) if abs(t[k] - s.ideal[k]) > HALF_WINDOW)
     for k in range(N):
-        print(f"thresholds.t{k + 1} = {t[k]:.6f}")
-    print(f"thresholds.dnl_max_lsb = {lin.dnl_max_lsb:.4f}")
-    print(f"thresholds.inl_max_lsb = {lin.inl_max_lsb:.4f}")
-    print(f"thresholds.offset_lsb = {lin.offset_lsb:.4f}")
-    print(f"thresholds.gain_error_pct = {lin.gain_error_pct:.4f}")
-    print(f"thresholds.out_of_window = {oow}")
-    print(f"thresholds.passes = {npass}")
-    print(f"thresholds.cycles = {ncycles}")
+        print(f"t{k + 1} = {t[k]:.6f}")
+    print(f"dnl_max_lsb = {lin.dnl_max_lsb:.4f}")
+    print(f"inl_max_lsb = {lin.inl_max_lsb:.4f}")
+    print(f"offset_lsb = {lin.offset_lsb:.4f}")
+    print(f"gain_error_pct = {lin.gain_error_pct:.4f}")
+    print(f"out_of_window = {oow}")
+    print(f"passes = {npass}")
+    print(f"cycles = {ncycles}")
     print(f"thresholds: corner {corner}, seed {seed}: {npass} passes, {ncycles} cycles, "
           f"{time.time() - t_start:.0f} s", file=sys.stderr)
     return 0

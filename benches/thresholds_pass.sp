@@ -6,10 +6,10 @@
 * the rising edge that samples it. Every Tk (the SR output, held for the whole cycle) is read 50 ps before
 * the next rising edge begins: Tk high means Vd > T_k. Rising edge j begins at 1 ns + j x 4 ns (j = 0: warm-up).
 
-* ---- includes: corner header (models, .temp, seed, vdd vrefp vrefn vcm), leaf cells, slice and core ----
+* ---- includes: corner header (models, .temp, seed, vdd vrefp vrefn vcm), the cells (the extracted gf_slice, gf_bias,
+* gf_clkbuf, gf_ladder_end) from the sign-off tool, and the core ----
 .include @HEADER@
 .include @NETLIST@
-.include @ROOT@/ip/gf_slice.spice
 .include @ROOT@/ip/gf_core.spice
 
 * ---- parameters ----

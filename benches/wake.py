@@ -2,36 +2,57 @@
 """wake: the converter's wake from full power-down (rows wake_taps and wake_decode; benches.md, wake).
 
 A command bench: signoff runs it from the project's root once per corner, with SIGNOFF_DIR (work
-folder), SIGNOFF_HEADER (the corner's models, .temp, seed and params) and SIGNOFF_NETLIST (the leaf
-cells).  Each case below is its own ngspice run (DR6); a run that fails, or a waveform that can't
-be read, ends the bench with an error (exit 1), never a zero.
+folder), SIGNOFF_HEADER (the corner's models, .temp, seed and params), SIGNOFF_NETLIST (the leaf
+cells) and SIGNOFF_VDD.  Each case is its own ngspice run (the warm case a chain of three); a run
+that fails, or a waveform that can't be read, ends the bench with an error (exit 1), never a zero.
 
-Runs, each with the whole gf_core and the back end in d_cosim, IREF on throughout (issue 4):
+Runs, each with the whole gf_core and the back end in d_cosim, IREF on throughout:
   final      operating point with PD low (CLK low): v_final of taps 9..23.
   cold_c1    cold wake, DC input at the centre of code 1  (Vd = -0.325 V): every tap capacitor
   cold_c8    ...                         code 8  (Vd = +0.025 V)    starts at 0 V (.ic), the bias
   cold_c14   ...                         code 14 (Vd = +0.325 V)    and all else from PD high.
-  warm_c8    warm wake, code 8: the converter runs 3 cycles, sleeps 10 us (PD high, CLK stopped
-             low), then wakes with the clock running.
+  warm_c8    warm wake, code 8, after 10 us of sleep, in three segments, each its own run:
+    warm_c8_run    from the operating point with PD low, the converter runs 3 cycles, PD rises at
+                   12.5 ns and CLK stops low; to 40 ns.
+    warm_c8_sleep  the sleep, PD high and CLK low throughout, from the state at the end of _run.
+    warm_c8        the wake, from the state at the end of _sleep, timed as the cold cases.
+    A segment starts from the previous one's last node voltages: every node of the netlist (not
+    those held by a source or a bridge) gets an .ic, so its operating point is that state; each
+    boundary lies in the sleep, where nothing moves faster than the leakage.  The sleep lasts
+    10 us from PD's rise (12.5 ns into _run) to PD's fall (4.975 ns into the wake).
 In each wake PD falls 50 ps before a rising CLK edge (edge 1 of the back end's count; the earliest
-READY, DR7), and the run goes on to the read instant of the 8th conversion after READY's rise.
+READY), and the run goes on to the read instant of the 8th conversion after READY's rise.
+
+Step ceilings (every transient has its TMAX): 50 ps while the clock runs (the wake runs and
+warm_c8_run), 2 ns in warm_c8_sleep, where PD is high and CLK is stopped.  Checks at tt (schematic,
+no mismatch): cold_c8 with a 20 ps ceiling (--tmax-active 20p) against 50 ps: taps within 0.018 mV
+over the wake, READY's rise within 0.01 ps, the same figures (0.0057 LSB, 0 errors, 92.095 and
+92.096 ns), 91 s against 73 s; and the segmented warm case against one run at 50 ps, on a 300 ns
+sleep (--sleep 300n [--continuous] warm_c8): taps within 2 uV, 0.0060 LSB and 0 errors in both.
 
 Figures (stdout, 'name = value'):
-  wake.tap_error_lsb  (only with the warm case, see main) worst over the runs of: max over taps 9..23 of |v - v_final|, and max over
-                      comparators k of |e(8+k) - e(24-k)|, in LSB (50 mV), at READY's rise and at
-                      the sampling edge of the first conversion READY flags valid (two rising edges
-                      before READY's).  If READY never rises, the 24th rising edge after PD falls
-                      stands for it (the spec's 96 ns), and the case's code errors say the rest.
-  wake.code_errors    over the three inputs (cold runs) and the warm run: wrong codes in the first
-                      8 conversions READY flags valid, plus 8 minus the conversions seen (a READY
-                      that never rises scores 8 a run).
-  wake.ready_ns       worst time from PD falling to READY rising (absent if READY never rose).
-  also <case>_tap_error_lsb, <case>_code_errors, <case>_ready_ns for each case.
+  tap_error_lsb   worst over the four cases of: max over taps 9..23 of |v - v_final|, and max over
+                  comparators k of |e(8+k) - e(24-k)|, in LSB (50 mV), at READY's rise and at the
+                  sampling edge of the first conversion READY flags valid (two rising edges before
+                  READY's).  If READY never rises, the 24th rising edge after PD falls stands for
+                  it (the spec's 96 ns), and the case's code errors say the rest.
+  code_errors     over the four cases: wrong codes in the first 8 conversions READY flags valid,
+                  plus 8 minus the conversions seen (a READY that never rises scores 8 a case).
+  ready_ns        worst time from PD falling to READY rising (absent if READY never rose).
+  <case>_tap_error_lsb, <case>_code_errors, <case>_ready_ns for each case.
+The three totals are printed only when all four cases ran (the bench); a run of some cases
+(`python3 benches/wake.py cold_c8`) prints those cases' figures alone.
+
+Check options (not used by signoff): --tmax-active T (ceiling while the clock runs), --sleep T
+(sleep length), --continuous (the warm case as one run at the active ceiling, to check the
+segments against it on a short sleep).
 """
 
+import argparse
 import os
 import subprocess
 import sys
+import time
 
 import numpy as np
 
@@ -53,6 +74,14 @@ CASES = [  # name, start, Vd, expected code
 ]
 T_CLK = 4e-9
 T_SLEEP = 10e-6
+TMAX_ACTIVE = "50p"   # step ceiling while the clock runs
+TMAX_SLEEP = "2n"     # step ceiling while PD is high and CLK is stopped
+T_E1 = 5.025e-9       # rising edge 1 of a wake run crosses vdd/2 here; PD falls 50 ps before
+T_PD_RISE = 12.5e-9   # warm_c8_run: PD rises (mid-point) here
+T_RUN_END = 40e-9     # warm_c8_run ends here, 27.5 ns into the sleep
+N_CYCLES = 24 + 8 + 3  # READY at edge 24; 8 conversions read up to edge 32 + 1.9 ns
+# nodes held by a source or a bridge: no .ic
+HELD = {"vdd", "vrefp", "vrefn", "irs", "clk", "pd", "inps", "inns", "d0", "d1", "d2", "d3", "ready"}
 
 COMMON = """\
 .param iref = 50u
@@ -60,7 +89,6 @@ COMMON = """\
 .include {header}
 .include {netlist}
 .include {root}/benches/gf_backend.inc
-.include {root}/ip/gf_slice.spice
 .include {root}/ip/gf_core.spice
 .include {root}/benches/gf_fixture.inc
 VINP INPS 0 {{vcm + {vd}/2}}
@@ -71,44 +99,77 @@ SAVE = ("v(CLK) v(PD) v(INP) v(INN) v(D3) v(D2) v(D1) v(D0) v(READY) "
         + " ".join(f"v(XCORE.TAP{j})" for j in TAPS))
 
 
+def seconds(s):
+    """'50p' -> 5e-11 (SPICE suffixes f p n u m)."""
+    mult = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+    s = s.strip().lower()
+    if s and s[-1] in mult:
+        return float(s[:-1]) * mult[s[-1]]
+    return float(s)
+
+
+def common(hdr, net, vd):
+    return COMMON.format(root=ROOT, header=hdr, netlist=net, vd=vd).rstrip()
+
+
 def deck_final(hdr, net, vd):
     return (f"* wake: v_final, operating point with PD low\n"
-            + COMMON.format(root=ROOT, header=hdr, netlist=net, vd=vd)
-            + "VCLK CLK 0 0\nVPD PD 0 0\n.control\nop\n"
+            + common(hdr, net, vd)
+            + "\nVCLK CLK 0 0\nVPD PD 0 0\n.control\nop\n"
             + "".join(f'echo "tap{j} = $&v(XCORE.TAP{j})"\n' for j in TAPS)
             + ".endc\n.end\n")
 
 
-def deck_wake(hdr, net, vd, start):
-    """Rising edge m of the wake clock crosses vdd/2 at t_e1 + (m - 1) T_CLK; PD falls 50 ps before
-    edge 1.  Cold: PD high from t = 0, taps held at 0 V by .ic during the operating point, edge 1 at
-    5.025 ns.  Warm: PD low from t = 0 (the operating point is the running state), the clock runs
-    three cycles, PD rises at 12.5 ns and CLK stops low; after T_SLEEP the clock restarts and edge 1
-    comes 8 ns later."""
-    n_cycles = 24 + 8 + 3   # READY at edge 24; 8 conversions read up to edge 32 + 1.9 ns
-    lines = ["* wake: %s start, Vd = %g V" % (start, vd),
-             COMMON.format(root=ROOT, header=hdr, netlist=net, vd=vd).rstrip()]
-    if start == "cold":
-        t_e1 = 5.025e-9
-        lines += [f"VCLK CLK 0 PULSE(0 {{vdd}} {t_e1 - 25e-12:.6e} 50p 50p 1.95n 4n)",
-                  f"VPD PD 0 PWL(0 {{vdd}} {t_e1 - 75e-12:.6e} {{vdd}} {t_e1 - 25e-12:.6e} 0)",
-                  ".ic " + " ".join(f"v(XCORE.TAP{j})=0" for j in range(9, 25))]
-        tmax = "50p"
-    else:
-        t_wake = 12.5e-9 + T_SLEEP
-        t_e1 = t_wake + 8.025e-9
-        # two series pulse sources: three cycles at the start, then the wake clock
-        lines += ["VCLK1 CLK CK1 PULSE(0 {vdd} 1n 50p 50p 1.95n 4n 3)",
-                  f"VCLK2 CK1 0 PULSE(0 {{vdd}} {t_e1 - 25e-12 - 4e-9:.6e} 50p 50p 1.95n 4n)",
-                  f"VPD PD 0 PWL(0 0 12.475n 0 12.525n {{vdd}} {t_e1 - 75e-12:.6e} {{vdd}} "
-                  f"{t_e1 - 25e-12:.6e} 0)"]
-        tmax = "0"     # long sleep: let the step grow; the edges are breakpoints of the sources
-    t_stop = t_e1 + n_cycles * T_CLK
-    lines += [f".save {SAVE}",
-              f".tran 5p {t_stop:.6e} 0 {tmax}" if tmax != "0" else f".tran 5p {t_stop:.6e}",
+def ic_lines(state):
+    """.ic lines (a few nodes a line) for a dict node -> volts."""
+    items = [f"v({n})={v:.9g}" for n, v in sorted(state.items())]
+    return [".ic " + " ".join(items[i:i + 8]) for i in range(0, len(items), 8)]
+
+
+def deck_wake(hdr, net, vd, title, ic, tmax, t_stop=None):
+    """The wake: PD high from t = 0 and falls 50 ps before rising edge 1 (T_E1); the clock's first
+    rising edge is edge 1.  ic: the .ic lines of the start (cold: taps at 0 V; warm: the state at the
+    end of the sleep).  Rising edge m crosses vdd/2 at T_E1 + (m - 1) T_CLK."""
+    t_stop = t_stop if t_stop is not None else T_E1 + N_CYCLES * T_CLK
+    lines = [f"* wake: {title}, Vd = {vd:g} V", common(hdr, net, vd),
+             f"VCLK CLK 0 PULSE(0 {{vdd}} {T_E1 - 25e-12:.6e} 50p 50p 1.95n 4n)",
+             f"VPD PD 0 PWL(0 {{vdd}} {T_E1 - 75e-12:.6e} {{vdd}} {T_E1 - 25e-12:.6e} 0)"]
+    lines += ic
+    lines += [f".save {SAVE}", f".tran 5p {t_stop:.6e} 0 {tmax}",
               ".control", "set wr_singlescale", "set wr_vecnames", "run",
               f"wrdata wake.txt {SAVE}", ".endc", ".end"]
-    return "\n".join(lines) + "\n", t_e1
+    return "\n".join(lines) + "\n"
+
+
+def deck_segment(hdr, net, vd, title, sources, ic, tstep, t_stop, tmax):
+    """A segment of the warm case whose only product is its last state: every node saved, output
+    interpolated on the TSTEP grid (.options interp; the steps themselves are not changed), all
+    written to state.txt."""
+    lines = [f"* wake: {title}, Vd = {vd:g} V", common(hdr, net, vd)] + sources + ic
+    lines += [".options interp", ".save all", f".tran {tstep} {t_stop:.6e} 0 {tmax}",
+              ".control", "set wr_vecnames", "run", "wrdata state.txt all", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def deck_warm_run(hdr, net, vd, tmax, t_stop, continuous_wake=None):
+    """From the operating point with PD low: three clock cycles (rising edges at 1, 5 and 9 ns),
+    PD rises at 12.5 ns, CLK stays low.  continuous_wake (check only): the wake's edge 1 time,
+    with the clock restarting there and the whole warm case in this one run."""
+    if continuous_wake is None:
+        src = ["VCLK CLK 0 PULSE(0 {vdd} 1n 50p 50p 1.95n 4n 3)",
+               "VPD PD 0 PWL(0 0 12.475n 0 12.525n {vdd})"]
+        return deck_segment(hdr, net, vd, "warm_c8_run (3 cycles, then PD high)", src, [],
+                            "1n", t_stop, tmax)
+    t_e1 = continuous_wake
+    src = ["VCLK1 CLK CK1 PULSE(0 {vdd} 1n 50p 50p 1.95n 4n 3)",
+           f"VCLK2 CK1 0 PULSE(0 {{vdd}} {t_e1 - 25e-12:.6e} 50p 50p 1.95n 4n)",
+           f"VPD PD 0 PWL(0 0 12.475n 0 12.525n {{vdd}} {t_e1 - 75e-12:.6e} {{vdd}} "
+           f"{t_e1 - 25e-12:.6e} 0)"]
+    lines = [f"* wake: warm_c8 in one run (check), Vd = {vd:g} V", common(hdr, net, vd)] + src
+    lines += [f".save {SAVE}", f".tran 5p {t_e1 + N_CYCLES * T_CLK:.6e} 0 {tmax}",
+              ".control", "set wr_singlescale", "set wr_vecnames", "run",
+              f"wrdata wake.txt {SAVE}", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
 
 
 def run(name, text, wd):
@@ -116,13 +177,45 @@ def run(name, text, wd):
     with open(path, "w") as f:
         f.write(text)
     log = os.path.join(wd, name + ".log")
+    t0 = time.time()
     with open(log, "w") as f:
         r = subprocess.run(["ngspice", "-b", name + ".sp"], cwd=wd, stdout=f, stderr=subprocess.STDOUT)
     with open(log) as f:
         out = f.read()
-    if r.returncode != 0 or "\nError" in out or out.startswith("Error"):
-        raise RuntimeError(f"ngspice failed on {name} (exit {r.returncode}); see {log}")
+    bad = [b for b in ("simulation(s) aborted", "imestep too small") if b in out]
+    if r.returncode != 0 or "\nError" in out or out.startswith("Error") or bad:
+        raise RuntimeError(f"ngspice failed on {name} (exit {r.returncode}{', ' + bad[0] if bad else ''}); "
+                           f"see {log}")
+    print(f"wake: {name}: {time.time() - t0:.0f} s", file=sys.stderr)
     return out
+
+
+def last_state(path):
+    """Node voltages at the last row of a 'wrdata ... all' file: every column whose name is a node
+    (not the scale, a branch current or a device's internal node, which hold a '#', nor a node
+    held by a source or a bridge)."""
+    with open(path) as f:
+        lines = [ln for ln in f.read().splitlines() if ln.strip()]
+    if len(lines) < 2:
+        raise RuntimeError(f"{path}: no data rows")
+    names = lines[0].split()
+    row = lines[-1].split()
+    if len(row) != len(names):
+        raise RuntimeError(f"{path}: last row has {len(row)} columns, the header {len(names)}")
+    state = {}
+    for n, v in zip(names, row):
+        n = n.lower()
+        if n == "time" or "#" in n or n in HELD:
+            continue
+        if n.startswith("v(") and n.endswith(")"):
+            n = n[2:-1]
+        x = float(v)
+        if not np.isfinite(x):
+            raise RuntimeError(f"{path}: {n} is {v} at the end")
+        state[n] = x
+    if not any(n.startswith("xcore.tap") for n in state):
+        raise RuntimeError(f"{path}: no tap node among the {len(state)} nodes read")
+    return state
 
 
 def parse_final(out):
@@ -144,7 +237,7 @@ def tap_error(d, vf, t_at):
     return max(single, pair) / LSB
 
 
-def judge(d, vdd, t_e1, code_exp):
+def judge(d, vf, vdd, t_e1, code_exp):
     edges = crossings(d.t, d["v(clk)"], vdd / 2, "rise")
     e_wake = edges[edges > t_e1 - 1e-9]
     if e_wake.size < 24:
@@ -166,7 +259,7 @@ def judge(d, vdd, t_e1, code_exp):
     if i_edge < 2:
         raise MeasureError(f"READY rose {t_r:.4g} s, before the third edge of the wake")
     t_s = e_wake[i_edge - 2]
-    te = max(tap_error(d, vf_g, t_r), tap_error(d, vf_g, t_s))
+    te = max(tap_error(d, vf, t_r), tap_error(d, vf, t_s))
     c = conversions(d.t, d["v(clk)"], [d["v(d3)"], d["v(d2)"], d["v(d1)"], d["v(d0)"]],
                     d["v(ready)"], d["v(inp)"] - d["v(inn)"], vdd)
     idx = np.flatnonzero(c["ready"] & (c["t_sample"] > t_e1 - 1e-9))[:8]
@@ -174,11 +267,44 @@ def judge(d, vdd, t_e1, code_exp):
     return te, wrong + (8 - idx.size), ready_ns
 
 
-vf_g = None
+def run_case(name, start, vd, hdr, net, wd, a):
+    """Runs one case; returns its wake waveform's file and the time of its edge 1."""
+    tmax = a.tmax_active
+    if start == "cold":
+        ic = [".ic " + " ".join(f"v(XCORE.TAP{j})=0" for j in range(9, 25))]
+        run(name, deck_wake(hdr, net, vd, "cold start", ic, tmax), wd)
+        t_e1 = T_E1
+    elif a.continuous:
+        t_e1 = T_PD_RISE + a.sleep + 50e-12 - 25e-12    # PD's fall (mid) at 12.5 ns + sleep
+        run(name, deck_warm_run(hdr, net, vd, tmax, None, continuous_wake=t_e1), wd)
+    else:
+        t_sleep_seg = a.sleep - (T_RUN_END - T_PD_RISE) - (T_E1 - 50e-12)
+        if t_sleep_seg <= 0:
+            raise RuntimeError(f"sleep {a.sleep:g} s is shorter than the run and wake segments' share")
+        run(name + "_run", deck_warm_run(hdr, net, vd, tmax, T_RUN_END), wd)
+        s1 = last_state(os.path.join(wd, "state.txt"))
+        os.replace(os.path.join(wd, "state.txt"), os.path.join(wd, name + "_run.state.txt"))
+        src = ["VCLK CLK 0 0", "VPD PD 0 {vdd}"]
+        tstep = f"{t_sleep_seg / 100:.6e}"
+        run(name + "_sleep", deck_segment(hdr, net, vd, "warm_c8_sleep (PD high, CLK stopped)", src,
+                                          ic_lines(s1), tstep, t_sleep_seg, TMAX_SLEEP), wd)
+        s2 = last_state(os.path.join(wd, "state.txt"))
+        os.replace(os.path.join(wd, "state.txt"), os.path.join(wd, name + "_sleep.state.txt"))
+        run(name, deck_wake(hdr, net, vd, f"warm start after {a.sleep:g} s of sleep",
+                            ic_lines(s2), tmax), wd)
+        t_e1 = T_E1
+    os.replace(os.path.join(wd, "wake.txt"), os.path.join(wd, name + ".txt"))
+    return os.path.join(wd, name + ".txt"), t_e1
 
 
 def main():
-    global vf_g
+    p = argparse.ArgumentParser(description="wake bench (see the module's docstring)")
+    p.add_argument("cases", nargs="*", help="run only these cases (check runs)")
+    p.add_argument("--tmax-active", default=TMAX_ACTIVE, help="step ceiling while the clock runs")
+    p.add_argument("--sleep", default="10u", help="sleep of the warm case (check runs)")
+    p.add_argument("--continuous", action="store_true", help="warm case in one run (check runs)")
+    a = p.parse_args()
+    a.sleep = seconds(a.sleep)
     wd = os.environ.get("SIGNOFF_DIR")
     hdr = os.environ.get("SIGNOFF_HEADER")
     net = os.environ.get("SIGNOFF_NETLIST")
@@ -186,46 +312,45 @@ def main():
     if not (wd and hdr and net and vdd):
         print("error: SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_VDD must be set", file=sys.stderr)
         return 2
+    unknown = [c for c in a.cases if c not in [x[0] for x in CASES]]
+    if unknown:
+        print(f"error: unknown cases {unknown}", file=sys.stderr)
+        return 2
+    check = bool(a.cases) or a.tmax_active != TMAX_ACTIVE or abs(a.sleep - T_SLEEP) > 1e-12 or a.continuous
+    if check:
+        print(f"wake: check run (cases {a.cases or 'all'}, active ceiling {a.tmax_active}, sleep {a.sleep:g} s"
+              f"{', warm case in one run' if a.continuous else ''}): not the bench's figures", file=sys.stderr)
     vdd = float(vdd)
-    # The warm case (10 us of sleep) ran past 40 minutes of ngspice in the issue 2 run, so it runs only when
-    # asked (`python3 benches/wake.py warm_c8`, or WAKE_WARM=1); without it tap_error_lsb is not printed, only
-    # cold_tap_error_lsb, and the wake_taps row stays open on signoff/pending.
-    only = sys.argv[1:]
-    warm = os.environ.get("WAKE_WARM") == "1" or "warm_c8" in only
+    t_bench = time.time()
     try:
-        vf_g = parse_final(run("final", deck_final(hdr, net, 0.025), wd))
-        worst_te, errors, worst_rdy = 0.0, 0, None
+        vf = parse_final(run("final", deck_final(hdr, net, 0.025), wd))
+        worst_te, errors, worst_rdy, ran = 0.0, 0, None, []
         for name, start, vd, code in CASES:
-            if only and name not in only:
+            if a.cases and name not in a.cases:
                 continue
-            if start == "warm" and not warm:
-                continue
-            text, t_e1 = deck_wake(hdr, net, vd, start)
-            run(name, text, wd)
-            os.replace(os.path.join(wd, "wake.txt"), os.path.join(wd, name + ".txt"))
-            d = read_wrdata(os.path.join(wd, name + ".txt"))
-            te, ce, rn = judge(d, vdd, t_e1, code)
+            path, t_e1 = run_case(name, start, vd, hdr, net, wd, a)
+            te, ce, rn = judge(read_wrdata(path), vf, vdd, t_e1, code)
             print(f"{name}_tap_error_lsb = {te:.4f}")
             print(f"{name}_code_errors = {ce}")
             if rn is not None:
                 print(f"{name}_ready_ns = {rn:.3f}")
                 worst_rdy = rn if worst_rdy is None else max(worst_rdy, rn)
             else:
-                print(f"{name}: READY never rose", file=sys.stderr)
+                print(f"wake: {name}: READY never rose", file=sys.stderr)
             worst_te = max(worst_te, te)
             errors += ce
+            ran.append(name)
             sys.stdout.flush()
-    except (RuntimeError, MeasureError, OSError, KeyError) as e:
+    except (RuntimeError, MeasureError, OSError, KeyError, ValueError) as e:
         print(f"error: {e}", file=sys.stderr)
         return 1
-    if warm:
+    if len(ran) == len(CASES) and not check:
         print(f"tap_error_lsb = {worst_te:.4f}")
-    else:
-        print(f"cold_tap_error_lsb = {worst_te:.4f}")
-        print("wake: the warm case was not run, so tap_error_lsb is not given", file=sys.stderr)
-    print(f"code_errors = {errors}")
-    if worst_rdy is not None:
-        print(f"ready_ns = {worst_rdy:.3f}")
+        print(f"code_errors = {errors}")
+        if worst_rdy is not None:
+            print(f"ready_ns = {worst_rdy:.3f}")
+    print(f"wake: corner {os.environ.get('SIGNOFF_CORNER', '?')}: {len(ran)} cases in "
+          f"{time.time() - t_bench:.0f} s", file=sys.stderr)
     return 0
 
 

@@ -1,11 +1,24 @@
-* gf_bias: VBN from a x4 mirror of IREF (200 uA diode, same L and density as the preamp tails); VBP from a servo that holds a replica half-preamp's output at 2/3 vdd.
-* Budget: <= 0.45 mW at tt (first cut: IREF 50 + x4 200 + VBN diode 200 + replica 65 + OTA 40 + divider 10 uA); VBN and VBP within 1 % 20 ns after PD falls (ss_cold, cold);
-*         PD leakage < 100 nA at ff_hot with the IREF pin. Assumes: IREF = 50 uA into the pin with compliance vdd; VBN loads 30 tails (2 pF), VBP 30 loads (0.7 pF); PD/PDB full swing.
+* gf_bias: VBN from a x4 mirror of IREF (200 uA diode at the preamp tails' L and density); VBP from a servo that holds a replica half-preamp's output ROUT at REF = 0.80 V.
+* Budget (architecture, section 3): <= 0.45 mW at tt; VBN and VBP within 1 % 20 ns after PD falls (cold start, every corner); servo loop PM >= 60 degrees;
+*         PD leakage well under 100 nA at ff_hot with IREF on. Assumes: IREF = 50 uA into the pin from a source that cannot rise above vdd and stays on in PD;
+*         VBN loads 30 tail gates (about 1.8 pF) and VBP 30 load gates (about 1.9 pF with their Miller part) plus gf_core's 60 fF wires; PD/PDB full swing.
+* Measured (signoff sim signoff/gimlet_flash.toml bias_start servo_loop, tt / ss_cold / ff_hot, loads = the fifteen gf_preamp):
+*   PM 75.8 / 76.7 / 74.7 degrees at 45 / 40 / 46 MHz; VBN settled to 1 % in 6.4 / 6.4 / 7.1 ns, VBP in 12.5 / 14.9 / 11.8 ns
+*   (worse of a cold and a warm wake); REF 0.801 / 0.797 / 0.797 V, ROUT - REF +0.5 / -1.3 / +3.1 mV, comparator 8's output
+*   common mode - REF +1.1 / -2.8 / +3.3 mV; VBP 0.586 / 0.412 / 0.783 V; 821 / 734 / 908 uA with IREF (0.99 mW at tt: over the
+*   0.45 mW first-cut budget, see below); in PD 6.2 / 4.5 / 42 nA with IREF.
+* Current at tt: IREF 50 + M1 200 + MB 200 + replica 4 x 65 + servo OTA 74 + wake pull-down 3 + divider 7 uA. The x4 stage spends 200 uA
+*   in M1/MP1 where 50 uA into MP1 with MP2 = 4 x MP1 would do (150 uA less; VBN then settles more slowly).
 *
-* Tables: sizing/tables/{nmos,pmos}_<corner>_vds0.3.csv and _vds0.6.csv (W=5 um ng=2 sweeps), rows named as (L, VGS).
-* Loop: VBP -> replica load (inverting, |g_r| ~ 1) -> ROUT -> OTA (+ input) -> VBP. Dominant pole on VBP (0.7 pF of load gates
-* over the OTA's output resistance); OTA mirror poles > 0.5 GHz. A PMOS slew helper (XBST) pulls VBP down in the wake while
-* ROUT is far below its target and is off (VSG < 0) once the loop is near balance.
+* Tables: sizing/tables/{nmos,pmos}_<corner>_vds0.3.csv and _vds0.6.csv (W = 5 um, ng = 2 sweeps); a row is named by its (L, VGS).
+* Loop: VBP -> replica load XRL (inverting, gain gm(XRL) x R(ROUT) = 2.7) -> ROUT -> OTA (+ input, DC gain about 140) -> VBP.
+*   Dominant pole: VBP's 1.9 pF over the OTA's cascoded output. Next poles: ROUT (replica resistor with the replica's own
+*   capacitance, about 300 MHz), then the OTA's PMOS mirror poles (DA, DB, above 500 MHz) and its NMOS mirror (NA/NB).
+*   The OTA's input pair is degenerated (XRGA/XRGB): its transconductance (0.2 mS) sets the crossover, while its linear range
+*   (about +-150 mV at ROUT) and its +-60 uA output let it slew VBP's 1.9 pF in the wake without a slew assist near balance.
+* Wake: PD parks VBN at VSS and VBP at VDD; when PD falls, VBN charges through MB in about 6 ns, and VBP must come down by 0.5 to 0.7 V.
+*   The first 0.3 to 0.4 V (VDD down to where the loads start to conduct) is done by XHD, a PMOS pull-down that XK switches off
+*   once VBP is 0.16 to 0.18 V above its final value; the OTA does the rest.
 
 .subckt gf_bias VDD VSS IREF PD PDB VBN VBP
 
@@ -16,53 +29,107 @@ XM0   IREF IREF S0   VSS sg13_lv_nmos w=4u  l=0.5u ng=1
 * M1 = 4 x M0 (same density), drain at vdd - VSG(MP1) = 0.38 V at ss_cold > vdsat 0.17 V (nmos_ss_cold_vds0.6.csv L=0.5 VGS 0.52).
 * In the wake the pin starts at vdd, so M1 first sinks well over 200 uA and pulls the MP1 gate down fast.
 XM1   GP   IREF S1   VSS sg13_lv_nmos w=16u l=0.5u ng=4
-* MP1 diode / MP2 copy, 200 uA in 32 um: 6.25 uA/um, VSG 0.66 / 0.70 / 0.58 V, gm/ID 6.2 / 7.0 / 6.0
-* (pmos_{tt,ss_cold,ff_hot}_vds0.3.csv, L=0.5, VGS 0.66 / 0.70 / 0.58). MP2's drain sits at VBN (0.47 to 0.56 V).
+* MP1 diode / MP2 copy, 200 uA in 32 um: 6.25 uA/um, VSG 0.64 / 0.68 / 0.59 V, gm/ID 6.7 / 7.5 / 6.0 (operating point;
+* pmos_{tt,ss_cold,ff_hot}_vds0.3.csv, L=0.5, VGS 0.64 / 0.68 / 0.58). MP2's drain sits at VBN (0.39 to 0.52 V). GP also biases
+* the OTA's PMOS cascodes XPAC/XPBC.
 XMP1  GP   GP   VDD  VDD sg13_lv_pmos w=32u l=0.5u ng=8
 XMP2  VBN  GP   VDD  VDD sg13_lv_pmos w=32u l=0.5u ng=8
-* MB VBN diode: 200 uA, same L and density as the preamp tails (8 um / 65 uA there, 24.6 um / 200 uA here: 8.1 uA/um),
-* VGS 0.47 / 0.55 / 0.38 V (nmos_*_vds0.3.csv L=0.3); gm 2 mS: VBN small-signal tau = 2 pF / 2 mS = 1 ns.
-XMB   VBN  VBN  SB   VSS sg13_lv_nmos w=24.6u l=0.3u ng=6
+* MB VBN diode: 200 uA, same L and density as the preamp tails (16 um / 65 uA there, 49.2 um / 200 uA here: 4.06 uA/um),
+* VGS 0.38 / 0.46 / 0.30 V, gm/ID 14.0 / 15.1 / 12.2 (nmos_*_vds0.3.csv L=0.5, id_w 4.06e-6); gm 2.8 mS against about 2.3 pF
+* of tail gates (30 x 16 um x 3.7 fF/um, same rows), the replica's and the OTA's: VBN small-signal tau 0.8 ns.
+XMB   VBN  VBN  SB   VSS sg13_lv_nmos w=49.2u l=0.5u ng=12
 
-* ---- replica half-preamp: one load carrying one tail's 65 uA, as at the preamp's balance ----
-* XRL = preamp load (3/0.5, gate VBP); XRI = the two input devices that share one load at balance (2 x 20/0.2, 1.6 uA/um),
-* gate at the 2/3 vdd tap (the pairs' common mode); XRT = a preamp tail (8/0.3 on VBN) with the preamp's 4/0.13 stack.
-XRL   ROUT VBPR VDD  VDD sg13_lv_pmos w=3u  l=0.5u ng=1
-XRI   ROUT REF  RS   VSS sg13_lv_nmos w=40u l=0.2u ng=8
-XRT   RS   VBN  RT   VSS sg13_lv_nmos w=8u  l=0.3u ng=2
+* ---- replica half-preamp, four units in parallel: each unit is one load carrying one tail's current, as at the preamp's balance ----
+* A unit: XRL || XRLR = one preamp output's load (gf_preamp XMLP || XRLP: PMOS 8/0.5 with gate VBP, rppd 0.5 x 29 um to VDD);
+* XRI = the two input devices that share one load at balance (2 x 20/0.2 at 1.6 uA/um); XRT = a preamp tail (16/0.5 on VBN)
+* with the preamp's 4/0.13 stack (XSRa/XSRb). Each tail carries 65 uA at tt, each load 38 uA of it (4.8 uA/um, VSG 0.61 /
+* 0.66 / 0.53 V, pmos_*_vds0.3.csv L=0.5, VGS 0.60 / 0.66 / 0.54: vdsat 0.23 / 0.21 / 0.26 V against a VSD of 0.40 / 0.28 /
+* 0.52 V) and the resistor the rest.
+* Why four units (260 uA): the replica's own mismatch shifts the output common mode of all fifteen preamps together, by the
+* replica tail's current error times the load resistance. With one unit (8/0.3 tail) the preamp bench's per-seed mean common
+* mode spread over 0.716 to 0.788 V at ss_cold (8 seeds); four units in parallel average four tails, four loads and four
+* resistors and halve that spread (XRT, XRL and XRI are drawn as 4x wider devices, XRLR as four resistors).
+* XRI's gate is on ROUT: at balance a preamp input device has gate = pair common mode and drain = output common mode, both
+* near 0.8 V, so VDS = VGS as in this diode; on the divider tap its 60 fF gate kicked REF by 0.25 V in the wake (first cut).
+* Its source RS (ROUT - VGS = 0.40 / 0.33 / 0.47 V) is the tail's drain, as a preamp tail's at a pair common mode of 0.8 V
+* when ROUT = REF = 0.8 V: the replica tail then carries what the preamps' tails carry (see REF).
+* In series with the tail, XRI is still a current source: ROUT's impedance is the load's (resistor || XRL || tail).
+XRL   ROUT VBPR VDD  VDD sg13_lv_pmos w=32u l=0.5u ng=8
+XRLR1 ROUT VDD  VSS rppd w=0.5u l=29u b=0
+XRLR2 ROUT VDD  VSS rppd w=0.5u l=29u b=0
+XRLR3 ROUT VDD  VSS rppd w=0.5u l=29u b=0
+XRLR4 ROUT VDD  VSS rppd w=0.5u l=29u b=0
+XRI   ROUT ROUT RS   VSS sg13_lv_nmos w=160u l=0.2u ng=32
+XRT   RS   VBN  RT   VSS sg13_lv_nmos w=64u l=0.5u ng=16
 * Loop-break point for benches/servo_loop.sp (Middlebrook voltage injection, 0 V, carries no DC current): between the
-* low-impedance side (VBP, 0.7 pF) and the high-impedance side (one 1.5 um^2 gate).
+* low-impedance side (VBP with its 1.9 pF) and the high-impedance side (XRL's gate, about 40 fF with its Miller part).
 VLB   VBPR VBP  0
 
-* ---- reference: three equal rppd units, tap at 2/3 vdd; 3 x 40 kOhm = 10 uA at tt (260 ohm/sq, 0.5 x 76 um) ----
-* Resistor corners scale all three units together: the ratio holds; the 2 x 4 um stack adds ~0.5 kOhm (+1 mV).
-XR1   VDD  REF  VSS rppd w=0.5u l=76u b=0
-XR2   REF  RD1  VSS rppd w=0.5u l=76u b=0
-XR3   RD1  RD2  VSS rppd w=0.5u l=76u b=0
+* ---- reference REF for ROUT: rppd divider from VDD to a PMOS diode foot, cut in PD ----
+* REF = VSG(XRD) + (VDD - VSG(XRD)) x R2 / (R1 + R2), R2 / (R1 + R2) = 0.31 by length. REF must sit at the preamps' input
+* common mode, 0.8 V, at every corner: the replica tail's VDS is REF - VGS(XRI), a preamp tail's is 0.8 V - VGS, and a
+* 49 mV lower REF (0.751 V at ss_cold with an NMOS foot) put the preamps' output common mode 21 mV under REF (tail VDS
+* 40 mV lower, 1.4 uA less current in the replica). VDD's corner spread (1.08 to 1.32 V) is then cancelled by the foot's:
+* a minimum-length PMOS diode (body on its source) at 15 uA/um, VSG 0.62 / 0.67 / 0.56 V (pmos_*_vds0.6.csv, L=0.13,
+* VGS 0.62 / 0.70 / 0.52), whose short-channel threshold moves more with process and temperature than the NMOS's.
+* REF 0.801 / 0.797 / 0.797 V; the divider carries 7.3 / 4.8 / 10.5 uA (about 160 kOhm); both resistors are rppd.
+XR1   VDD  REF  VSS rppd w=0.5u l=107u b=0
+XR2   REF  RD1  VSS rppd w=0.5u l=47u b=0
+XRD   RD2  RD2  RD1  RD1 sg13_lv_pmos w=0.5u l=0.13u ng=1
 
-* ---- servo OTA: current-mirror OTA, NMOS pair, tail 20 uA from VBN, output mirror B = 2 ----
-* XOT tail: 20 uA at the preamp-tail density (8.1 uA/um, nmos_*_vds0.3.csv L=0.3): 2.46 um.
-XOT   OT   VBN  OTS  VSS sg13_lv_nmos w=2.46u l=0.3u ng=1
-* XOA/XOB pair, 10 uA each in 6 um (1.7 uA/um): VGS 0.35 / 0.43 / 0.28 V before body effect, gm/ID 20 / 24 / 12
-* (nmos_*_vds0.3.csv L=0.3, VGS 0.34 / 0.42 / 0.32); at ss_cold the inputs sit at 0.72 V and the tail node near 0.25 V.
-* XOA sees ROUT (non-inverting: ROUT up -> VBP up -> load weaker -> ROUT down), XOB the 2/3 vdd tap.
-XOA   DA   ROUT OT   VSS sg13_lv_nmos w=6u  l=0.3u ng=1
-XOB   DB   REF  OT   VSS sg13_lv_nmos w=6u  l=0.3u ng=1
-* PMOS mirrors, 10 uA in 3 um (3.3 uA/um): VSG 0.53 / 0.58 / 0.45 V (pmos_*_vds0.3.csv L=0.3, VGS 0.52 / 0.56 / 0.44).
-XPA   DA   DA   VDD  VDD sg13_lv_pmos w=3u  l=0.3u ng=1
-XPAO  VBP  DA   VDD  VDD sg13_lv_pmos w=6u  l=0.3u ng=2
-XPB   DB   DB   VDD  VDD sg13_lv_pmos w=3u  l=0.3u ng=1
-XPBO  NB   DB   VDD  VDD sg13_lv_pmos w=3u  l=0.3u ng=1
-* NMOS mirror, 10 uA in 6 um (1.7 uA/um, weak inversion): vdsat 0.10 / 0.12 V (nmos_{ss_cold,tt}_vds0.3.csv L=0.3,
-* VGS 0.42 / 0.34), so XNO stays saturated with VBP down to ~0.15 V (VBP is 0.17 V at ss_cold).
-XNB   NB   NB   NS   VSS sg13_lv_nmos w=6u  l=0.3u ng=1
-XNO   VBP  NB   NS   VSS sg13_lv_nmos w=12u l=0.3u ng=2
+* ---- servo OTA: current-mirror OTA, degenerated NMOS pair, output mirrors B = 2, cascoded outputs ----
+* Output current = 2 (IA - IB) into VBP; ROUT on the + input (ROUT up -> VBP up -> load weaker -> ROUT down).
+* XOT tail: 32.5 uA from VBN at the preamp-tail density (4.06 uA/um, nmos_*_vds0.3.csv L=0.5, id_w 4.06e-6: vdsat 0.15 / 0.13 /
+* 0.17 V against a VDS of about 0.3 V).
+XOT   OT   VBN  OTS  VSS sg13_lv_nmos w=8u  l=0.5u ng=2
+* XRGA/XRGB source degeneration, rppd 0.5 x 10 um (about 5 kOhm) each, 80 mV drop: gm 0.27 mS falls to 0.11 mS per side,
+* so the OTA's Gm is 0.2 mS for a crossover of 40 to 45 MHz with the 1.9 pF on VBP, and the pair stays linear over about
+* +-150 mV of ROUT - REF. Both legs carry the same tail, so the tail's own mismatch does not reach the output.
+XRGA  OTA  OT   VSS rppd w=0.5u l=10u b=0
+XRGB  OTB  OT   VSS rppd w=0.5u l=10u b=0
+* XOA/XOB pair, 16 uA each in 8 um (2 uA/um): VGS 0.38 / 0.44 / 0.31 V with body effect, gm/ID 17 / 19 / 14.5
+* (nmos_*_vds0.3.csv L=0.5, VGS 0.34 / 0.42 / 0.26 at VSB = 0); W L = 4 um^2 for a 2.8 mV pair offset sigma.
+* XOA sees ROUT, XOB REF. At ss_cold, with both inputs at 0.8 V, the common source sits at 0.35 V and VDS is 0.21 V.
+XOA   DA   ROUT OTA  VSS sg13_lv_nmos w=8u l=0.5u ng=2
+XOB   DB   REF  OTB  VSS sg13_lv_nmos w=8u l=0.5u ng=2
+* PMOS mirrors, 16 uA in 12 um (1.3 uA/um): VSG 0.45 / 0.51 / 0.38 V, gm/ID 15 / 17 / 14 (pmos_*_vds0.3.csv L=0.3,
+* VGS 0.46 / 0.52 / 0.36); L=0.3 and 3.6 um^2 for 1.2 mV of threshold sigma (together with the NMOS mirror, 8 mV sigma
+* of servo offset at ROUT over 12 mismatch seeds at tt). XPAO = 2 x XPA sources into VBP, XPBO = XPB feeds the NMOS mirror.
+XPA   DA   DA   VDD  VDD sg13_lv_pmos w=12u l=0.3u ng=3
+XPAO  AX   DA   VDD  VDD sg13_lv_pmos w=24u l=0.3u ng=6
+XPB   DB   DB   VDD  VDD sg13_lv_pmos w=12u l=0.3u ng=3
+XPBO  BX   DB   VDD  VDD sg13_lv_pmos w=12u l=0.3u ng=3
+* PMOS cascodes with their gates on GP (VDD - 0.64 / 0.68 / 0.59 V): at 0.9 uA/um their VSG is 0.46 / 0.52 / 0.38 V with body
+* effect (pmos_*_vds0.3.csv L=0.2, VGS 0.42 / 0.50 / 0.34), so XPAO and XPBO both sit at VSD = 0.19 / 0.16 / 0.21 V whatever
+* VBP does: the two output mirrors see the same VDS and the OTA's output resistance is the cascodes'. In the first cut the
+* uncascoded L=0.3 NMOS output mirror's VDS followed VBP (0.53 V above its diode's at ff_hot, 10 uA of error) and the slew
+* assist leaked 4.4 uA: ROUT sat 48 mV above REF at ff_hot.
+XPAC  VBP  GP   AX   VDD sg13_lv_pmos w=32u l=0.2u ng=8
+XPBC  NA   GP   BX   VDD sg13_lv_pmos w=16u l=0.2u ng=4
+* NMOS output mirror, 1 : 2, as a self-biased (Sooch) cascode: the input current through XRSO (rppd 0.5 x 30 um, about 15 kOhm,
+* 0.2 V at 14 uA) sets the cascodes' gate NA above the mirror gate NB, so the input cascode stays saturated
+* (VDS 0.19 / 0.26 / 0.12 V) and both bottom devices sit at VDS 0.22 to 0.29 V, 3 to 25 mV apart: 1 to 3 mV of systematic
+* servo error (nmos_*_vds0.3.csv L=0.5: bottoms at 7 uA/um, VGS 0.42 / 0.50 / 0.36, vdsat 0.17 / 0.16 / 0.20 V; cascodes at
+* 3.5 uA/um, VGS 0.38 / 0.44 / 0.30). XNOC keeps VDS 0.19 V at ss_cold with VBP at 0.42 V. L=0.5 at most for NMOS in
+* these paths (DR5).
+XRSO  NA   NB   VSS rppd w=0.5u l=30u b=0
+XNBC  NB   NA   NBM  VSS sg13_lv_nmos w=4u l=0.5u ng=1
+XNB   NBM  NB   NS   VSS sg13_lv_nmos w=2u l=0.5u ng=1
+XNOC  VBP  NA   NOM  VSS sg13_lv_nmos w=8u l=0.5u ng=2
+XNO   NOM  NB   NS   VSS sg13_lv_nmos w=4u l=0.5u ng=2
 
-* ---- wake slew helper: VBP must fall from vdd to 0.17..0.44 V through 0.7 pF; the OTA sinks only 40 uA. ----
-* XBST conducts while VBP - ROUT > |VTP| (VBP high, replica output pulled low), i.e. only far from balance;
-* at balance VSG = VBP - ROUT = -0.55 / -0.5 / -0.44 V (ss_cold / tt / ff_hot): off, no effect on the loop.
-* Body on VDD: the body effect raises |VTP| as VBP falls, so it lets go earlier.
-XBST  BD   ROUT VBP  VDD sg13_lv_pmos w=2u  l=0.13u ng=1
+* ---- wake pull-down: pulls VBP down from VDD until the loads start to conduct; off near balance ----
+* XK senses VBP like a load (PMOS L=0.5, source VDD) against XKS's 2.4 uA from VBN (0.6 um at the tails' 4.06 uA/um): once XK carries 0.75 uA/um, VSG
+* 0.43 / 0.50 / 0.35 V (pmos_*_vds0.6.csv L=0.5, VGS 0.44 / 0.50 / 0.34), i.e. VBP below 0.77 / 0.58 / 0.97 V (0.16 to 0.18 V
+* above VBP's final value), node K rises to VDD and turns XHD off. At balance K = 1.18 / 1.07 / 1.29 V and XHD's VSG is
+* -0.59 / -0.65 / -0.50 V: it carries under 20 fA and does not load the loop. In PD, XKR holds K at VSS, so XHD conducts
+* as soon as PDB opens its stack; it pulled VBP from 1.08 V to 0.54 V within 1 ns at ss_cold (bias_start's cold wake).
+XK    K    VBP  VDD  VDD sg13_lv_pmos w=4u  l=0.5u ng=1
+XKS   K    VBN  NS   VSS sg13_lv_nmos w=0.6u l=0.5u ng=1
+XKR   K    PD   VSS  VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+* XHD: minimum-length PMOS, body on VDD; 10 uA/um (40 uA) still at VSG 0.58 / 0.66 / 0.46 V (pmos_*_vds0.6.csv L=0.13, rows
+* VGS 0.58 / 0.66 / 0.46), several hundred uA with VBP near VDD.
+XHD   BD   K    VBP  VDD sg13_lv_pmos w=4u  l=0.13u ng=1
 
 * ---- power-down only (DR5): stacked minimum-length NMOS switches (gate PDB) in every current path; VBN to VSS,
 * VBP and the MP1 gate to VDD. Stacks sized to the preamp's 4 um per 65 uA (18 mV at 65 uA), scaled to each branch. ----
@@ -74,23 +141,23 @@ XS1b  S1m  PDB  VSS  VSS sg13_lv_nmos w=12u l=0.13u ng=2
 * MB: the preamp's 4 um x 200/65 = 12.3 um, so VBN carries the same stack drop as each preamp tail.
 XSBa  SB   PDB  SBm  VSS sg13_lv_nmos w=12.3u l=0.13u ng=3
 XSBb  SBm  PDB  VSS  VSS sg13_lv_nmos w=12.3u l=0.13u ng=3
-* replica tail: the preamp's own stack.
-XSRa  RT   PDB  RTm  VSS sg13_lv_nmos w=4u  l=0.13u ng=1
-XSRb  RTm  PDB  VSS  VSS sg13_lv_nmos w=4u  l=0.13u ng=1
-* divider (10 uA).
+* replica tails (four units): four times the preamp's own stack.
+XSRa  RT   PDB  RTm  VSS sg13_lv_nmos w=16u l=0.13u ng=4
+XSRb  RTm  PDB  VSS  VSS sg13_lv_nmos w=16u l=0.13u ng=4
+* divider (5 to 11 uA).
 XSDa  RD2  PDB  RDm  VSS sg13_lv_nmos w=4u  l=0.13u ng=1
 XSDb  RDm  PDB  VSS  VSS sg13_lv_nmos w=4u  l=0.13u ng=1
-* OTA tail (20 uA): 4 um x 20/65.
-XSOa  OTS  PDB  OTm  VSS sg13_lv_nmos w=1.24u l=0.13u ng=1
-XSOb  OTm  PDB  VSS  VSS sg13_lv_nmos w=1.24u l=0.13u ng=1
-* OTA NMOS mirror sources (30 uA): VBP sits at vdd in PD, so XNO would leak without it.
-XSNa  NS   PDB  NSm  VSS sg13_lv_nmos w=4u  l=0.13u ng=1
-XSNb  NSm  PDB  VSS  VSS sg13_lv_nmos w=4u  l=0.13u ng=1
-* slew helper (carries current only in the wake).
-XSHa  BD   PDB  BDm  VSS sg13_lv_nmos w=2u  l=0.13u ng=1
-XSHb  BDm  PDB  VSS  VSS sg13_lv_nmos w=2u  l=0.13u ng=1
-* clamps: VBN to VSS (2 pF, off-leak into VBN in operation ~1 nA/um at ff_hot, negligible at 200 uA);
-* VBP and the MP1/MP2 gate to VDD (MP2 and the 30 loads off).
+* OTA tail (32.5 uA): 4 um x 32.5/65 = 2 um.
+XSOa  OTS  PDB  OTm  VSS sg13_lv_nmos w=2u  l=0.13u ng=1
+XSOb  OTm  PDB  VSS  VSS sg13_lv_nmos w=2u  l=0.13u ng=1
+* OTA NMOS mirror and XKS (45 uA at tt, 11 mV): VBP sits at vdd in PD, so XNOC/XNO would leak without it.
+XSNa  NS   PDB  NSm  VSS sg13_lv_nmos w=5u  l=0.13u ng=1
+XSNb  NSm  PDB  VSS  VSS sg13_lv_nmos w=5u  l=0.13u ng=1
+* wake pull-down XHD (no current at balance; 6 um each so that the stack does not limit its pull-down in the wake).
+XSHa  BD   PDB  BDm  VSS sg13_lv_nmos w=6u  l=0.13u ng=1
+XSHb  BDm  PDB  VSS  VSS sg13_lv_nmos w=6u  l=0.13u ng=1
+* clamps: VBN to VSS (off-leak into VBN in operation about 1 nA/um at ff_hot, negligible at 200 uA);
+* VBP and the MP1/MP2 gate to VDD (MP2, the 30 loads and XPAC/XPBC off). XKR (wake pull-down) is above.
 XPDN  VBN  PD   VSS  VSS sg13_lv_nmos w=2u  l=0.13u ng=1
 XPUP  VBP  PDB  VDD  VDD sg13_lv_pmos w=2u  l=0.13u ng=1
 XPUG  GP   PDB  VDD  VDD sg13_lv_pmos w=1u  l=0.13u ng=1

@@ -5,8 +5,9 @@
 * Ladder: tap j = VREFN + j x 25 mV; slice k takes LO = tap 8+k (positive reference, with its gf_tap up to tap 9+k) and RN = tap 24-k.
 * Wire loads (cparasitic) stand in for the routing between blocks until the core is drawn: about 0.1 fF/um of metal 2 or 3;
 * the slices sit in a column about 15 x 40 um = 600 um tall, and the shared lines run its length.
-* Subcircuits used: gf_slice (ip/gf_slice.spice), gf_ladder_end, gf_bias, gf_clkbuf; a deck includes gf_slice.spice and this file,
-* and the leaf blocks come from the sign-off tool's cell list (or the deck's own includes).
+* Subcircuits used: gf_slice, gf_ladder_end, gf_bias, gf_clkbuf; a deck includes this file, and the cells come from the
+* sign-off tool's cell list (signoff/gimlet_flash.toml): gf_slice as the extracted netlist of its layout (layout/gf_slice.py),
+* the other three as schematics.
 
 .subckt gf_core VDD VSS INP INN VREFP VREFN IREF CLK PD T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15
 XBI  VDD VSS IREF PDI PDB VBN VBP gf_bias

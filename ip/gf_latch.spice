@@ -1,6 +1,6 @@
 * gf_latch: StrongARM regenerative latch with buffered outputs; samples on CLK rising, resets while CLK is low (OP = ON = 0 V in reset and in PD).
 * Budget: offset sigma <= 4.5 mV at its input; CLK rise (50 %) to OP/ON crossing 50 % <= 0.5 ns at ss_cold for 3 mV; about 25 uA average at 250 MHz; PD: leakage only.
-* Assumes: INP/INN from the preamp at 0.8 V common mode through 3 to 6 kOhm (triode PMOS loads); CLK from gf_clkbuf, held low in PD; OP/ON drive gf_sr S/R only.
+* Assumes: INP/INN from the preamp at 0.8 V common mode through about 6 kOhm (rppd loads with the input devices' ro); CLK from gf_clkbuf, held low in PD; OP/ON drive gf_sr S/R only.
 *
 * Why StrongARM, not double-tail: one clock phase (gf_clkbuf gives CLKI only, no CLKB inverter per latch),
 * no static current in either phase (PD needs no switch: CLK low parks it), and the lowest charge per

@@ -3,7 +3,7 @@
 wrdata  reader for ngspice ``wrdata`` files
 ramp    transition levels from a slow ramp, DNL, INL, offset and gain error
 sndr    SNDR and ENOB of a coherent record (rectangular window)
-wake    settling time and waveform helpers for the wake bench
+wake    settling time and waveform functions for the wake bench
 
 Every function refuses garbled input with ``MeasureError`` (a ValueError)
 whose message names the problem; none returns NaN, zero or a partial result

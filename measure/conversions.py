@@ -15,11 +15,23 @@ refused (it was switching when it should hold).
 
 CLI (a bench's post step; files are read from $SIGNOFF_DIR or --dir):
     python3 -m measure.conversions ramp    ramp.txt: the first 200 valid
-        conversions -> ramp.codes_seen, t1..t15, DNL, INL, offset, gain error
+        conversions -> codes_seen, t1..t15, DNL, INL, offset, gain error
     python3 -m measure.conversions sine    sine.txt: the 128 valid conversions
-        from --skip on -> sine.sndr_db, sine.enob_bits (transistors)
+        from --skip on -> sndr_db, enob_tran_bits (transistors), code_off_at_edge,
+        sampling_delay_ps, code_off, code_off_max, code_off_toward_previous
+Figures are printed with bare names (signoff adds the bench's name).
 A record with fewer valid conversions than asked prints the figures it can
 (codes_seen counts what there is) and exits 2: a short record is never a pass.
+
+``code_errors(vd, codes)`` sets each code beside the ideal 4-bit quantiser's
+code of Vd at its sampling instant (transitions at (k - 8) x 50 mV): how many
+are off, by how much, and how many of those are moved toward the previous
+conversion's code.  ``sampling_delay`` finds the delay after the clock pin's
+edges at which the codes match that quantiser best (a pure delay of the
+comparators' sampling costs no SNDR, but moves codes of a fast input).  The
+sine's post step prints code_off_at_edge (at the pin's edges),
+sampling_delay_ps, and at that delay code_off, code_off_max and
+code_off_toward_previous, with histograms of code - ideal on stderr.
 """
 
 import argparse
@@ -29,7 +41,7 @@ import sys
 import numpy as np
 
 from . import MeasureError, as_scalar, as_vector, same_length
-from .ramp import MissingCodeError, codes_from_bits, dnl_inl, transitions_from_ramp
+from .ramp import MissingCodeError, codes_from_bits, dnl_inl, ideal_transitions, transitions_from_ramp
 from .sndr import analyse
 from .wake import crossings
 from .wrdata import read_wrdata
@@ -69,12 +81,65 @@ def conversions(t, clk, dbits, ready, vd, vdd, read_ns=1.9):
             "ready": rdy >= 0.7 * vdd}
 
 
-def _load(path, vdd):
+def code_errors(vd, codes, nbits=4, lsb=0.05):
+    """Codes against the ideal quantiser of vd (same length, one per conversion, in order).
+
+    Returns a dict: ``ideal`` (codes), ``diff`` (code - ideal), ``off`` (count
+    of diff != 0), ``off_max`` (max |diff|, 0 if none), ``histogram`` ({diff:
+    count} over the codes that are off), ``toward_previous`` (codes off, from
+    the second on, whose error has the sign of the previous code minus this
+    ideal code: pulled toward the previous conversion's output)."""
+    vd = as_vector(vd, "vd")
+    codes = as_vector(codes, "codes")
+    same_length(vd, codes, "vd", "codes")
+    if np.any(codes != np.round(codes)) or codes.min() < 0 or codes.max() > 2 ** nbits - 1:
+        raise MeasureError(f"codes: not integers in 0..{2 ** nbits - 1}")
+    t = ideal_transitions(nbits, lsb)
+    ideal = np.sum(vd[:, None] > t[None, :], axis=1)
+    diff = codes.astype(int) - ideal
+    off = np.flatnonzero(diff != 0)
+    hist = {int(d): int(np.sum(diff == d)) for d in sorted(set(diff[off].tolist()))}
+    toward = 0
+    for i in off[off >= 1]:
+        pull = int(codes[i - 1]) - int(ideal[i])
+        if pull != 0 and np.sign(pull) == np.sign(diff[i]):
+            toward += 1
+    return {"ideal": ideal, "diff": diff, "off": int(off.size),
+            "off_max": int(np.max(np.abs(diff))) if off.size else 0,
+            "histogram": hist, "toward_previous": toward}
+
+
+def sampling_delay(t, vd, t_sample, codes, lo=-200e-12, hi=500e-12, step=2e-12):
+    """The delay tau, after the clock pin's edges, at which the codes best match the ideal quantiser:
+    tau on a grid from lo to hi that minimises sum |code - ideal(vd(t_sample + tau))| (the smallest
+    |tau| among ties).  Returns (tau, code_errors at tau).  A pure delay of the comparators' sampling
+    (the clock buffer's) moves codes near a transition of a fast input without costing SNDR; the codes
+    that stay off at the best delay are the converter's errors."""
+    t = as_vector(t, "time", min_len=2)
+    vd = as_vector(vd, "vd")
+    same_length(t, vd, "time", "vd")
+    ts = as_vector(t_sample, "t_sample")
+    if ts.min() + lo < t[0] or ts.max() + hi > t[-1]:
+        raise MeasureError("sampling instants plus the delay range fall outside the record")
+    taus = np.arange(lo, hi + step / 2, step)
+    best = None
+    for tau in sorted(taus, key=abs):
+        e = code_errors(np.interp(ts + tau, t, vd), codes)
+        cost = int(np.sum(np.abs(e["diff"])))
+        if best is None or cost < best[0]:
+            best = (cost, float(tau), e)
+    return best[1], best[2]
+
+
+def _load(path, vdd, with_wave=False):
     d = read_wrdata(path)
     need = ["v(clk)", "v(inp)", "v(inn)", "v(d3)", "v(d2)", "v(d1)", "v(d0)", "v(ready)"]
     v = {n: d[n] for n in need}
-    return conversions(d.t, v["v(clk)"], [v["v(d3)"], v["v(d2)"], v["v(d1)"], v["v(d0)"]],
-                       v["v(ready)"], v["v(inp)"] - v["v(inn)"], vdd)
+    c = conversions(d.t, v["v(clk)"], [v["v(d3)"], v["v(d2)"], v["v(d1)"], v["v(d0)"]],
+                    v["v(ready)"], v["v(inp)"] - v["v(inn)"], vdd)
+    if with_wave:
+        return c, d.t, v["v(inp)"] - v["v(inn)"]
+    return c
 
 
 def _valid(c, skip, n, what):
@@ -100,7 +165,7 @@ def main(argv=None):
         return 2
     path = os.path.join(a.dir, f"{a.bench}.txt")
     try:
-        c = _load(path, vdd)
+        c, t_w, vd_w = _load(path, vdd, with_wave=True)
         if a.bench == "ramp":
             idx = _valid(c, a.skip, 200, "ramp")
             codes = c["code"][idx]
@@ -132,6 +197,18 @@ def main(argv=None):
             print(f"sndr_db = {r.sndr_db:.4f}")
             print(f"enob_tran_bits = {r.enob:.4f}")
             print(f"t_first_ns = {c['t_sample'][idx[0]] * 1e9:.4f}")
+            e0 = code_errors(c["vd"][idx], c["code"][idx])
+            tau, e = sampling_delay(t_w, vd_w, c["t_sample"][idx], c["code"][idx])
+            print(f"code_off_at_edge = {e0['off']}")
+            print(f"sampling_delay_ps = {tau * 1e12:.1f}")
+            print(f"code_off = {e['off']}")
+            print(f"code_off_max = {e['off_max']}")
+            print(f"code_off_toward_previous = {e['toward_previous']}")
+            for what, x in (("at the clock pin's edge", e0), (f"{tau * 1e12:.0f} ps after it (best fit)", e)):
+                hist = ", ".join(f"{d:+d}: {n}" for d, n in x["histogram"].items()) or "none"
+                print(f"sine: {x['off']} of {idx.size} codes differ from the ideal quantiser of Vd {what} "
+                      f"(code - ideal {hist}); {x['toward_previous']} of them toward the previous "
+                      f"conversion's code", file=sys.stderr)
     except (MeasureError, OSError) as e:
         print(f"error: {e}", file=sys.stderr)
         return 2

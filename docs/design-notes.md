@@ -1,40 +1,137 @@
 # Gimlet-Flash design notes
 
-One entry per design failure (what was seen, the cause, the fix, the run) and per attempt at a limit still missed.
-Runs are named by their command; "issue 2 run" means `signoff run signoff/gimlet_flash.toml` from a clean clone
-through `.ci/run` at the commit that carries this file.
+One entry per design failure (what was seen, the cause, the fix, the run) and per attempt at a limit. Runs are named
+by their command. "CI run" means `.ci/run` on a clean clone with an empty HOME at commit @COMMIT@ (both
+configurations); "work run" means one `signoff sim signoff/CONFIG BENCH --corner C` on the work tree that became that
+commit; "probe" means a plain ngspice deck outside the sign-off tool, with the kit's corner libraries, whose figures
+are a designer's aid and judge no row.
 
-## CI cost: t_c (DR10)
+## CI cost (DR10, NR3)
 
-- **t_c, one whole-core clock cycle at tt** (gf_core with 15 slices, 7 leaf blocks, back end in d_cosim), from the
-  ramp bench's first runs in the lead's run folder (plain ngspice 45, one thread):
-  - `.tran 5p T 0 10p` with `reltol=1e-4`: about 9.7 s a cycle (130 cycles in 21 min). Too slow: 14,700 cycles of
-    the plan would take 40 hours of CPU.
-  - cause: a 10 ps step ceiling (kept so that the adc_bridges see edges on time) forces 400 points a cycle, each
-    about 23 ms of PSP103 evaluation for about 600 devices; reltol 1e-4 adds iterations.
-  - fix: `.options method=gear` with the default reltol and a 50 ps ceiling (`.tran 5p T 0 50p`): 30 cycles in
-    118 s including the operating point, about 3.5 to 4 s a cycle (5,080 points, 170 a cycle). The clock and PD
-    sources' edges are breakpoints, so the bridges still see every edge at its time; the back end captures T
-    0.8 ns or more away from T's changes, far above a 50 ps error.
-  - the ramp bench (225 cycles) then took 14 min at tt under `signoff sim` (17:23 to 17:37 on this machine).
-- Bench lengths set from t_c: ramp 225 cycles; thresholds 7 passes of 16 cycles (112) from an operating point;
-  wake 35 cycles a run, 4 runs a corner (the warm run's 10 us sleep with the clock stopped costs little);
-  sine 160 cycles; pdcur 5 cycles and 1.5 us of sleep.
-- **CI wall time**: see the end of this file (issue 2 run).
+- **t_c, one whole-core clock cycle at tt**, first landing (schematic slices, back end in d_cosim, one thread):
+  `.tran 5p T 0 10p` with `reltol=1e-4` took about 9.7 s a cycle; `.options method=gear` with the default reltol and
+  a 50 ps ceiling about 3.5 to 4 s a cycle in plain ngspice and about 2 s under `signoff sim` (ramp, 225 cycles,
+  about 7.5 min a corner). The clock and PD edges are breakpoints, so the bridges see every edge at its time.
+- **t_c on the extracted core**: @TC@
+- **Budget of the configuration** (runs x cycles; a sampled row runs 8 seeds at each of 3 corners; a fault reruns its
+  row's bench at every corner):
 
-## Failures and fixes (issue 2)
+  | bench | runs | cycles or cost a run | note |
+  |---|---|---|---|
+  | ramp | 3 | 225 cycles | codes |
+  | thresholds | 24 | 112 cycles (7 passes of 16), 155 to 200 s | dnl, inl |
+  | wake | 3 (+3 for the fault ready_held_low) | 3 cold runs of 35 cycles, warm: 3 cycles, 10 us of sleep at a 2 ns ceiling, a 35-cycle wake; about 5.8 min a corner | wake_taps, wake_decode |
+  | sine | 3 | 160 cycles, about 6 min | enob_tran, power |
+  | pdcur | 3 (+3 for the fault mirror_switch_bypassed) | 5 cycles and 1.5 us of sleep | pd_current |
+  | preamp | 24 | one .dc sweep of 841 points, about 7 s | preamp_gain, preamp_cm_* |
+  | bias_start, servo_loop | 3 each | about 1 to 1.5 min | bias_v*_settle, servo_pm |
+  | slice (signoff/gf_slice.toml) | 24 | 26 cycles, fifteen extracted slices, about 95 s | slice_decide |
+
+  About 4,700 whole-core cycles in all, plus the slice's 24 runs.
+- **CI wall time**: @CIWALL@
+
+## First landing: failures and fixes
 
 1. **Figures printed with the bench's prefix were not read.** `pdcur.idd_pd_ua = ...` gave "no line
-   'idd_pd_ua = number'". Cause: the sign-off tool prefixes the bench's name itself. Fix: every deck and post step
-   prints bare names (`idd_pd_ua = ...`).
+   'idd_pd_ua = number'". Cause: the sign-off tool prefixes the bench's name itself. Fix: every deck, post step and
+   command bench prints bare names (`idd_pd_ua = ...`); the bias, threshold and wake benches were changed the same way.
 2. **`.meas ... par('...')` with `.save` lists failed** ("no such vector as 'v(pa_00)'"). Cause: ngspice makes the
-   par() expression a hidden node, which a `.save` list drops. Fix: currents summed with `let` in `.control` and
-   measured there (pdcur, sine).
-3. **The planned circuit fault could not be caught.** The plan's fault "a preamp tail's power-down switch bypassed,
-   caught by pd_current" moves nothing: in PD, gf_bias pulls VBN to VSS and VBP to VDD, so each preamp branch has an
-   off PMOS load and an off tail in series with its switch stack; a bypassed stack leaves the branch limited by
-   the load's leakage (0.26 nA/um at ff_hot for L=0.5 PMOS). Cause: the switches are a second cut behind the bias
-   lines, needed for the case where a bias line fails to park, not for leakage. Fix: the planted fault is the
-   bypass of the bias mirror's input stack (XS0a/XS0b in gf_bias): with IREF kept on through sleep (issue 4,
-   case 1), that slip puts the 50 uA reference and the x4 stage's current into VDD and IREF in PD, and
-   pd_current catches it. No switch of the design was weakened; the preamp's stacks stay.
+   par() expression a hidden node, which a `.save` list drops. Fix: currents summed with `let` in `.control`.
+3. **The planned circuit fault could not be caught.** A preamp tail's power-down switch bypassed moves nothing: in PD,
+   gf_bias pulls VBN to VSS and VBP to VDD, so each branch has an off load and an off tail above its switch stack.
+   Fix: the planted fault bypasses the bias mirror's input stack (XS0a/XS0b in gf_bias): with IREF kept on through
+   sleep (second review of the plan, case 1), that slip puts the reference and the x4 stage's current into VDD and
+   IREF in PD, and pd_current catches it. No switch of the design was weakened.
+4. **The warm wake ran past 40 minutes** (first landing's CI, commit 5851c62). Cause: its `.tran 5p T` had no TMAX, so
+   ngspice capped the step at 5 ps for all 10 us of sleep (two million points). Fix (LR1): the warm case is three
+   chained runs: 3 cycles with a 50 ps ceiling ending with PD high, the 10 us sleep with the clock stopped and a 2 ns
+   ceiling, and the wake with a 50 ps ceiling; each starts from the previous run's node voltages (`.ic`). Check of the
+   ceiling on cold_c8 at tt (outside signoff, the tt header): 20 ps and 50 ps gave the same tap error (0.0057 LSB), 0
+   code errors and READY at 92.095 / 92.096 ns, in 91 s and 73 s; a chained and a single run over a 300 ns sleep
+   agreed within 2 uV on every tap. Work runs of the wake bench: tap_error_lsb 0.0055 / 0.0062 / 0.0081 LSB, 0 code
+   errors, READY 92.10 ns, 334 / 350 / 338 s at tt / ss_cold / ff_hot.
+5. **Ladder gain error of -1.2 % (tt) to -2.3 % (ss_cold)** (first landing's ramp bench): the string's ends lose
+   about 4 mV to the end switches and the units' heads. It moves neither DNL nor INL (terminal-based); the model
+   will carry it as ladder error.
+
+## Corners and mismatch: the preamplifier's loads (LR7)
+
+The review of the first landing found comparators that lose their threshold at ss_cold under mismatch: the PMOS
+loads, meant to be triode, were saturated with VBP near its floor, so the output common mode floated on the
+mismatch between tail and load currents. Attempts, each with its run:
+
+1. **Triode PMOS loads with margin (the review's suggestion) cannot exist in this kit.** A triode load must carry
+   its branch current with saturation current to spare; the tables give Id(VDS 0.6 V) / Id(VDS 0.3 V) <= 1.28 for
+   sg13_lv_pmos at ss_cold at any gate voltage down to 0 (`sizing/tables/pmos_ss_cold_vds0.3.csv` against
+   `_vds0.6.csv`), so at the 0.28 V of drop that ss_cold leaves over a 0.8 V output there is no gate voltage that
+   gives twice the branch current in saturation. Fix: each load is an rppd resistor (the linear part: it sets the
+   output impedance for common and differential mode and never saturates) in parallel with a PMOS current source
+   on VBP that carries the rest of the branch current; the servo sets the PMOS's share.
+2. **Resistor 0.5 x 19 um (about 10 kOhm)**: DC gain 2.985 at ff_hot, under the gain budget of 3 (probe with
+   comparators 1, 8 and 15 and ideal taps, no mismatch). Cause: the input devices' gm/gds of about 13.5 halves the
+   resistor's gain. Fix: 0.5 x 29 um (14.9 kOhm at tt): DC gain 3.85 / 4.42 / 3.42 (tt / ss_cold / ff_hot, same probe).
+3. **Output common mode over 8 seeds** (preamp bench, all fifteen preamps at their own thresholds, work runs):
+   0.747 to 0.874 V at tt, 0.692 to 0.818 V at ss_cold, 0.825 to 0.937 V at ff_hot: outside 0.7 to 0.9 V at two
+   corners. Causes, from the per-seed means and spreads: (a) within a seed, each tail's current mismatch times the
+   resistor (8/0.3 tails, 15 mV sigma); (b) between seeds, the replica's single tail moved all fifteen together
+   (per-seed means 0.716 to 0.788 V at ss_cold); (c) between corners, the servo left ROUT 48 mV over REF at ff_hot
+   and REF itself moved with the corner. Fixes: tails 16/0.5 (8 um^2, gm/ID 14: 10 mV sigma, and a lower vdsat under
+   comparator 1's low pair) with gf_bias's VBN diode, replica and OTA tails at the same L and density; a replica of
+   four preamp half-units in parallel; REF at 0.80 V at every corner and a cascoded servo OTA (next section). Result
+   (work runs, 8 seeds): gain 3.82 to 3.95 / 4.38 to 4.50 / 3.09 to 3.31, common mode 0.752 to 0.834 / 0.742 to 0.823 /
+   0.756 to 0.831 V at tt / ss_cold / ff_hot. @LR7CI@
+4. **Threshold bench at ss_cold** (work run, 8 seeds, the revised loads with 8/0.3 tails, then with 16/0.5 tails): all
+   15 levels found in 7 passes at every seed (the review's seeds 2, 4, 5 and 7 had stopped), dnl 0.149 to 0.297 LSB,
+   inl 0.165 to 0.352 LSB with the final circuit.
+5. **Sine at every corner** (work runs): SNDR 25.70 / 25.52 / 25.75 dB, ENOB 3.98 / 3.95 / 3.98 bits; codes off 6 / 6 / 2
+   of 128, all by one code (the review saw 114 of 128 off by up to 4 at ss_cold).
+
+## gf_bias: the VBP servo and its start-up (LR2)
+
+1. **48 mV of servo error at ff_hot** (probe): the uncascoded L=0.3 NMOS output mirror's VDS followed VBP (0.53 V
+   above its diode's), 10 uA of error, and the slew assist leaked 4.4 uA at balance. Fix: cascoded mirrors (PMOS
+   cascodes on GP, a self-biased NMOS cascode mirror) and that assist removed: ROUT - REF +0.5 / -1.3 / +3.1 mV.
+2. **Phase margin 37 to 41 degrees** (servo_loop, old design, ideal 0.7 pF on VBP): the crossover at 150 to 185 MHz sat
+   near the replica pole and the mirror poles, and the real load on VBP is about 1.9 pF (the load gates' Miller part).
+   Fix: a degenerated OTA input pair (Gm 0.2 mS): crossover 40 to 46 MHz, PM 74.7 to 76.7 degrees (work runs).
+3. **VBP's wake took 30 ns at tt and 45 ns at ss_cold** with the real load. Fix: a pull-down (XHD) that a VBP sensor (XK)
+   switches off 0.16 to 0.18 V above VBP's final value, so it carries no current at balance. A first assist comparing
+   the OTA's currents oscillated at ff_hot and was dropped. VBP within 1 % in 12.5 / 14.9 / 11.8 ns, VBN in 6.4 / 6.4 /
+   7.1 ns (work runs, worse of a cold and a warm wake).
+4. **Output common mode 20 mV under REF at ss_cold**: REF was 0.751 V, so the replica tail's VDS was 40 mV lower than a
+   preamp tail's. Fix: REF from an rppd divider on a minimum-length PMOS diode foot, 0.797 to 0.801 V at every corner.
+5. **Power**: gf_bias takes 0.99 mW at tt (821 uA with IREF), over the architecture's 0.45 mW: the replica's four
+   units (260 uA) buy the common-mode spread of LR7, and the x4 stage spends 150 uA that a 4:1 PMOS mirror would save.
+   The converter's analog power is 4.24 mW at tt (sine work run), inside the 6 mW row with the back end still to add.
+6. In PD the IREF pin is high impedance (the mirror's input stack is open): in the wake bench's sleep it floated to
+   1.47 to 1.49 V at tt, above VDD, fed by nothing but charge; on silicon the pad's protection clamps it.
+
+## The drawn slice
+
+1. **Three slices alone were not enough load for gf_bias.** The first slice bench (three extracted slices with gf_bias
+   and gf_clkbuf) gave 9 decision errors at tt; VBP wandered between 0.42 and 1.08 V. Cause: the servo saw a fifth of
+   the core's load on VBP. Fix: the bench carries all fifteen slices (three judged) and gf_core's wire loads.
+2. **CLKI to Q was 665 ps at tt extracted against 253 ps on the schematic.** Cause: the SR's NMOS sat on the bottom
+   rail, so Q and QB ran about 16 um of Metal3 (Q 14.9 fF, Q-QB 7.6 fF). Fix: a second substrate-tie rail under the
+   PMOS band for the SR and the output inverters: 481 ps at tt.
+3. **First DRC pass**: M1.c1 on the dummy gate bars, M1.d on narrow devices' strips, Via3 width where two drops of a
+   net overlapped, M4.c at a track end. Each was fixed in the script.
+4. **Extracted gain at the sampling instant 2.7 at ss_cold** (slice bench, 8 seeds: pa_step 135 to 191 mV for a 50 mV
+   step, against 214 to 225 mV on the schematic; CLKI to Q 747 to 786 ps against 387 to 407 ps). First suspect, the
+   fingers' diffusions, was wrong: neighbouring fingers share diffusion and Magic splits it between them, so each
+   output's total (7.6 um^2, 43 um) equals the kit wrapper's for ng=4 (an AC probe at ss_cold gave 12.2 fF against
+   12.9 fF). Found by deleting groups of wiring capacitors from the extraction, one ss_cold seed each: removing all
+   wiring restored 199 mV / 355 ps; op1/on1 alone 182 mV, CLK alone 192 mV / 709 ps, the SR's nets alone 454 ps.
+   Cause: wire on the weak nodes (SR Q/QB/op2, latch xn/xp), 25 um of CLK beside PD, PDB and VBN, and 8.3 fF between
+   op1 and on1 (adjacent Metal4 tracks, resistor heads side by side). Fix: the latch at the preamp's outputs, the
+   output inverters beside the SR, the inverter and SR NMOS facing their PMOS on a second tie rail, the CLK bus line on
+   the latch's axis, op1/on1 1 um apart with PD (static while converting) between them. Extraction: wiring 188.5 to
+   177.3 fF, op1-on1 8.3 to 2.6 fF, CLK 23.6 to 11.5 fF, Q 6.1 to 4.8 fF; 1462 um^2 (53.7 x 27.2 um). Slice bench,
+   8 seeds (work runs): pa_step 208 to 235 mV at ss_cold (schematic 218 to 231), 196 to 205 mV at tt; CLKI to Q 576 to
+   623 ps at ss_cold and 364 to 396 ps at tt, still about 1.5 times the schematic's (385 to 403, 245 to 256 ps), inside
+   the slice's 1.2 ns budget. The rest sits in the cross-coupled pairs' wiring (one Metal4 track a net with Metal3 drops
+   from every pin); a hand-wired latch core and SR would close it. CLK couples 1.60 fF to xn and 0.84 fF to xp (drops
+   placed unevenly about the axis); its share of the latch offset is not measured yet.
+5. **t_c on the extracted core**: the ramp bench at tt took 20.5 min for its 225 cycles with the first drawn slice
+   (work run), about 5.5 s a cycle against about 2 s with schematic slices: each slice's extraction has 79 devices
+   (10 of them shorted dummies) against 36 in the schematic, and about 200 wiring capacitors.

@@ -1,31 +1,55 @@
 # Gimlet-Flash review table
 
-The project's own table of review findings: each finding of the plan's review (DR1 to DR11, `design-review.md` of
-the plan, by its title "Gimlet-Flash design review of the plan") and of the second review (issue 4), with the test
-or run that answers it and its result so far. "issue 2 run" is `.ci/run` (`signoff run signoff/gimlet_flash.toml`)
-on a clean clone at the commit that carries this file; its figures are in `README.md`.
+The project's own table of review findings: each finding of the plan's reviews (the design review of the plan, DR1
+to DR11; its second review, case 1; the review of the first landing, LR1 to LR7; the review of the drawn-slice and
+model issues, NR1 to NR5), the fix in this project, and the run that shows it. "CI run" is `.ci/run` on a clean clone
+with an empty HOME at commit @COMMIT@ (`signoff run signoff/gimlet_flash.toml` and `signoff run signoff/gf_slice.toml`;
+reports in `build/signoff/gimlet_flash/report.json` and `build/signoff/gf_slice/report.json`). "Work run" is a
+`signoff sim` of one bench on the work tree that became that commit.
 
-## First review (DR1 to DR11)
+## Review of the first landing (LR1 to LR7)
 
-| id | finding (short) | test or run that answers it | result so far |
+| id | finding (short) | fix | run that shows it | result |
+|---|---|---|---|---|
+| LR7 | comparators lose their threshold at ss_cold under mismatch: "triode" PMOS loads saturated, output common mode floating on tail-to-load current mismatch | gf_preamp's loads are an rppd (0.5 x 29 um) in parallel with a saturated PMOS current source on VBP; the resistor sets the output impedance and never saturates. Tails 16/0.5 (4x the area). gf_bias: replica of four preamp half-units, REF 0.80 V at every corner from an rppd divider on a PMOS diode foot, cascoded servo OTA (ROUT - REF within 3 mV). Attempts in `docs/design-notes.md` | preamp bench, all fifteen preamps at their own thresholds, 8 seeds x 3 corners (rows preamp_gain, preamp_cm_low, preamp_cm_high); threshold bench at ss_cold; sine at every corner (row enob_tran) | @LR7@ |
+| LR1 | wake_taps had no figure: the warm case had no TMAX | every long transient has its TMAX; the warm case runs as three chained runs (3 cycles at 50 ps, 10 us of sleep with the clock stopped at 2 ns, the wake at 50 ps); `tap_error_lsb` is the worst of the warm and the three cold cases | cold_c8 at tt with a 20 ps and a 50 ps ceiling (outside signoff, the tt header): 0.0057 LSB both, READY 92.095 / 92.096 ns, 91 s / 73 s; CI run, wake at every corner | @LR1@ |
+| LR2 | stability and start-up not shown | benches `servo_loop` (Middlebrook loop gain at VLB, two load states, the fifteen preamps as load) and `bias_start` (cold and warm wake of gf_bias), and the preamp bench, as the project's `[[spec]]` rows at every corner: servo_pm >= 60 degrees, bias_vbn_settle and bias_vbp_settle <= 20 ns, preamp_gain >= 3, 0.7 V <= output common mode <= 0.9 V | CI run | @LR2@ |
+| LR3 | dnl and inl had no figure | `benches/thresholds.py` is the `thresholds` command bench (bare names), 3 corners x 8 seeds, kit resistor and MOS mismatch | CI run | @LR3@ |
+| LR4 | no README | README with block diagram and results table | `README.md` | written |
+| LR5 | role words and foreign issue numbers in project files | `signoff/pending` and `docs/` rewritten in the project's terms | reading `signoff/pending`, `docs/` | done |
+| LR6 | CI time and t_c not in the design notes | `docs/design-notes.md`, section "CI cost" | CI run | @LR6@ |
+
+## Review of the drawn-slice and model issues (NR1 to NR5)
+
+| id | finding (short) | fix here | result |
 |---|---|---|---|
-| DR1 | preamp gain and output common mode against corners | VBP servo in gf_bias holds a replica half-preamp at 2/3 vdd (`ip/gf_bias.spice`); `benches/bias_start.sp` prints the replica's and a gf_preamp's output common mode at each corner; comparators 1, 8, 15 probed at the three corners (design notes) | first cut: DC gain 4.7 / 5.3 / 4.2 at comparators 1 and 15, output CM 0.81 / 0.73 / 0.89 V (tt / ss_cold / ff_hot) in the lead's probe with VBP swept; a preamp bench as its own signoff [[bench]] with gain at the sampling instant is still open |
-| DR2 | pairing INP/RP and INN/RN; W L >= 3.8 um^2 | `ip/gf_preamp.spice` (pairs as decided, W L = 4 um^2); threshold bench over 8 seeds a corner (dnl, inl rows) | built; mismatch closure is issue 5's |
-| DR3 | ladder wake rule R x C / 5.75 | wake bench, cold start at ss_cold (`benches/wake.py`, cold_c1/c8/c14) | R_string 3.2 kOhm, about 1 pF a tap: tap error at READY 0.005 LSB at ss_cold (issue 2 run) |
-| DR4 | bias wake: IREF >= 40 uA and a x4 stage | gf_bias (IREF 50 uA, x4 to 200 uA, VBN diode 200 uA); `benches/bias_start.sp` (cold start at ss_cold, VBN and VBP within 1 % by 20 ns) | see design notes (gf_bias) |
-| DR5 | PD leakage: stacked minimum-length switches, no long NMOS off in PD | pdcur at every corner | 0.55 uA at ff_hot (limit 5, stretch 1), issue 2 run |
-| DR6 | wake_decode must not pass when READY never rises | wake bench counts each missing conversion (8 a run), each input its own ngspice run, a failed run ends the bench with an error; planted fault `ready_held_low` | fault entry in `signoff/gimlet_flash.toml`; caught in the issue 2 run (see README) |
-| DR7 | judge the taps at READY and at the first flagged sampling edge, PD 50 ps before an edge | wake bench: PD falls 50 ps before edge 1; tap error at READY's rise and two edges before it | READY 92.1 ns after PD (edge 24), tap error <= 0.01 LSB cold (issue 2 run); the logic bench's PD-phase sweep is issue 3's (pending) |
-| DR8 | model_match must compose T_k from block parameters | the model (issue 3) | not built: `gimlet_flash:spec:model_match` on signoff/pending |
-| DR9 | slope-dependent delay; sine >= 160 cycles, 128 conversions after READY | `benches/sine.sp` runs 160 cycles, record = samples 22..149 | sndr_db printed at tt (issue 2 run); the model's SNDR beside it is issue 3's |
-| DR10 | measure t_c before fixing bench lengths | design notes, section "CI cost" | t_c about 3.5 to 4 s a cycle at tt; CI wall time recorded there |
-| DR11 | three issues, faults with their parts | this issue: the circuit fault (moved to the bias mirror's input stack, design notes 3) and the back-end fault | both entries in the configuration |
+| NR1 | the model's circuit slip must lie outside the slice and aim at enob | not built: the model is not built yet (`signoff/pending`: fault_model_circuit) | open |
+| NR2 | goals never run a bench | the stability, start-up and preamp figures are `[[spec]]` rows of `signoff/gimlet_flash.toml` | see LR2 |
+| NR3 | CI time never added up | budget of cycles and runs per bench and fault, and t_c on the extracted core, in `docs/design-notes.md` ("CI cost") | @NR3@ |
+| NR4 | a slice bench printing only decision_errors shows no mismatch | `benches/slice.sp` also prints, per judged slice, the preamp's differential output at the sampling edge (pa_out_k_mv, which mismatch moves), its step for a 1 LSB input step (pa_step_k_mv) and CLKI-to-Q (tcq_k_ps); no seed in the deck | @NR4@ |
+| NR5 | the report cannot say "extracted" while undrawn cells are in a bench | the view is named "extracted slice (bias, clock buffer and ladder ends schematic)"; the report's note lists only gf_bias, gf_clkbuf and gf_ladder_end as schematics | @NR5@ |
 
-## Second review (issue 4)
+## Design review of the plan (DR1 to DR11)
 
-The issue asked for these cases in `doc/design_review.rst`; the project keeps its review table here, in
-`docs/review.md`, so the case is entered below.
+| id | finding (short) | test or run that answers it | result |
+|---|---|---|---|
+| DR1 | preamp gain and output common mode against corners | preamp bench (all fifteen, 8 seeds, 3 corners); gf_bias's replica servo | see LR7 |
+| DR2 | pairing INP/RP and INN/RN; W L >= 3.8 um^2 | `ip/gf_preamp.spice`; threshold bench over 8 seeds a corner | see LR3 |
+| DR3 | ladder wake rule R x C / 5.75 | wake bench, cold cases (every tap capacitor at 0 V) at every corner | see LR1 |
+| DR4 | bias wake: IREF >= 40 uA and a x4 stage | `bias_start` (cold and warm wake) at every corner | see LR2 |
+| DR5 | PD leakage: stacked minimum-length switches, no long NMOS off in PD | pdcur at every corner, IREF on through sleep | @DR5@ |
+| DR6 | wake_decode must not pass when READY never rises | wake bench counts each missing conversion; planted fault `ready_held_low` | @DR6@ |
+| DR7 | taps judged at READY and at the first flagged sampling edge; PD 50 ps before an edge | wake bench | READY 92.1 ns after PD at every corner (CI run); the logic bench's PD-phase sweep is not built (`signoff/pending`: ready_clocks) |
+| DR8 | model_match must compose T_k from block parameters | the model | not built (`signoff/pending`: model_match) |
+| DR9 | slope-dependent delay; sine >= 160 cycles, 128 conversions after READY | `benches/sine.sp` (160 cycles, samples 22 to 149); the sine's post step also finds the comparators' sampling delay | @DR9@; the model's SNDR beside it is not built |
+| DR10 | measure t_c before fixing bench lengths | `docs/design-notes.md`, "CI cost" | see LR6 |
+| DR11 | three issues; faults with their parts | circuit and back-end faults (first landing), layout fault `quad_dummy_via_missing` (drawn slice, caught by lvs) | @DR11@ |
+
+## Second review of the plan
+
+That review asked for its cases in `doc/design_review.rst`; the project keeps all its review tables in this one file,
+so the case is entered here.
 
 | case | finding (in our words) | shortest simulation that shows it | resolution |
 |---|---|---|---|
-| 4.1 | A bench that turns IREF off in sleep hides a mirror input that PD fails to cut, and assumes a second control and a reference that restarts in nanoseconds | `benches/pdcur.sp` at ff_hot with IREF on through sleep (the fixture's source cannot rise above its supply, and its current counts in idd_pd_ua); the planted fault `mirror_switch_bypassed` | fixed: every bench keeps IREF on through sleep and wake (`benches/gf_fixture.inc`, `benches/wake.py`); pdcur counts I(IREF's supply); the fault that bypasses the mirror's input stack is planted and pd_current must catch it |
+| 1 | a bench that turns IREF off in sleep hides a mirror input that PD fails to cut, and assumes a second control and a reference that restarts in nanoseconds | `benches/pdcur.sp` at ff_hot with IREF on through sleep (a source that cannot rise above its supply; its current counts in idd_pd_ua); planted fault `mirror_switch_bypassed` | fixed: every bench keeps IREF on through sleep and wake; the fault is caught by pd_current (CI run) |
