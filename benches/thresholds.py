@@ -14,7 +14,8 @@ proven bracket is not yet 0.5 mV wide after that (its level at or beyond an edge
 passes, which test the edge and, once the level is proven outside, widen the window by 1 LSB at a time.
 T_k is the middle of its final bracket, within 0.25 mV.
 
-Prints (bare names; signoff adds the bench's name) t1 .. t15 (V), dnl_max_lsb, inl_max_lsb, offset_lsb, gain_error_pct (measure.ramp.dnl_inl),
+Prints (bare names; signoff adds the bench's name) t1 .. t15 (V), e1_mv .. e15_mv (T_k minus the ideal (k - 8) x 50 mV,
+in mV), dnl_max_lsb, inl_max_lsb, offset_lsb, gain_error_pct (measure.ramp.dnl_inl),
 out_of_window (comparators whose level lies outside ideal +- 0.5 LSB), passes and cycles (cost).
 Exits non-zero when an ngspice run fails, a reading is missing or unparsed, or a level is not found.
 
@@ -339,6 +340,9 @@ def main():
     oow = sum(1 for k in range(N) if abs(t[k] - s.ideal[k]) > HALF_WINDOW)
     for k in range(N):
         print(f"t{k + 1} = {t[k]:.6f}")
+    # each comparator's threshold error against the ideal level (k - 8) x 50 mV, in mV: ladder and comparator together
+    for k in range(N):
+        print(f"e{k + 1}_mv = {(t[k] - s.ideal[k]) * 1e3:.3f}")
     print(f"dnl_max_lsb = {lin.dnl_max_lsb:.4f}")
     print(f"inl_max_lsb = {lin.inl_max_lsb:.4f}")
     print(f"offset_lsb = {lin.offset_lsb:.4f}")
