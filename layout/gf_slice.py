@@ -291,6 +291,14 @@ class Router:
 
 
 # ----------------------------------------------------------------------------------------------------------
+def rail_to_bus(d, bus, net, y, x_end):
+    """A Metal1 rail at y from the bus line of net to x_end, stacked up to Metal3 on that bus line."""
+    d.rect(M[1], bus[net][0], y - 0.2, x_end, y + 0.2, net)
+    xv = (bus[net][0] + bus[net][1]) / 2
+    d.stack(xv, y, 1, 3, net=net, nx=2, end_pads=False)
+    d.rect(M[2], xv - 0.4, y - 0.2, xv + 0.4, y + 0.2, net)
+
+
 def build():
     d = Drawing("gf_slice")
     pc = gdstk.read_gds(PCELLS)
@@ -554,10 +562,7 @@ def build():
     d.rect(M[1], xl2, RAIL_N2 - 0.2, XEND - 0.3, RAIL_N2 + 0.2, "VSS")
     d.rect(M[1], XEND - 0.7, RAIL_N - 0.2, XEND - 0.3, RAIL_N2 + 0.2, "VSS")   # strap to the bottom rail
     # Metal1 rails from the ties to the bus (stacked to Metal3 on the bus lines)
-    d.rect(M[1], bus["VSS"][0], RAIL_N - 0.2, XEND, RAIL_N + 0.2, "VSS")
-    xv = (bus["VSS"][0] + bus["VSS"][1]) / 2
-    d.stack(xv, RAIL_N, 1, 3, net="VSS", nx=2, end_pads=False)
-    d.rect(M[2], xv - 0.4, RAIL_N - 0.2, xv + 0.4, RAIL_N + 0.2, "VSS")
+    rail_to_bus(d, bus, "VSS", RAIL_N, XEND)
 
     # ================= preamp rppd loads (horizontal, side by side) ================================
     rl = pcell["rppd_w%g_l%g" % (um(PA["XRLP"]["p"]["w"]), um(PA["XRLP"]["p"]["l"]))]
@@ -581,10 +586,7 @@ def build():
              dict(net="OUTN", layer=1, x1=hx_l + dxB - 0.16, x2=hx_l + dxB + 0.16, y=yrB - rlw / 2, grp="RLN",
                   px=hx_l + dxB)]
     XEND = max(XEND, hx_r + dxB + 0.8)
-    d.rect(M[1], bus["VDD"][0], RAIL_P - 0.2, max(px1, hx_r + dxB + 0.15), RAIL_P + 0.2, "VDD")
-    xv = (bus["VDD"][0] + bus["VDD"][1]) / 2
-    d.stack(xv, RAIL_P, 1, 3, net="VDD", nx=2, end_pads=False)
-    d.rect(M[2], xv - 0.4, RAIL_P - 0.2, xv + 0.4, RAIL_P + 0.2, "VDD")
+    rail_to_bus(d, bus, "VDD", RAIL_P, max(px1, hx_r + dxB + 0.15))
 
     # ================= tap column: LO (bottom edge) - rppd - HI (top edge) ===========================
     rt = pcell["rppd_w%g_l%g" % (um(TP["XR"]["p"]["w"]), um(TP["XR"]["p"]["l"]))]
