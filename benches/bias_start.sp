@@ -34,6 +34,8 @@ xcwp vbp 0 cparasitic c=60f
 
 * --- the fifteen preamps: comparator k at its own threshold (Vd = (k - 8) x 50 mV), references from the ladder's taps
 .param tap0={vrefn} du={(vrefp-vrefn)/32}
+* the preamp's schematic as the load model (gf_preamp is not a listed cell: it is part of the drawn gf_slice)
+.include $ROOT/ip/gf_preamp.spice
 .subckt pload vddp vbn vbp pd pdb inp inn rp rn
 xp vddp 0 inp inn rp rn vbn vbp pd pdb op on gf_preamp
 cop op 0 30f

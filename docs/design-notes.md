@@ -86,6 +86,23 @@ mismatch between tail and load currents. Attempts, each with its run:
 5. **Sine at every corner** (work runs): SNDR 25.70 / 25.52 / 25.75 dB, ENOB 3.98 / 3.95 / 3.98 bits; codes off 6 / 6 / 2
    of 128, all by one code (the review saw 114 of 128 off by up to 4 at ss_cold).
 
+## Threshold errors against the budget (CI run, threshold bench, 8 seeds a corner, extracted slice)
+
+Each comparator's threshold error e_k = T_k - (k - 8) x 50 mV (the bench's e1_mv .. e15_mv), over the 8 seeds:
+
+| corner | sigma over the seeds, per comparator | mean of the 15 sigmas | mean error, comparator 1 .. 15 | dnl / inl, worst seed |
+|---|---|---|---|---|
+| tt | 1.7 to 6.4 mV | 3.8 mV | +11.4 .. +2.1 mV | 0.327 / 0.254 LSB |
+| ss_cold | 1.5 to 6.4 mV | 3.8 mV | +11.9 .. -1.5 mV | 0.322 / 0.252 LSB |
+| ff_hot | 2.1 to 6.2 mV | 3.8 mV | +13.8 .. +5.2 mV | 0.320 / 0.272 LSB |
+
+The architecture budgets 4.5 mV of offset sigma at the latch's own input and 4.2 mV at the preamp's input; the
+spread of the whole comparator with its ladder taps, 3.8 mV on average (8 seeds give each sigma to about +-25 %), sits
+inside them. The means show a common offset of about +7 mV (tt) and a gain error of about -1.3 % (comparator 1 at
++11.4 mV, comparator 15 at +2.1 mV): the ladder's end losses (first landing, note 5) and a common offset that the
+drawn latch's uneven CLK coupling (1.60 fF to xn, 0.84 fF to xp) is the first suspect for; neither moves DNL or INL,
+which are terminal-based.
+
 ## gf_bias: the VBP servo and its start-up (LR2)
 
 1. **48 mV of servo error at ff_hot** (probe): the uncascoded L=0.3 NMOS output mirror's VDS followed VBP (0.53 V
