@@ -12,22 +12,29 @@ are a designer's aid and judge no row.
   `.tran 5p T 0 10p` with `reltol=1e-4` took about 9.7 s a cycle; `.options method=gear` with the default reltol and
   a 50 ps ceiling about 3.5 to 4 s a cycle in plain ngspice and about 2 s under `signoff sim` (ramp, 225 cycles,
   about 7.5 min a corner). The clock and PD edges are breakpoints, so the bridges see every edge at its time.
-- **t_c on the extracted core**: @TC@
-- **Budget of the configuration** (runs x cycles; a sampled row runs 8 seeds at each of 3 corners; a fault reruns its
-  row's bench at every corner):
+- **t_c on the extracted core** (the drawn slice's extraction in all fifteen positions): 5.5 s a cycle under the sign-off
+  tool with eight runs at once (ramp, 225 cycles, 1,240 s at the slowest corner; CI run at commit 2176aac, see below), against about
+  2 s with schematic slices; each slice's extraction has 79 devices (10 of them shorted dummies) against 36 in the
+  schematic, and about 200 wiring capacitors. A threshold run (112 cycles, no back end) took 4.2 s a cycle.
+- **Budget of the configuration** (runs x cost; a sampled row runs 8 seeds at each of 3 corners; a fault reruns its
+  row's bench at every corner). Run times from the spec check of a CI run at commit 2176aac, eight runs at once; that run
+  was stopped in its fault reruns once it showed that bias_start and servo_loop had lost gf_preamp (no longer a listed
+  cell once the slice is drawn; they now include its schematic as their load model):
 
-  | bench | runs | cycles or cost a run | note |
+  | bench | runs | cost a run | CPU time in all |
   |---|---|---|---|
-  | ramp | 3 | 225 cycles | codes |
-  | thresholds | 24 | 112 cycles (7 passes of 16), 155 to 200 s | dnl, inl |
-  | wake | 3 (+3 for the fault ready_held_low) | 3 cold runs of 35 cycles, warm: 3 cycles, 10 us of sleep at a 2 ns ceiling, a 35-cycle wake; about 5.8 min a corner | wake_taps, wake_decode |
-  | sine | 3 | 160 cycles, about 6 min | enob_tran, power |
-  | pdcur | 3 (+3 for the fault mirror_switch_bypassed) | 5 cycles and 1.5 us of sleep | pd_current |
-  | preamp | 24 | one .dc sweep of 841 points, about 7 s | preamp_gain, preamp_cm_* |
-  | bias_start, servo_loop | 3 each | about 1 to 1.5 min | bias_v*_settle, servo_pm |
-  | slice (signoff/gf_slice.toml) | 24 | 26 cycles, fifteen extracted slices, about 95 s | slice_decide |
+  | ramp | 3 | 225 cycles, 17 to 21 min | 60 min |
+  | thresholds | 24 | 112 cycles (7 passes of 16), 5 to 8 min | 170 min |
+  | wake | 3, and 3 more for the fault ready_held_low | 3 cold runs of 35 cycles; warm: 3 cycles, 10 us of sleep at a 2 ns ceiling, a 35-cycle wake; 12 to 14 min | 85 min |
+  | sine | 3 | 160 cycles, 15 to 16 min | 46 min |
+  | pdcur | 3, and 3 more for the fault mirror_switch_bypassed | 5 cycles and 1.5 us of sleep, 1 min | 6 min |
+  | preamp | 24 | one .dc sweep of 841 points, 20 s | 7 min |
+  | bias_start, servo_loop | 3 each | 1 to 1.5 min | 8 min |
+  | slice (`signoff/gf_slice.toml`) | 24 | 26 cycles with fifteen extracted slices, about 95 s | 38 min |
 
-  About 4,700 whole-core cycles in all, plus the slice's 24 runs.
+  About 420 CPU-minutes: a little under an hour on eight cores, with the ramp's and the sine's single runs (about 20
+  minutes each) as the longest poles. The thresholds, at 40 % of it, are where a shorter CI would come from (fewer
+  passes by a tighter start window), never from fewer rows, corners or seeds.
 - **CI wall time**: @CIWALL@
 
 ## First landing: failures and fixes
