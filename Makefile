@@ -6,6 +6,7 @@
 #   make backend  the Verilated back end for ngspice d_cosim (build/rtl/gf_backend_cosim.so)
 #   make layout   the drawn slice build/layout/gf_slice.gds and its plot (layout/layout.mk; signoff/gf_slice.toml checks it)
 #   make signoff  the whole sign-off run (signoff run signoff/gimlet_flash.toml)
+#   make results COMMIT=abc1234   the README's results table from both configurations' spec/values.csv
 PYTHON ?= python3
 CONFIG := signoff/gimlet_flash.toml
 RAMP_DIR := build/signoff/gimlet_flash.sim.ramp/spec/ramp/tt
@@ -13,7 +14,7 @@ RAMP_DIR := build/signoff/gimlet_flash.sim.ramp/spec/ramp/tt
 include rtl/build.mk
 include layout/layout.mk
 
-.PHONY: all ramp test tables signoff
+.PHONY: all ramp test tables signoff results
 all: build/ramp_tt.png
 
 $(RAMP_DIR)/ramp.txt: backend
@@ -31,3 +32,6 @@ tables:
 
 signoff: backend
 	signoff run $(CONFIG)
+
+results:
+	$(PYTHON) docs/results_table.py $(COMMIT)

@@ -3,8 +3,10 @@
 
 A command bench: signoff runs it from the project's root once per corner, with SIGNOFF_DIR (work
 folder), SIGNOFF_HEADER (the corner's models, .temp, seed and params), SIGNOFF_NETLIST (the leaf
-cells) and SIGNOFF_VDD.  Each case is its own ngspice run (the warm case a chain of three); a run
-that fails, or a waveform that can't be read, ends the bench with an error (exit 1), never a zero.
+cells) and SIGNOFF_VDD.  Each case is its own ngspice run (the warm case a chain of three), in its
+own folder SIGNOFF_DIR/<case>; the four cases run at once, four ngspice processes of one thread
+each (the operating point 'final' runs first, in SIGNOFF_DIR).  A run that fails, or a waveform
+that can't be read, ends the bench with an error (exit 1), never a zero.
 
 Runs, each with the whole gf_core and the back end in d_cosim, IREF on throughout:
   final      operating point with PD low (CLK low): v_final of taps 9..23.
@@ -51,6 +53,7 @@ segments against it on a short sleep).
 import argparse
 import os
 import subprocess
+from concurrent.futures import ThreadPoolExecutor
 import sys
 import time
 
@@ -325,10 +328,17 @@ def main():
     try:
         vf = parse_final(run("final", deck_final(hdr, net, 0.025), wd))
         worst_te, errors, worst_rdy, ran = 0.0, 0, None, []
-        for name, start, vd, code in CASES:
-            if a.cases and name not in a.cases:
-                continue
-            path, t_e1 = run_case(name, start, vd, hdr, net, wd, a)
+        jobs = [c for c in CASES if not a.cases or c[0] in a.cases]
+        # The cases are independent: all of them run at once (a fixed count, one ngspice process and one thread
+        # each), each in its own folder, since every run writes wake.txt and state.txt where it runs.
+        with ThreadPoolExecutor(max_workers=len(jobs)) as pool:
+            futures = {}
+            for name, start, vd, code in jobs:
+                cwd = os.path.join(wd, name)
+                os.makedirs(cwd, exist_ok=True)
+                futures[name] = pool.submit(run_case, name, start, vd, hdr, net, cwd, a)
+        for name, start, vd, code in jobs:
+            path, t_e1 = futures[name].result()
             te, ce, rn = judge(read_wrdata(path), vf, vdd, t_e1, code)
             print(f"{name}_tap_error_lsb = {te:.4f}")
             print(f"{name}_code_errors = {ce}")

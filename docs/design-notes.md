@@ -1,7 +1,7 @@
 # Gimlet-Flash design notes
 
 One entry per design failure (what was seen, the cause, the fix, the run) and per attempt at a limit. Runs are named
-by their command. "CI run" means `.ci/run` on a clean clone with an empty HOME at commit @COMMIT@ (both
+by their command. "CI run" means `.ci/run` on a clean clone with an empty HOME at commit 7eb00f0 (both
 configurations); "work run" means one `signoff sim signoff/CONFIG BENCH --corner C` on the work tree that became that
 commit; "probe" means a plain ngspice deck outside the sign-off tool, with the kit's corner libraries, whose figures
 are a designer's aid and judge no row.
@@ -25,7 +25,7 @@ are a designer's aid and judge no row.
   |---|---|---|---|
   | ramp | 3 | 225 cycles, 17 to 21 min | 60 min |
   | thresholds | 24 | 112 cycles (7 passes of 16), 5 to 8 min | 170 min |
-  | wake | 3, and 3 more for the fault ready_held_low | 3 cold runs of 35 cycles; warm: 3 cycles, 10 us of sleep at a 2 ns ceiling, a 35-cycle wake; 12 to 14 min | 85 min |
+  | wake | 3, and 3 more for the fault ready_held_low | 3 cold runs of 35 cycles; warm: 3 cycles, 10 us of sleep at a 2 ns ceiling, a 35-cycle wake; 12 to 14 min of CPU, about 5 min of wall time since its four cases run at once | 85 min |
   | sine | 3 | 160 cycles, 15 to 16 min | 46 min |
   | pdcur | 3, and 3 more for the fault mirror_switch_bypassed | 5 cycles and 1.5 us of sleep, 1 min | 6 min |
   | preamp | 24 | one .dc sweep of 841 points, 20 s | 7 min |
@@ -35,7 +35,20 @@ are a designer's aid and judge no row.
   About 420 CPU-minutes: a little under an hour on eight cores, with the ramp's and the sine's single runs (about 20
   minutes each) as the longest poles. The thresholds, at 40 % of it, are where a shorter CI would come from (fewer
   passes by a tighter start window), never from fewer rows, corners or seeds.
-- **CI wall time**: @CIWALL@
+- **What the model and the back end's flow will add** (not built; an estimate from the costs above): the `model` bench,
+  under a minute a run, 24 runs and 24 more for its fault, about 48 CPU-min; `model_ramp`, 2 seeds x 3 corners, each a
+  200-cycle ramp of the extracted core (about 18 min at 5.5 s a cycle) plus its block extraction, about 115 CPU-min;
+  the flow and the logic bench, one run each, a few minutes. That is about 590 CPU-min, some 75 minutes on eight
+  cores: past 60. What closes it, rows, corners and seeds kept: the thresholds' start window from the ladder's own
+  operating point (three passes of 16 instead of seven, about 100 CPU-min saved), and the ramp bench's 225 cycles
+  cut to the 200 that `model_ramp` uses (one ramp deck for both).
+- **CI wall time.** CI run at commit 7eb00f0: 3,780 s (63 min; 395 CPU-min), over the 60-minute bound: set-up,
+  build and tests about 4 min, `signoff/gf_slice.toml` 4.4 min (its spec check 262 s), the spec check of
+  `signoff/gimlet_flash.toml` 2,540 s (42 min, eight runs at once throughout: CPU-bound) and its faults 954 s. The
+  faults took 16 min because the fault ready_held_low reruns the wake bench at every corner, and the bench ran its
+  four cases one after another (14.7 min a corner: three cold cases of about 190 s and the warm chain of 28 + 77 +
+  198 s). Fix: the four cases run at once, each in its own folder (four ngspice processes of one thread each; work
+  run at tt: 4 min 16 s, the same figures to the last digit). CI run at commit @CI3COMMIT@: @CI3WALL@.
 
 ## First landing: failures and fixes
 
@@ -86,12 +99,15 @@ mismatch between tail and load currents. Attempts, each with its run:
    comparator 1's low pair) with gf_bias's VBN diode, replica and OTA tails at the same L and density; a replica of
    four preamp half-units in parallel; REF at 0.80 V at every corner and a cascoded servo OTA (next section). Result
    (work runs, 8 seeds): gain 3.82 to 3.95 / 4.38 to 4.50 / 3.09 to 3.31, common mode 0.752 to 0.834 / 0.742 to 0.823 /
-   0.756 to 0.831 V at tt / ss_cold / ff_hot. @LR7CI@
+   0.756 to 0.831 V at tt / ss_cold / ff_hot. CI run, extracted slice: gain 3.80 to 3.95 / 4.38 to 4.48 / 3.03 to 3.32, common mode 0.748 to 0.827 / 0.737 to
+   0.821 / 0.753 to 0.823 V. The extracted slice's wiring takes 0.06 off the least gain at ff_hot (3.03 against the
+   limit of 3): met, with the thinnest margin of any row.
 4. **Threshold bench at ss_cold** (work run, 8 seeds, the revised loads with 8/0.3 tails, then with 16/0.5 tails): all
    15 levels found in 7 passes at every seed (the review's seeds 2, 4, 5 and 7 had stopped), dnl 0.149 to 0.297 LSB,
    inl 0.165 to 0.352 LSB with the final circuit.
 5. **Sine at every corner** (work runs): SNDR 25.70 / 25.52 / 25.75 dB, ENOB 3.98 / 3.95 / 3.98 bits; codes off 6 / 6 / 2
-   of 128, all by one code (the review saw 114 of 128 off by up to 4 at ss_cold).
+   of 128, all by one code (the review saw 114 of 128 off by up to 4 at ss_cold). CI run, extracted slice: SNDR 25.02 /
+   24.86 / 25.26 dB, ENOB 3.86 / 3.84 / 3.90 bits, 17 / 15 / 22 codes off, all by one code.
 
 ## Threshold errors against the budget (CI run, threshold bench, 8 seeds a corner, extracted slice)
 
@@ -126,7 +142,8 @@ which are terminal-based.
    preamp tail's. Fix: REF from an rppd divider on a minimum-length PMOS diode foot, 0.797 to 0.801 V at every corner.
 5. **Power**: gf_bias takes 0.99 mW at tt (821 uA with IREF), over the architecture's 0.45 mW: the replica's four
    units (260 uA) buy the common-mode spread of LR7, and the x4 stage spends 150 uA that a 4:1 PMOS mirror would save.
-   The converter's analog power is 4.24 mW at tt (sine work run), inside the 6 mW row with the back end still to add.
+   The converter's analog power is 4.24 mW at tt on schematics (sine work run) and 4.48 mW with the extracted slice
+   (CI run), inside the 6 mW row with the back end still to add.
 6. In PD the IREF pin is high impedance (the mirror's input stack is open): in the wake bench's sleep it floated to
    1.47 to 1.49 V at tt, above VDD, fed by nothing but charge; on silicon the pad's protection clamps it.
 

@@ -3,7 +3,7 @@
 The project's own table of review findings: each finding of the plan's reviews (the design review of the plan, DR1
 to DR11; its second review, case 1; the review of the first landing, LR1 to LR7; the review of the drawn-slice and
 model issues, NR1 to NR5), the fix in this project, and the run that shows it. "CI run" is `.ci/run` on a clean clone
-with an empty HOME at commit @COMMIT@ (`signoff run signoff/gimlet_flash.toml` and `signoff run signoff/gf_slice.toml`;
+with an empty HOME at commit 7eb00f0 (`signoff run signoff/gimlet_flash.toml` and `signoff run signoff/gf_slice.toml`;
 reports in `build/signoff/gimlet_flash/report.json` and `build/signoff/gf_slice/report.json`). "Work run" is a
 `signoff sim` of one bench on the work tree that became that commit.
 
@@ -11,13 +11,13 @@ reports in `build/signoff/gimlet_flash/report.json` and `build/signoff/gf_slice/
 
 | id | finding (short) | fix | run that shows it | result |
 |---|---|---|---|---|
-| LR7 | comparators lose their threshold at ss_cold under mismatch: "triode" PMOS loads saturated, output common mode floating on tail-to-load current mismatch | gf_preamp's loads are an rppd (0.5 x 29 um) in parallel with a saturated PMOS current source on VBP; the resistor sets the output impedance and never saturates. Tails 16/0.5 (4x the area). gf_bias: replica of four preamp half-units, REF 0.80 V at every corner from an rppd divider on a PMOS diode foot, cascoded servo OTA (ROUT - REF within 3 mV). Attempts in `docs/design-notes.md` | preamp bench, all fifteen preamps at their own thresholds, 8 seeds x 3 corners (rows preamp_gain, preamp_cm_low, preamp_cm_high); threshold bench at ss_cold; sine at every corner (row enob_tran) | @LR7@ |
-| LR1 | wake_taps had no figure: the warm case had no TMAX | every long transient has its TMAX; the warm case runs as three chained runs (3 cycles at 50 ps, 10 us of sleep with the clock stopped at 2 ns, the wake at 50 ps); `tap_error_lsb` is the worst of the warm and the three cold cases | cold_c8 at tt with a 20 ps and a 50 ps ceiling (outside signoff, the tt header): 0.0057 LSB both, READY 92.095 / 92.096 ns, 91 s / 73 s; CI run, wake at every corner | @LR1@ |
-| LR2 | stability and start-up not shown | benches `servo_loop` (Middlebrook loop gain at VLB, two load states, the fifteen preamps as load) and `bias_start` (cold and warm wake of gf_bias), and the preamp bench, as the project's `[[spec]]` rows at every corner: servo_pm >= 60 degrees, bias_vbn_settle and bias_vbp_settle <= 20 ns, preamp_gain >= 3, 0.7 V <= output common mode <= 0.9 V | CI run | @LR2@ |
-| LR3 | dnl and inl had no figure | `benches/thresholds.py` is the `thresholds` command bench (bare names), 3 corners x 8 seeds, kit resistor and MOS mismatch | CI run | @LR3@ |
+| LR7 | comparators lose their threshold at ss_cold under mismatch: "triode" PMOS loads saturated, output common mode floating on tail-to-load current mismatch | gf_preamp's loads are an rppd (0.5 x 29 um) in parallel with a saturated PMOS current source on VBP; the resistor sets the output impedance and never saturates. Tails 16/0.5 (4x the area). gf_bias: replica of four preamp half-units, REF 0.80 V at every corner from an rppd divider on a PMOS diode foot, cascoded servo OTA (ROUT - REF within 3 mV). Attempts in `docs/design-notes.md` | preamp bench, all fifteen preamps at their own thresholds, 8 seeds x 3 corners (rows preamp_gain, preamp_cm_low, preamp_cm_high); threshold bench at ss_cold; sine at every corner (row enob_tran) | fixed: preamp_gain 3.03 (ff_hot sample 6) to 4.48, output common mode 0.737 V (ss_cold sample 6) to 0.827 V (tt sample 3) over 24 runs; at ss_cold all 8 seeds give fifteen single thresholds (dnl 0.146 to 0.322 LSB, inl 0.088 to 0.252 LSB); enob_tran 3.84 (ss_cold), 3.86 (tt), 3.90 (ff_hot); CI run, extracted slice. The gain margin at ff_hot is thin (0.03) |
+| LR1 | wake_taps had no figure: the warm case had no TMAX | every long transient has its TMAX; the warm case runs as three chained runs (3 cycles at 50 ps, 10 us of sleep with the clock stopped at 2 ns, the wake at 50 ps); `tap_error_lsb` is the worst of the warm and the three cold cases | cold_c8 at tt with a 20 ps and a 50 ps ceiling (outside signoff, the tt header): 0.0057 LSB both, READY 92.095 / 92.096 ns, 91 s / 73 s; CI run, wake at every corner | met: tap_error_lsb 0.0061 / 0.0058 / 0.0093 LSB (tt / ss_cold / ff_hot; worst of warm and cold), 0 code errors, READY 92.09 to 92.10 ns after PD at every corner (CI run, extracted slice) |
+| LR2 | stability and start-up not shown | benches `servo_loop` (Middlebrook loop gain at VLB, two load states, the fifteen preamps as load) and `bias_start` (cold and warm wake of gf_bias), and the preamp bench, as the project's `[[spec]]` rows at every corner: servo_pm >= 60 degrees, bias_vbn_settle and bias_vbp_settle <= 20 ns, preamp_gain >= 3, 0.7 V <= output common mode <= 0.9 V | CI run | met: servo_pm 75.8 / 76.7 / 74.7 degrees, VBN settles in 6.4 / 6.4 / 7.1 ns and VBP in 12.5 / 14.9 / 11.8 ns (tt / ss_cold / ff_hot, schematic); preamp rows as LR7 (CI run) |
+| LR3 | dnl and inl had no figure | `benches/thresholds.py` is the `thresholds` command bench (bare names), 3 corners x 8 seeds, kit resistor and MOS mismatch | CI run | met: dnl 0.132 to 0.327 LSB (worst tt sample 5), inl 0.079 to 0.272 LSB (worst ff_hot sample 6), 24 runs, extracted slice (CI run) |
 | LR4 | no README | README with block diagram and results table | `README.md` | written |
 | LR5 | role words and foreign issue numbers in project files | `signoff/pending` and `docs/` rewritten in the project's terms | reading `signoff/pending`, `docs/` | done |
-| LR6 | CI time and t_c not in the design notes | `docs/design-notes.md`, section "CI cost" | CI run | @LR6@ |
+| LR6 | CI time and t_c not in the design notes | `docs/design-notes.md`, section "CI cost" | CI run | written: t_c 5.5 s a cycle on the extracted core; CI wall time in the same section |
 
 ## Review of the drawn-slice and model issues (NR1 to NR5)
 
@@ -25,9 +25,9 @@ reports in `build/signoff/gimlet_flash/report.json` and `build/signoff/gf_slice/
 |---|---|---|---|
 | NR1 | the model's circuit slip must lie outside the slice and aim at enob | not built: the model is not built yet (`signoff/pending`: fault_model_circuit) | open |
 | NR2 | goals never run a bench | the stability, start-up and preamp figures are `[[spec]]` rows of `signoff/gimlet_flash.toml` | see LR2 |
-| NR3 | CI time never added up | budget of cycles and runs per bench and fault, and t_c on the extracted core, in `docs/design-notes.md` ("CI cost") | @NR3@ |
-| NR4 | a slice bench printing only decision_errors shows no mismatch | `benches/slice.sp` also prints, per judged slice, the preamp's differential output at the sampling edge (pa_out_k_mv, which mismatch moves), its step for a 1 LSB input step (pa_step_k_mv) and CLKI-to-Q (tcq_k_ps); no seed in the deck | @NR4@ |
-| NR5 | the report cannot say "extracted" while undrawn cells are in a bench | the view is named "extracted slice (bias, clock buffer and ladder ends schematic)"; the report's note lists only gf_bias, gf_clkbuf and gf_ladder_end as schematics | @NR5@ |
+| NR3 | CI time never added up | budget of cycles and runs per bench and fault, and t_c on the extracted core, in `docs/design-notes.md` ("CI cost") | written; the model's and the flow's share is estimated there, about 75 minutes on eight cores before the thresholds are shortened |
+| NR4 | a slice bench printing only decision_errors shows no mismatch | `benches/slice.sp` also prints, per judged slice, the preamp's differential output at the sampling edge (pa_out_k_mv, which mismatch moves), its step for a 1 LSB input step (pa_step_k_mv) and CLKI-to-Q (tcq_k_ps); no seed in the deck | the 24 runs print different figures: comparator 8's pa_out_8_mv -27.8 to +27.4 mV, pa_step_8_mv 218 to 235 mV at ss_cold and 169 to 175 mV at ff_hot, tcq_8_ps 593 to 617 ps at ss_cold; 0 decision errors in all 24 (CI run, `signoff/gf_slice.toml`) |
+| NR5 | the report cannot say "extracted" while undrawn cells are in a bench | the view is named "extracted slice (bias, clock buffer and ladder ends schematic)"; the report's note lists only gf_bias, gf_clkbuf and gf_ladder_end as schematics | the report's notes name only gf_bias, gf_clkbuf and gf_ladder_end as simulated from the SPICE netlist (CI run); the tool still labels the rows "on the schematic", so the README's table names the view |
 
 ## Design review of the plan (DR1 to DR11)
 
@@ -37,13 +37,13 @@ reports in `build/signoff/gimlet_flash/report.json` and `build/signoff/gf_slice/
 | DR2 | pairing INP/RP and INN/RN; W L >= 3.8 um^2 | `ip/gf_preamp.spice`; threshold bench over 8 seeds a corner | see LR3 |
 | DR3 | ladder wake rule R x C / 5.75 | wake bench, cold cases (every tap capacitor at 0 V) at every corner | see LR1 |
 | DR4 | bias wake: IREF >= 40 uA and a x4 stage | `bias_start` (cold and warm wake) at every corner | see LR2 |
-| DR5 | PD leakage: stacked minimum-length switches, no long NMOS off in PD | pdcur at every corner, IREF on through sleep | @DR5@ |
-| DR6 | wake_decode must not pass when READY never rises | wake bench counts each missing conversion; planted fault `ready_held_low` | @DR6@ |
+| DR5 | PD leakage: stacked minimum-length switches, no long NMOS off in PD | pdcur at every corner, IREF on through sleep | met: 0.055 / 0.037 / 0.646 uA (tt / ss_cold / ff_hot) against 5 uA, and the stretch bar of 1 uA; the fault mirror_switch_bypassed is caught (CI run) |
+| DR6 | wake_decode must not pass when READY never rises | wake bench counts each missing conversion; planted fault `ready_held_low` | met: 0 code errors at every corner; the fault ready_held_low is caught (CI run) |
 | DR7 | taps judged at READY and at the first flagged sampling edge; PD 50 ps before an edge | wake bench | READY 92.1 ns after PD at every corner (CI run); the logic bench's PD-phase sweep is not built (`signoff/pending`: ready_clocks) |
 | DR8 | model_match must compose T_k from block parameters | the model | not built (`signoff/pending`: model_match) |
-| DR9 | slope-dependent delay; sine >= 160 cycles, 128 conversions after READY | `benches/sine.sp` (160 cycles, samples 22 to 149); the sine's post step also finds the comparators' sampling delay | @DR9@; the model's SNDR beside it is not built |
+| DR9 | slope-dependent delay; sine >= 160 cycles, 128 conversions after READY | `benches/sine.sp` (160 cycles, samples 22 to 149); the sine's post step also finds the comparators' sampling delay | enob_tran 3.86 / 3.84 / 3.90 bits (SNDR 25.02 / 24.86 / 25.26 dB), best-fit sampling delay -4 / +122 / -66 ps from the clock pin's sampling edge, at most 1 code off on 15 to 22 of 128 conversions (CI run, extracted slice); the model's SNDR beside it is not built |
 | DR10 | measure t_c before fixing bench lengths | `docs/design-notes.md`, "CI cost" | see LR6 |
-| DR11 | three issues; faults with their parts | circuit and back-end faults (first landing), layout fault `quad_dummy_via_missing` (drawn slice, caught by lvs) | @DR11@ |
+| DR11 | three issues; faults with their parts | circuit and back-end faults (first landing), layout fault `quad_dummy_via_missing` (drawn slice, caught by lvs) | all three faults caught (CI run) |
 
 ## Second review of the plan
 
