@@ -124,9 +124,12 @@ def deck_final(hdr, net, vd):
 
 
 def ic_lines(state):
-    """.ic lines (a few nodes a line) for a dict node -> volts."""
+    """.ic lines (a few nodes a line) for a dict node -> volts, after an .options line that selects the
+    Sparse 1.3 solver for this deck: KLU (the configuration's solver) cannot place an .ic on a node that
+    has no matrix element of its own ("KLU mode cannot create a new element") and the run aborts."""
     items = [f"v({n})={v:.9g}" for n, v in sorted(state.items())]
-    return [".ic " + " ".join(items[i:i + 8]) for i in range(0, len(items), 8)]
+    return (["* every node restored: Sparse 1.3, not KLU (see ic_lines in benches/wake.py)", ".options sparse"]
+            + [".ic " + " ".join(items[i:i + 8]) for i in range(0, len(items), 8)])
 
 
 def deck_wake(hdr, net, vd, title, ic, tmax, t_stop=None):

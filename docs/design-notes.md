@@ -48,7 +48,19 @@ are a designer's aid and judge no row.
   faults took 16 min because the fault ready_held_low reruns the wake bench at every corner, and the bench ran its
   four cases one after another (14.7 min a corner: three cold cases of about 190 s and the warm chain of 28 + 77 +
   198 s). Fix: the four cases run at once, each in its own folder (four ngspice processes of one thread each; work
-  run at tt: 4 min 16 s, the same figures to the last digit). CI run at commit @CI3COMMIT@: @CI3WALL@.
+  run at tt: 4 min 16 s, the same figures to the last digit). CI run at commit f97cf48 (that
+  fix alone): 4,315 s (72 min; 485 CPU-min), worse. Its faults took about 8 min (two check runs outside CI ran
+  beside them), but its spec check 3,457 s: every run is slower when more run at once (a threshold pass of 16 cycles
+  takes 39 s alone and about 70 s among eight ngspice runs), the wake's extra processes added to that, and the sine,
+  which the tool starts after the thresholds and the wake, ran its 16 minutes last, nearly alone.
+- **Solver.** KLU in place of Sparse 1.3 (`[spice] options = "method=gear klu"` in both configurations): the same
+  threshold pass of the extracted core in 26.3 s against 39.1 s, its 256 measures equal to 1e-10 V; the threshold
+  bench at tt, seed 1 (outside signoff, the CI run's header and cells with `klu` added): the same fifteen levels to
+  the last digit, dnl 0.1426 LSB in both. A larger step ceiling buys nothing: the same pass with TMAX 100 ps took
+  41.9 s (the local-error control sets the steps), and at 200 ps levels moved by up to 0.4 mV. KLU cannot place an
+  `.ic` on a node with no matrix element of its own ("KLU mode cannot create a new element"; the warm sleep segment
+  aborted), so the wake bench's two decks that restore every node select Sparse 1.3 themselves. CI run at commit
+  @CI4COMMIT@: @CI4WALL@.
 
 ## First landing: failures and fixes
 
