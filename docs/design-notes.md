@@ -1,8 +1,8 @@
 # Gimlet-Flash design notes
 
 One entry per design failure (what was seen, the cause, the fix, the run) and per attempt at a limit. Runs are named
-by their command. "CI run" means `.ci/run` on a clean clone with an empty HOME at commit 7eb00f0 (both
-configurations); "work run" means one `signoff sim signoff/CONFIG BENCH --corner C` on the work tree that became that
+by their command. "CI run" means `.ci/run` on a clean clone with an empty HOME at commit 8589e5a (both
+configurations; the run at 7eb00f0, before the solver change, gave the same figures); "work run" means one `signoff sim signoff/CONFIG BENCH --corner C` on the work tree that became that
 commit; "probe" means a plain ngspice deck outside the sign-off tool, with the kit's corner libraries, whose figures
 are a designer's aid and judge no row.
 
@@ -60,7 +60,10 @@ are a designer's aid and judge no row.
   41.9 s (the local-error control sets the steps), and at 200 ps levels moved by up to 0.4 mV. KLU cannot place an
   `.ic` on a node with no matrix element of its own ("KLU mode cannot create a new element"; the warm sleep segment
   aborted), so the wake bench's two decks that restore every node select Sparse 1.3 themselves. CI run at commit
-  @CI4COMMIT@: @CI4WALL@.
+  8589e5a: 3,251 s (54 min; 375 CPU-min), inside 60: set-up, build and tests about 4 min, `signoff/gf_slice.toml`
+  its spec check 248 s, the spec check of `signoff/gimlet_flash.toml` 2,486 s (the ramp 16.5 min a corner against
+  21 to 23), its faults 490 s. Every figure of both configurations equals that of the CI run at 7eb00f0 except
+  pd_current in its sixth digit. What the model and the flow add (above) must still be paid for.
 
 ## First landing: failures and fixes
 

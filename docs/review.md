@@ -3,7 +3,7 @@
 The project's own table of review findings: each finding of the plan's reviews (the design review of the plan, DR1
 to DR11; its second review, case 1; the review of the first landing, LR1 to LR7; the review of the drawn-slice and
 model issues, NR1 to NR5), the fix in this project, and the run that shows it. "CI run" is `.ci/run` on a clean clone
-with an empty HOME at commit 7eb00f0 (`signoff run signoff/gimlet_flash.toml` and `signoff run signoff/gf_slice.toml`;
+with an empty HOME at commit 8589e5a (`signoff run signoff/gimlet_flash.toml` and `signoff run signoff/gf_slice.toml`;
 reports in `build/signoff/gimlet_flash/report.json` and `build/signoff/gf_slice/report.json`). "Work run" is a
 `signoff sim` of one bench on the work tree that became that commit.
 
