@@ -7,7 +7,8 @@ files), and each configuration's build/signoff/NAME/spec/values.csv left by `sig
 between the README's "results table" markers. For each row: its limit, its worst value with corner and seed, the
 margin to the limit, the range over all runs, and the view it was simulated on. Rows with no value are written
 as "not measured". The view is the project's name for what the bench simulates: the sign-off tool labels every
-row "schematic" while any block of its bench is undrawn, so the view is taken from the benches' netlists here.
+row "schematic" while any block of its bench is undrawn, so the view comes from the table VIEWS below, written by
+hand from what each bench includes; a bench added to a configuration needs its entry there (else "schematic").
 """
 import csv
 import pathlib
