@@ -5,14 +5,17 @@
 #   make tables   the gm/ID and latch-delay sizing tables (sizing/tables, generated)
 #   make backend  the Verilated back end for ngspice d_cosim (build/rtl/gf_backend_cosim.so)
 #   make layout   the drawn slice build/layout/gf_slice.gds and its plot (layout/layout.mk; signoff/gf_slice.toml checks it)
+#   make flow     the back end through the stock OpenROAD flow, its slow/fast STA and typical power (flow/flow.mk)
 #   make signoff  the whole sign-off run (signoff run signoff/gimlet_flash.toml)
 #   make results COMMIT=abc1234   the README's results table from both configurations' spec/values.csv
 PYTHON ?= python3
+.DEFAULT_GOAL := all
 CONFIG := signoff/gimlet_flash.toml
 RAMP_DIR := build/signoff/gimlet_flash.sim.ramp/spec/ramp/tt
 
 include rtl/build.mk
 include layout/layout.mk
+include flow/flow.mk
 
 .PHONY: all ramp test tables signoff results
 all: build/ramp_tt.png

@@ -7,8 +7,9 @@
 * from edge 22 to edge 150); by the post step (python3 -m measure.conversions sine): sndr_db and enob_tran_bits
 * (transistors, 128 points), and the codes against the ideal quantiser of Vd at each sampling edge: code_off (of
 * 128), code_off_max (largest |code - ideal|), code_off_toward_previous (of those off, how many moved toward the
-* previous conversion's code). total_power_mw adds the back end's OpenROAD power report, which is not built yet:
-* it is not printed, and the power row stays on signoff/pending.
+* previous conversion's code); at tt, backend_power_mw and total_power_mw = analog_power_mw + backend_power_mw,
+* the routed back end's OpenROAD power at typical and 250 MHz (build/flow/reports/power_typ.txt, made by `make flow`;
+* the post step fails without it).
 .param iref = 50u
 .param tclk0 = 1.025n
 .param tpdf = {tclk0 + 4n - 50p}

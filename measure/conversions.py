@@ -18,7 +18,12 @@ CLI (a bench's post step; files are read from $SIGNOFF_DIR or --dir):
         conversions -> codes_seen, t1..t15, DNL, INL, offset, gain error
     python3 -m measure.conversions sine    sine.txt: the 128 valid conversions
         from --skip on -> sndr_db, enob_tran_bits (transistors), code_off_at_edge,
-        sampling_delay_ps, code_off, code_off_max, code_off_toward_previous
+        sampling_delay_ps, code_off, code_off_max, code_off_toward_previous;
+        at tt (or with no $SIGNOFF_CORNER) also backend_power_mw and
+        total_power_mw = analog_power_mw (the deck's, from run.log) +
+        backend_power_mw (the routed back end's OpenROAD report at typical,
+        build/flow/reports/power_typ.txt, made by `make flow`); a missing,
+        unparsed or stale report is an error (exit 2), never a total without it
 Figures are printed with bare names (signoff adds the bench's name).
 A record with fewer valid conversions than asked prints the figures it can
 (codes_seen counts what there is) and exits 2: a short record is never a pass.
@@ -131,6 +136,45 @@ def sampling_delay(t, vd, t_sample, codes, lo=-200e-12, hi=500e-12, step=2e-12):
     return best[1], best[2]
 
 
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+BACKEND_POWER = os.path.join(ROOT, "build", "flow", "reports", "power_typ.txt")
+BACKEND_RTL = os.path.join(ROOT, "rtl", "gf_backend.sv")
+
+
+def read_figure(path, name):
+    """The number on the last ``name = number`` line of a text file (a deck's log, a flow report)."""
+    try:
+        with open(path) as f:
+            lines = f.read().splitlines()
+    except OSError as e:
+        raise MeasureError(f"{name}: cannot read {path} ({e.strerror})") from None
+    value = None
+    for line in lines:
+        key, eq, rest = line.partition("=")
+        if eq and key.strip() == name:
+            value = rest.strip()
+    if value is None:
+        raise MeasureError(f"{name}: no '{name} = ...' line in {path}")
+    try:
+        return as_scalar(value, name)
+    except MeasureError:
+        raise MeasureError(f"{name}: {value!r} in {path} is not a number") from None
+
+
+def total_power(run_log, backend_report=BACKEND_POWER, rtl=BACKEND_RTL):
+    """(analog, backend, total) in mW: the deck's analog_power_mw from its run log plus the back end's
+    backend_power_mw from the flow's power report, which must not be older than the back end's RTL."""
+    analog = read_figure(run_log, "analog_power_mw")
+    if not os.path.isfile(backend_report):
+        raise MeasureError(f"backend_power_mw: no report {backend_report} (run `make flow`)")
+    if rtl is not None and os.path.getmtime(backend_report) < os.path.getmtime(rtl):
+        raise MeasureError(f"backend_power_mw: {backend_report} is older than {rtl} (run `make flow`)")
+    backend = read_figure(backend_report, "backend_power_mw")
+    if backend <= 0:
+        raise MeasureError(f"backend_power_mw: {backend} mW in {backend_report} is not a power")
+    return analog, backend, analog + backend
+
+
 def _load(path, vdd, with_wave=False):
     d = read_wrdata(path)
     need = ["v(clk)", "v(inp)", "v(inn)", "v(d3)", "v(d2)", "v(d1)", "v(d0)", "v(ready)"]
@@ -158,6 +202,8 @@ def main(argv=None):
     p.add_argument("--vdd", type=float, default=None,
                    help="default: $SIGNOFF_VDD")
     p.add_argument("--skip", type=int, default=0, help="valid conversions to skip first")
+    p.add_argument("--backend-power", default=BACKEND_POWER,
+                   help="the back end's power report (sine; default: build/flow/reports/power_typ.txt)")
     a = p.parse_args(argv)
     vdd = a.vdd if a.vdd is not None else os.environ.get("SIGNOFF_VDD")
     if vdd is None:
@@ -209,6 +255,11 @@ def main(argv=None):
                 print(f"sine: {x['off']} of {idx.size} codes differ from the ideal quantiser of Vd {what} "
                       f"(code - ideal {hist}); {x['toward_previous']} of them toward the previous "
                       f"conversion's code", file=sys.stderr)
+            # The power row (tt only): the deck's analog power plus the routed back end's at typical.
+            if os.environ.get("SIGNOFF_CORNER", "tt") == "tt":
+                _, backend, total = total_power(os.path.join(a.dir, "run.log"), a.backend_power)
+                print(f"backend_power_mw = {backend:.4f}")
+                print(f"total_power_mw = {total:.4f}")
     except (MeasureError, OSError) as e:
         print(f"error: {e}", file=sys.stderr)
         return 2

@@ -129,3 +129,82 @@ def test_sampling_delay_refuses_short_record():
     t = np.arange(0.0, 10e-9, 1e-12)
     with pytest.raises(MeasureError):
         sampling_delay(t, np.zeros_like(t), [9.9e-9], [8])
+
+
+# ---- the power row: the deck's analog power plus the routed back end's (measure.conversions.total_power)
+
+def power_files(tmp_path, analog="4.48055", backend="1.1066", report=True):
+    log = tmp_path / "run.log"
+    log.write_text(f"Note: some ngspice output\nanalog_power_mw = {analog}\n")
+    rpt = tmp_path / "power_typ.txt"
+    if report:
+        rpt.write_text(f"# gf_backend power at typical\nbackend_power_mw = {backend}\ninternal_mw = 0.75\n")
+    return log, rpt
+
+
+def test_total_power_is_the_sum(tmp_path):
+    from measure.conversions import total_power
+    log, rpt = power_files(tmp_path)
+    analog, backend, total = total_power(log, rpt, rtl=None)
+    assert analog == pytest.approx(4.48055) and backend == pytest.approx(1.1066)
+    assert total == pytest.approx(5.58715)
+
+
+def test_total_power_refuses_a_missing_report(tmp_path):
+    from measure.conversions import total_power
+    log, rpt = power_files(tmp_path, report=False)
+    with pytest.raises(MeasureError, match="make flow"):
+        total_power(log, rpt, rtl=None)
+
+
+@pytest.mark.parametrize("backend", ["", "nan", "1.1 mW", "-0.2"])
+def test_total_power_refuses_an_unparsed_report(tmp_path, backend):
+    from measure.conversions import total_power
+    log, rpt = power_files(tmp_path, backend=backend)
+    with pytest.raises(MeasureError, match="backend_power_mw"):
+        total_power(log, rpt, rtl=None)
+
+
+def test_total_power_refuses_a_report_older_than_the_rtl(tmp_path):
+    import os
+    from measure.conversions import total_power
+    log, rpt = power_files(tmp_path)
+    rtl = tmp_path / "gf_backend.sv"
+    rtl.write_text("module gf_backend; endmodule\n")
+    os.utime(rpt, (1e9, 1e9))
+    with pytest.raises(MeasureError, match="older"):
+        total_power(log, rpt, rtl=rtl)
+
+
+def test_total_power_needs_the_decks_analog_power(tmp_path):
+    from measure.conversions import total_power
+    log, rpt = power_files(tmp_path)
+    log.write_text("no power here\n")
+    with pytest.raises(MeasureError, match="analog_power_mw"):
+        total_power(log, rpt, rtl=None)
+
+
+def test_sine_post_fails_without_the_report(tmp_path, monkeypatch, capsys):
+    """The post step on a sine record: with the report it prints the total, without it it exits 2 and
+    prints no total."""
+    from measure.conversions import main
+    fs, fin, amp = 250e6, 63 / 128 * 250e6, 0.3776
+    ts = 1e-9 + np.arange(132) / fs
+    vd = amp * np.sin(2 * np.pi * fin * ts + 0.3)
+    t, clk, bits, ready = clocked_record(quantise(vd).tolist(), ready_from=0)
+    vdw = np.interp(t, ts, vd)
+    cols = np.column_stack([t, clk, 0.8 + vdw / 2, 0.8 - vdw / 2] + bits + [ready])
+    with open(tmp_path / "sine.txt", "w") as f:
+        f.write(" ".join(["time", "v(clk)", "v(inp)", "v(inn)", "v(d3)", "v(d2)", "v(d1)", "v(d0)",
+                          "v(ready)"]) + "\n")
+        np.savetxt(f, cols)
+    log, rpt = power_files(tmp_path)
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+    args = ["sine", "--dir", str(tmp_path), "--vdd", "1.2"]
+    assert main(args + ["--backend-power", str(rpt)]) == 0
+    out = capsys.readouterr().out
+    assert "total_power_mw = 5.5872" in out and "backend_power_mw = 1.1066" in out
+    rpt.unlink()
+    assert main(args + ["--backend-power", str(rpt)]) == 2
+    captured = capsys.readouterr()
+    assert "total_power_mw" not in captured.out and "make flow" in captured.err
