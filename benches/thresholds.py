@@ -8,15 +8,21 @@ Method (DR10): each pass is one ngspice transient (benches/thresholds_pass.sp) t
 operating point with PD and CLK low, runs a warm-up cycle and then one cycle per comparator still being
 searched, cycle j holding Vd at that comparator's current estimate. In every cycle all fifteen outputs are
 read, and each reading bounds its comparator: Tk low at Vd means T_k >= Vd (lower bound L_k), Tk high means
-T_k < Vd (upper bound U_k). Each comparator starts in the window ideal T_k +- 25 mV (0.5 LSB), so seven
-passes of 16 cycles halve 50 mV to 0.39 mV. A window edge is a guess, not a bound: a comparator whose
-proven bracket is not yet 0.5 mV wide after that (its level at or beyond an edge) gets short further
-passes, which test the edge and, once the level is proven outside, widen the window by 1 LSB at a time.
-T_k is the middle of its final bracket, within 0.25 mV.
+T_k < Vd (upper bound U_k). Each comparator starts in a window of +- 3 mV about its level as the behavioural
+model predicts it from block simulations of the same netlist and seed (model/blocks.py, predict_levels: the
+core's preamplifier zero crossings from an operating point and a .dc sweep with CLK low, plus each latch's offset
+from a copy of its slice outside the core), so four passes of 16 cycles halve 6 mV to 0.375 mV. A window
+edge is a guess, not a bound: a comparator whose proven bracket is not yet 0.5 mV wide after that (its level
+at or beyond an edge) gets short further passes, which test the edge and, once the level is proven outside,
+widen the window by 6 mV at a time. T_k is the middle of its final bracket, within 0.25 mV: the prediction only
+places the search, every level is proven by readings on both sides of it. With --ideal-window the search
+starts as it did before the model existed, at ideal T_k +- 25 mV with seven main passes (a check of the
+prediction's effect: the same levels within the 0.5 mV resolution).
 
 Prints (bare names; signoff adds the bench's name) t1 .. t15 (V), e1_mv .. e15_mv (T_k minus the ideal (k - 8) x 50 mV,
 in mV), dnl_max_lsb, inl_max_lsb, offset_lsb, gain_error_pct (measure.ramp.dnl_inl),
-out_of_window (comparators whose level lies outside ideal +- 0.5 LSB), passes and cycles (cost).
+out_of_window (comparators whose level lies outside the start window), predict_err_max_mv (largest |T_k -
+predicted T_k|), passes and cycles (cost).
 Exits non-zero when an ngspice run fails, a reading is missing or unparsed, or a level is not found.
 
 Environment (the sign-off tool's): SIGNOFF_DIR (work there), SIGNOFF_HEADER and SIGNOFF_NETLIST (each a file
@@ -35,12 +41,16 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from measure import MeasureError  # noqa: E402
 from measure.ramp import dnl_inl, ideal_transitions  # noqa: E402
+from model.blocks import corner_env, predict_levels  # noqa: E402
+from model.extract import ExtractError  # noqa: E402
 
 N = 15                  # comparators
 LSB = 0.05              # V (architecture.md, section 1)
-HALF_WINDOW = 0.5 * LSB  # start window ideal +- 0.5 LSB
+HALF_WINDOW = 3e-3      # start window: the model's level +- 3 mV (its error against this bench: about 2 mV at most)
 RES = 0.5e-3            # a level is found when its proven bracket is at most this wide (0.01 LSB)
-MAIN_PASSES = 7         # 50 mV / 2^7 = 0.39 mV
+MAIN_PASSES = 4         # 6 mV / 2^4 = 0.375 mV
+WIDEN = 2 * HALF_WINDOW  # a window edge beyond which the level is proven moves out by this
+IDEAL_HALF_WINDOW, IDEAL_MAIN_PASSES = 0.5 * LSB, 7   # --ideal-window: ideal T_k +- 25 mV, 50 mV / 2^7 = 0.39 mV
 MAX_PASSES = 24         # main passes plus the short passes of levels found at or beyond a window edge
 VD_LIMIT = 0.8          # no level is sought beyond +-0.8 V (twice full scale)
 TOLERATED = 1e-3        # a reading that contradicts a proven bound by at most this is noted and dropped
@@ -159,12 +169,14 @@ def run_pass(workdir, npass, vds, header, netlist, vdd):
 class Search:
     """Bounds and window of each comparator; L_k <= T_k < U_k once proven."""
 
-    def __init__(self):
+    def __init__(self, centre=None, half_window=HALF_WINDOW, widen=WIDEN):
         self.ideal = ideal_transitions(4, LSB)
+        self.centre = list(centre) if centre is not None else list(self.ideal)
+        self.half, self.widen = half_window, widen
         self.lo = [-math.inf] * N       # proven lower bounds (Tk low there)
         self.hi = [math.inf] * N        # proven upper bounds (Tk high there)
-        self.wlo = [t - HALF_WINDOW for t in self.ideal]   # window edges (guesses)
-        self.whi = [t + HALF_WINDOW for t in self.ideal]
+        self.wlo = [t - half_window for t in self.centre]   # window edges (guesses)
+        self.whi = [t + half_window for t in self.centre]
         self.elo = [0.0] * N            # pin Vd minus set Vd at the readings that set lo and hi
         self.ehi = [0.0] * N
         self.dropped = 0
@@ -201,12 +213,12 @@ class Search:
     def next_test(self, k):
         """Next Vd for comparator k: the middle of its bracket, where a window edge stands in for a bound
         not yet proven; an edge is tested itself once the bracket against it is narrow; an edge beyond
-        which the level is proven moves out by 1 LSB."""
+        which the level is proven moves out by self.widen."""
         lo, hi = self.lo[k], self.hi[k]
         if hi <= self.wlo[k]:
-            self.wlo[k] = hi - LSB
+            self.wlo[k] = hi - self.widen
         if lo >= self.whi[k]:
-            self.whi[k] = lo + LSB
+            self.whi[k] = lo + self.widen
         a = max(lo, self.wlo[k])
         b = min(hi, self.whi[k])
         if b - a <= RES:
@@ -296,7 +308,18 @@ def main():
     corner = os.environ.get("SIGNOFF_CORNER", "?")
     seed = os.environ.get("SIGNOFF_SEED", "?")
 
-    s = Search()
+    ideal_window = "--ideal-window" in sys.argv[1:]
+    if ideal_window:
+        s = Search(None, IDEAL_HALF_WINDOW, LSB)
+        main_passes = IDEAL_MAIN_PASSES
+        predicted = None
+    else:
+        try:
+            predicted = predict_levels(str(ROOT), corner_env(), who="thresholds")
+        except (ExtractError, ValueError) as e:
+            raise BenchError(f"the start window's prediction failed: {e}")
+        s = Search(predicted)
+        main_passes = MAIN_PASSES
     npass = 0
     ncycles = 0
     while True:
@@ -308,7 +331,7 @@ def main():
         npass += 1
         tests = [(s.next_test(k), k) for k in todo]
         vds = [v for v, _ in tests]
-        if npass > MAIN_PASSES:
+        if npass > main_passes:
             # short pass: each test preceded by a cycle 1 LSB below, as in the staircase of the main passes
             vds = []
             for v, _ in sorted(tests):
@@ -337,7 +360,7 @@ def main():
         lin = dnl_inl(t, LSB, 4)
     except MeasureError as e:
         raise BenchError(f"levels {['%.5f' % x for x in t]}: {e}")
-    oow = sum(1 for k in range(N) if abs(t[k] - s.ideal[k]) > HALF_WINDOW)
+    oow = sum(1 for k in range(N) if abs(t[k] - s.centre[k]) > s.half)
     for k in range(N):
         print(f"t{k + 1} = {t[k]:.6f}")
     # each comparator's threshold error against the ideal level (k - 8) x 50 mV, in mV: ladder and comparator together
@@ -348,6 +371,8 @@ def main():
     print(f"offset_lsb = {lin.offset_lsb:.4f}")
     print(f"gain_error_pct = {lin.gain_error_pct:.4f}")
     print(f"out_of_window = {oow}")
+    if predicted is not None:
+        print(f"predict_err_max_mv = {max(abs(t[k] - predicted[k]) for k in range(N)) * 1e3:.3f}")
     print(f"passes = {npass}")
     print(f"cycles = {ncycles}")
     print(f"thresholds: corner {corner}, seed {seed}: {npass} passes, {ncycles} cycles, "

@@ -55,30 +55,71 @@ def include_file(value, workdir, name):
     return p
 
 
-def extract(root, env, who="model"):
-    """All three block runs in env['dir']; returns (Params, info) where info holds what the bench prints besides."""
+def _core_op(root, env, who, transients):
     wd = os.path.abspath(env["dir"])
     os.makedirs(wd, exist_ok=True)
     header = include_file(env["header"], wd, "model_header.inc")
     netlist = include_file(env["netlist"], wd, "model_netlist.inc")
     with open(netlist) as f:
         devs = decks.slice_devices(f.read())
-    vdd = env["vdd"]
-    wiring = decks.core_wiring(root)
-
-    # 1. the whole core
-    out = run_ngspice("core", decks.core_deck(root, header, netlist, devs), wd, who)
+    out = run_ngspice("core", decks.core_deck(root, header, netlist, devs, transients), wd, who)
     v = values(out)
     miss = [n for n in [f"tap{j}" for j in decks.TAPS] + ["vbn", "vbp"] if n not in v]
     if miss:
         raise ExtractError(f"core: values missing from the operating point: {miss}")
-    taps = {j: v[f"tap{j}"] for j in decks.TAPS}
     core_draws = draws(out, "xcore.xs")
     n_expect = N * sum(len(decks.MOS_PARAMS) if kind in ("nmos", "pmos") else
                        len(decks.RPPD_PARAMS) if kind == "rppd" else 0 for _, kind in devs)
     if len(core_draws) != n_expect:
         raise ExtractError(f"core: {len(core_draws)} mismatch draws read back, {n_expect} expected")
     zc, gain, cm = preamp_dc(os.path.join(wd, "dc.txt"))
+    return wd, header, netlist, devs, v, core_draws, zc, gain, cm
+
+
+def _latches(root, env, who, wd, header, netlist, devs, v, core_draws, zc, wiring):
+    """Each latch's offset referred to Vd, from the copies of the slices (replica deck), and the copies' zero
+    crossings' error against the core's."""
+    taps = {j: v[f"tap{j}"] for j in decks.TAPS}
+    out_r = run_ngspice("replica", decks.replica_deck(header, netlist, devs, taps, v["vbn"], v["vbp"], zc,
+                                                      core_draws, env["vdd"], wiring), wd, who)
+    vr = values(out_r)
+    miss = [k for k in range(1, N + 1) if f"blo{k}" not in vr or f"bhi{k}" not in vr]
+    if miss:
+        raise ExtractError(f"replica: bisection results missing for comparators {miss}")
+    t_rep = np.array([0.5 * (vr[f"blo{k}"] + vr[f"bhi{k}"]) for k in range(1, N + 1)])
+    for k in range(1, N + 1):
+        lo, hi = zc[k - 1] + decks.REP_WIN[0], zc[k - 1] + decks.REP_WIN[1]
+        if min(abs(vr[f"blo{k}"] - lo), abs(vr[f"bhi{k}"] - hi)) < 1e-9:
+            raise ExtractError(f"replica {k}: its threshold lies at the edge of the window "
+                               f"[{lo * 1e3:.2f}, {hi * 1e3:.2f}] mV: the latch's offset is outside it")
+    from measure.wrdata import read_wrdata
+    from .extract import zero_crossings
+    rep = read_wrdata(os.path.join(wd, "repdc.txt"))
+    zc_rep = []
+    for k in range(1, N + 1):
+        vo = rep[f"v(xr{k}.op1)"] - rep[f"v(xr{k}.on1)"]
+        zx = [z for z, d in zero_crossings(rep.scale, vo) if d > 0]
+        if len(zx) != 1:
+            raise ExtractError(f"replica {k}: {len(zx)} zero crossings of its preamplifier in the check sweep")
+        zc_rep.append(zc[k - 1] + zx[0])
+    zc_rep = np.array(zc_rep)
+    return t_rep - zc_rep, zc_rep - zc
+
+
+def predict_levels(root, env, who="thresholds"):
+    """The model's transition levels alone (zero crossings plus latch offsets), from the core's operating point and
+    .dc and the slice copies: for benches/thresholds.py's start window."""
+    wd, header, netlist, devs, v, core_draws, zc, gain, cm = _core_op(root, env, who, transients=False)
+    vos, _ = _latches(root, env, who, wd, header, netlist, devs, v, core_draws, zc, decks.core_wiring(root))
+    return zc + vos
+
+
+def extract(root, env, who="model"):
+    """All three block runs in env['dir']; returns (Params, info) where info holds what the bench prints besides."""
+    wd, header, netlist, devs, v, core_draws, zc, gain, cm = _core_op(root, env, who, transients=True)
+    vdd = env["vdd"]
+    wiring = decks.core_wiring(root)
+    taps = {j: v[f"tap{j}"] for j in decks.TAPS}
     tau_w, e0, _ = wake_tau(os.path.join(wd, "wake.txt"), [taps[j] for j in decks.TAPS])
     from measure.wrdata import read_wrdata
     w = read_wrdata(os.path.join(wd, "wake.txt"))
@@ -90,29 +131,7 @@ def extract(root, env, who="model"):
     slopes = np.array([s for *_, s in segs])
 
     # 2. the latches: copies of each slice outside the core
-    out_r = run_ngspice("replica", decks.replica_deck(header, netlist, devs, taps, v["vbn"], v["vbp"], zc,
-                                                      core_draws, vdd, wiring), wd, who)
-    vr = values(out_r)
-    miss = [k for k in range(1, N + 1) if f"blo{k}" not in vr or f"bhi{k}" not in vr]
-    if miss:
-        raise ExtractError(f"replica: bisection results missing for comparators {miss}")
-    t_rep = np.array([0.5 * (vr[f"blo{k}"] + vr[f"bhi{k}"]) for k in range(1, N + 1)])
-    for k in range(1, N + 1):
-        lo, hi = zc[k - 1] + decks.REP_WIN[0], zc[k - 1] + decks.REP_WIN[1]
-        if min(abs(vr[f"blo{k}"] - lo), abs(vr[f"bhi{k}"] - hi)) < 1e-9:
-            raise ExtractError(f"replica {k}: its threshold lies at the edge of the window "
-                               f"[{lo * 1e3:.2f}, {hi * 1e3:.2f}] mV: the latch's offset is outside it")
-    rep = read_wrdata(os.path.join(wd, "repdc.txt"))
-    from .extract import zero_crossings
-    zc_rep = []
-    for k in range(1, N + 1):
-        vo = rep[f"v(xr{k}.op1)"] - rep[f"v(xr{k}.on1)"]
-        zx = [z for z, d in zero_crossings(rep.scale, vo) if d > 0]
-        if len(zx) != 1:
-            raise ExtractError(f"replica {k}: {len(zx)} zero crossings of its preamplifier in the check sweep")
-        zc_rep.append(zc[k - 1] + zx[0])
-    zc_rep = np.array(zc_rep)
-    vos_latch_in = t_rep - zc_rep
+    vos_latch_in, zc_rep_err = _latches(root, env, who, wd, header, netlist, devs, v, core_draws, zc, wiring)
 
     # 3. noise (an estimate)
     out_n = run_ngspice("noise", decks.noise_deck(header, netlist, devs, taps, v["vbn"], v["vbp"], zc, core_draws,
@@ -134,6 +153,6 @@ def extract(root, env, who="model"):
     p = Params(corner=env["corner"], seed=env["seed"], vdd=vdd, taps=taps, wiring=wiring, zc=zc, gain=gain,
                vos_latch_in=vos_latch_in, tau_in=tau_in, slopes=slopes, delays=dl, sigma_noise=sigma,
                tau_wake=tau_w, wake_err=wake_err)
-    info = {"cm": cm, "zc_rep_err": zc_rep - zc, "noise_pre": pre, "noise_latch": lat, "rppd_check": vn["rppd_check"],
+    info = {"cm": cm, "zc_rep_err": zc_rep_err, "noise_pre": pre, "noise_latch": lat, "rppd_check": vn["rppd_check"],
             "kt_c": kt_c, "wake_e0": e0, "vbn": v["vbn"], "vbp": v["vbp"], "draws": core_draws}
     return p, info

@@ -149,7 +149,7 @@ FIXTURE = """\
 """
 
 
-def core_deck(root, header, netlist, devs):
+def core_deck(root, header, netlist, devs, transients=True):
     pwl, t_ramp_end = ramp_pwl()
     draws = []
     for k in range(1, N + 1):
@@ -183,6 +183,10 @@ def core_deck(root, header, netlist, devs):
         "set wr_singlescale",
         "set wr_vecnames",
         f"wrdata dc.txt {outs}",
+    ]
+    if not transients:   # the operating point and the .dc alone (benches/thresholds.py's start window)
+        return "\n".join(lines + [".endc", ".end"]) + "\n"
+    lines += [
         f"save {taps} v(xcore.vbn) v(xcore.vbp) v(pd)",
         f"tran 50p {T_WAKE_STOP:.6e} 0 {TMAX_WAKE}",
         f"wrdata wake.txt {taps} v(xcore.vbn) v(xcore.vbp) v(pd)",

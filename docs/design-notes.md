@@ -191,3 +191,76 @@ which are terminal-based.
 5. **t_c on the extracted core**: the ramp bench at tt took 20.5 min for its 225 cycles with the first drawn slice
    (work run), about 5.5 s a cycle against about 2 s with schematic slices: each slice's extraction has 79 devices
    (10 of them shorted dummies) against 36 in the schematic, and about 200 wiring capacitors.
+
+## The behavioural model (model/, benches model and model_ramp; DR8, DR9)
+
+Figures in this section are from work runs of `python3 benches/model.py` outside the sign-off tool with the CI
+run's header and cells at tt sample 1 (commit 8589e5a's extracted slice), unless a line names a `signoff sim`.
+
+1. **The latch's offset could not be taken from the core without a clocked search of the core** (DR8 forbids it),
+   and a schematic gf_latch bench would miss what the drawn slice adds. Fix: copies of slice k outside the core,
+   each given the mismatch draws that the core's slice k drew. ngspice reads every draw back from the devices
+   (`@n.xcore.xs3.x12.nsg13_lv_nmos[delvto]`, factuo, w, l; rppd nsmm_rsh, nsmm_w, nsmm_l: 4,635 values) and writes
+   them into the copies with `alter`. Check: each copy's preamplifier crosses zero within 0.61 uV of the core's slice
+   k. Each copy's threshold, found by five bisection steps of single clocked decisions, minus its zero crossing is
+   the latch's offset referred to Vd: +5.66 mV mean, 1.00 mV sd over the fifteen at tt (ff_hot, `signoff sim ...
+   model --corner ff_hot`, 8 seeds: +8.19 to +9.02 mV mean). The common offset that the threshold bench shows
+   (about +7 mV at tt, LR3's table) is the slice's own: the copies see it with ideal taps and bias. The drawn latch's
+   uneven CLK coupling (1.60 fF to xn, 0.84 fF to xp) is still the first suspect; it moves no DNL or INL.
+2. **The model against the clocked core** (tt sample 1, the copies' thresholds against the CI run's threshold bench):
+   the core's levels lie 0.27 to 1.84 mV above the model's (mean 0.9 mV): what the core adds (the neighbours' kickback
+   on the shared inputs and taps, the previous cycle's decision) and the copies do not see.
+3. **The preamplifier's delay depends on the slope** (DR9): from the pins' Vd crossing zc_k to the preamplifier's
+   output crossing zero, 368 to 409 ps at 0.1 mV/ps and 295 to 345 ps at 0.3 mV/ps. First ramps from -0.42 V gave
+   comparator 1 (up) and 15 (down) 277 and 273 ps at 0.3 mV/ps against about 320 ps for their neighbours: 70 mV is
+   only 0.23 ns of lead-in at that slope, less than the preamplifier's time constant. Fix: ramps from -0.5 V to +0.5 V
+   (313 and 321 ps). A 50 ps step ceiling moves the delays by at most 0.38 ps against 25 ps.
+4. **Input network**: tau_in = 97.7 ps from the source to the pins, about 1 pF a leg behind 100 ohm, against the
+   architecture's 0.7 pF (70 ps); the model carries it.
+5. **Noise, an estimate**: the preamplifier's integrated differential output noise (`.noise` of copies of slices 1,
+   8, 15 at their zero crossings, the 100 ohm legs included) is 1.05 mV rms, 0.27 mV at the input over the gain; the
+   latch's, from its integration phase (4 k T gamma / ((gm/ID) C_X DV), gamma 1, gm/ID 6, C_X 15 fF, DV 0.4 V), 0.59
+   mV at its own input, 0.15 mV at Vd. The rppd check (one 0.5 x 29 um unit on 1 pF) gives 64.3 uV against
+   sqrt(kT/C) = 64.4 uV: the kit's rppd makes its noise. KLU breaks `.noise`, so that deck selects Sparse 1.3.
+6. **ngspice's control language**: `let lo1 = ...` read back the node LO1's vector, and vectors made by `let`
+   vanished once a `tran` made a new current plot, so the bisection's bounds came out empty. Fix: the bounds are
+   `set` variables (strings) with distinct names.
+7. **The model bench failed under its own planted fault**: DNL of the model's levels refuses levels out of order, and
+   two comparators wired to the wrong taps put them out of order; the bench exited 1, which the sign-off tool would
+   not count as a caught fault. Fix: `levels_out_of_order` is printed and DNL/INL only when it is 0. Also the slice
+   copies first took their taps by the plan (LO = 8+k, RN = 24-k), so under that fault a copy's zero crossing sat
+   0.2 V from the core's slice; the copies now take each slice's taps from `ip/gf_core.spice` itself.
+8. **The planted circuit fault** (`tests/faults/reference_taps_swapped.patch`, RN of slices 4 and 12 swapped in
+   gf_core): the back end's majority hides most of a single misplaced comparator. On hand-made parameters (8
+   seeds, latch offsets 5 and 9 mV) the model gave 3.27 to 3.47 bits for one reference wired to the far end of the
+   string, too close to 3.5; two swapped references gave 3.08 to 3.26 bits. Work run at tt sample 1: 3.151 bits
+   with the slip, 3.945 without.
+9. **Cost** (work runs alone at tt): the core's op, draws, .dc, wake and ramps 35 s; the slice copies 16 s (five
+   bisection steps, each from the operating point, 1.3 ns of clocked transient); noise 2 s. First cut 83 s (2 mV
+   .dc steps, a 10 ps step ceiling on the ramps, seven bisection steps); a cubic through four points of a 10 mV .dc
+   gives each zero crossing within 0.05 uV of 2 mV steps.
+
+## The back end: logic bench, reset test and flow
+
+1. **PD events collapsed in Icarus** (logic bench): PD edges were first scheduled as one fork per event inside an
+   automatic task; Icarus shared the task's variables between the forks, so two edges scheduled at the same instant
+   merged and the 0.5 ns pulses never happened. Fix: one process applies PD edges from a time-ordered queue, and the
+   bench stops if the PD rises it sees differ from those it planned.
+2. **A fault read as a crash**: words counted as covered only when D matched, so the planted bubble fault left most
+   words "uncovered" and the script exited 1. Fix: a word counts once its code is compared with PD low; mismatches
+   count in `failures` (180,948 under the fault `bubble_fill_missing`).
+3. **The reference's self-test was wrong near the edge**: flipping the bit next to the 1-0 edge makes a double
+   bubble; the self-test now flips only bits with both neighbours on their own side of the edge.
+4. **The synchroniser's window**: 1,400 ps before to 1,000 ps after a rising CLK edge at the pins: recovery 399 ps
+   (slow library, 0.52 ns slews), removal below 0, and a PD-to-CLK skew allowance of +-1 ns (the back end's clock
+   insertion budget). The flow's clock insertion delay is 0.31 to 0.37 ns at the slow corner; the window could be
+   narrowed to that, which is not done yet.
+5. **Back-end power from a toggle rate alone was 2.49 mW** (6.97 mW in all, over 6): OpenSTA took the fifteen
+   thermometer bits as independent, which they cannot be. Fix: the activity of a gate-level run of the routed
+   netlist (typical SDF) on the sine bench's input: 1.107 mW, 0.11 mW over the architecture's 1.0 mW (0.45 mW of it
+   the 27 flops' clock pins). `write_sdf` left the typical value empty (Icarus read no delays): `-include_typ`.
+   Icarus 13's `$countones` of a 15-bit XOR was wrong: the bench counts bit by bit.
+6. **PD's max-delay bound credited the capture clock's latency**: `set_max_delay -ignore_clock_latency`, so the
+   bound is the pin-to-reset delay plus recovery, at most 1.0 ns. `sta::max_fanout_violation_count` crashed a fresh
+   openroad session until a check report had run. `benches/flow.py` accepted `INF` as a slack: it now refuses any
+   value that is not finite.
