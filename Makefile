@@ -16,6 +16,7 @@ RAMP_DIR := build/signoff/gimlet_flash.sim.ramp/spec/ramp/tt
 include rtl/build.mk
 include layout/layout.mk
 include flow/flow.mk
+include docs/plots.mk
 
 .PHONY: all ramp test tables signoff results
 all: build/ramp_tt.png
@@ -33,7 +34,7 @@ test: backend
 tables:
 	$(MAKE) -C sizing tables
 
-signoff: backend
+signoff: backend layout flow
 	signoff run $(CONFIG)
 
 results:

@@ -16,7 +16,7 @@ Prints (bare names; signoff adds "model."): enob_bits, sndr_db, sfdr_db (4096 po
 sine_stimulus_enob_bits (128 points), levels_out_of_order and, when it is 0, the levels' dnl_max_lsb and
 inl_max_lsb, the parameters' summaries
 (latch_offset_mean_mv, latch_offset_sd_mv, preamp_offset_sd_mv, gain_min, delay_min_ps, delay_max_ps, tau_in_ps,
-tau_wake_ns, noise_est_mv: the largest comparator noise sigma, an estimate), tap9_v, tap16_v, tap23_v (the same
+tau_wake_ns, noise_estimate_mv: the largest comparator noise sigma, an estimate), tap9_v, tap16_v, tap23_v (the same
 operating point as every whole-converter bench), replica_zc_err_uv (each slice copy's zero crossing against the
 core's: the draws carried over), rppd_noise_uv (the rppd check, sqrt(kT/C) on 1 pF).  Exits 1 when a simulation
 fails or a figure is missing.
@@ -31,10 +31,9 @@ import numpy as np
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
-from measure import MeasureError  # noqa: E402
 from measure.ramp import dnl_inl  # noqa: E402
 from measure.sndr import analyse  # noqa: E402
-from model.blocks import corner_env, extract  # noqa: E402
+from model.blocks import bench_main, corner_env, extract  # noqa: E402
 from model.converter import Converter  # noqa: E402
 from model.extract import ExtractError  # noqa: E402
 
@@ -100,7 +99,7 @@ def main():
     print(f"delay_max_ps = {np.max(p.delays) * 1e12:.1f}")
     print(f"tau_in_ps = {p.tau_in * 1e12:.2f}")
     print(f"tau_wake_ns = {p.tau_wake * 1e9:.3f}")
-    print(f"noise_est_mv = {np.max(p.sigma_noise) * 1e3:.4f}")
+    print(f"noise_estimate_mv = {np.max(p.sigma_noise) * 1e3:.4f}")
     for j in (9, 16, 23):
         print(f"tap{j}_v = {p.taps[j]:.6f}")
     print(f"replica_zc_err_uv = {np.max(np.abs(info['zc_rep_err'])) * 1e6:.2f}")
@@ -113,8 +112,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (ExtractError, MeasureError, OSError, ValueError) as e:
-        print(f"model: error: {e}", file=sys.stderr)
-        sys.exit(1)
+    bench_main(main, "model")

@@ -32,10 +32,8 @@ import numpy as np
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
-from measure import MeasureError  # noqa: E402
-from measure.ramp import transitions_from_ramp  # noqa: E402
 from model import decks  # noqa: E402
-from model.blocks import corner_env, extract, include_file  # noqa: E402
+from model.blocks import bench_main, corner_env, extract, include_file  # noqa: E402
 from model.converter import Converter  # noqa: E402
 from model.extract import ExtractError, draws, run_ngspice, values  # noqa: E402
 
@@ -109,12 +107,7 @@ def main():
     # the model on the same stimulus
     conv = Converter(p)
     t_edges = T_CLK0 + (22 + np.arange(200)) / FS
-
-    def vsrc(t):
-        return np.interp(t, [0.0, TR0, TR1, TR1 + 1.0], [-0.4, -0.4, 0.4, 0.4])
-
-    codes = conv.convert(vsrc, t_edges, T_PD)
-    t_mod = transitions_from_ramp(conv.v_pin(vsrc, t_edges), codes)
+    t_mod = conv.ramp_levels(-0.4, 0.4, TR0, TR1, t_edges, T_PD)
     match = np.max(np.abs(t_mod - t_tr)) / LSB
     exact = np.max(np.abs(p.levels() - t_tr)) / LSB
     print(f"ramp_match_lsb = {match:.4f}")
@@ -134,8 +127,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (ExtractError, MeasureError, OSError, ValueError) as e:
-        print(f"model_ramp: error: {e}", file=sys.stderr)
-        sys.exit(1)
+    bench_main(main, "model_ramp")

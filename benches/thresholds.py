@@ -8,13 +8,13 @@ Method (DR10): each pass is one ngspice transient (benches/thresholds_pass.sp) t
 operating point with PD and CLK low, runs a warm-up cycle and then one cycle per comparator still being
 searched, cycle j holding Vd at that comparator's current estimate. In every cycle all fifteen outputs are
 read, and each reading bounds its comparator: Tk low at Vd means T_k >= Vd (lower bound L_k), Tk high means
-T_k < Vd (upper bound U_k). Each comparator starts in a window of +- 3 mV about its level as the behavioural
+T_k < Vd (upper bound U_k). Each comparator starts in a window of +- 3.75 mV about its level as the behavioural
 model predicts it from block simulations of the same netlist and seed (model/blocks.py, predict_levels: the
 core's preamplifier zero crossings from an operating point and a .dc sweep with CLK low, plus each latch's offset
-from a copy of its slice outside the core), so four passes of 16 cycles halve 6 mV to 0.375 mV. A window
+from a copy of its slice outside the core), so four passes of 16 cycles halve 7.5 mV to 0.47 mV. A window
 edge is a guess, not a bound: a comparator whose proven bracket is not yet 0.5 mV wide after that (its level
 at or beyond an edge) gets short further passes, which test the edge and, once the level is proven outside,
-widen the window by 6 mV at a time. T_k is the middle of its final bracket, within 0.25 mV: the prediction only
+widen the window by 7.5 mV at a time. T_k is the middle of its final bracket, within 0.25 mV: the prediction only
 places the search, every level is proven by readings on both sides of it. With --ideal-window the search
 starts as it did before the model existed, at ideal T_k +- 25 mV with seven main passes (a check of the
 prediction's effect: the same levels within the 0.5 mV resolution).
@@ -46,9 +46,9 @@ from model.extract import ExtractError  # noqa: E402
 
 N = 15                  # comparators
 LSB = 0.05              # V (architecture.md, section 1)
-HALF_WINDOW = 3e-3      # start window: the model's level +- 3 mV (its error against this bench: about 2 mV at most)
+HALF_WINDOW = 3.75e-3   # start window: the model's level +- 3.75 mV (its error against this bench: 1.1 to 3.4 mV at most, CI run at e9e00a8)
 RES = 0.5e-3            # a level is found when its proven bracket is at most this wide (0.01 LSB)
-MAIN_PASSES = 4         # 6 mV / 2^4 = 0.375 mV
+MAIN_PASSES = 4         # 7.5 mV / 2^4 = 0.47 mV
 WIDEN = 2 * HALF_WINDOW  # a window edge beyond which the level is proven moves out by this
 IDEAL_HALF_WINDOW, IDEAL_MAIN_PASSES = 0.5 * LSB, 7   # --ideal-window: ideal T_k +- 25 mV, 50 mV / 2^7 = 0.39 mV
 MAX_PASSES = 24         # main passes plus the short passes of levels found at or beyond a window edge
@@ -331,13 +331,18 @@ def main():
         npass += 1
         tests = [(s.next_test(k), k) for k in todo]
         vds = [v for v, _ in tests]
+        judged = [True] * len(vds)
         if npass > main_passes:
-            # short pass: each test preceded by a cycle 1 LSB below, as in the staircase of the main passes
-            vds = []
+            # short pass: each test preceded by a cycle 1 LSB below, as in the staircase of the main passes. The lead
+            # cycle itself follows a different history (the warm-up at its own Vd, or a far jump) and is not judged:
+            # at ss_cold the previous cycle's Vd moves a level by about 2 mV (CI run at e9e00a8, seeds 4 and 6)
+            vds, judged = [], []
             for v, _ in sorted(tests):
                 if not vds or not (0.8 * LSB <= v - vds[-1] <= 1.2 * LSB):
                     vds.append(v - LSB)
+                    judged.append(False)
                 vds.append(v)
+                judged.append(True)
         cycles = run_pass(workdir, npass, vds, header, netlist, vdd)
         ncycles += len(vds) + 1
         err = max(abs(vd_meas - vd) for (vd_meas, _), vd in zip(cycles, vds))
@@ -346,7 +351,9 @@ def main():
         if err > 1e-3:
             raise BenchError(f"pass {npass}: Vd at a sampling edge is {err * 1e3:.2f} mV from its set value")
         try:
-            for vd, (vd_pin, highs) in zip(vds, cycles):
+            for vd, ok, (vd_pin, highs) in zip(vds, judged, cycles):
+                if not ok:
+                    continue
                 for k in range(N):
                     s.observe(k, vd, highs[k], vd_pin - vd)
         except NotSingleThreshold as e:

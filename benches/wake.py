@@ -66,6 +66,7 @@ from measure import MeasureError  # noqa: E402
 from measure.conversions import conversions  # noqa: E402
 from measure.wake import crossings, value_at  # noqa: E402
 from measure.wrdata import read_wrdata  # noqa: E402
+from model.decks import FIXTURE  # noqa: E402
 
 LSB = 0.05
 TAPS = list(range(9, 24))          # used taps
@@ -86,14 +87,8 @@ N_CYCLES = 24 + 8 + 3  # READY at edge 24; 8 conversions read up to edge 32 + 1.
 # nodes held by a source or a bridge: no .ic
 HELD = {"vdd", "vrefp", "vrefn", "irs", "clk", "pd", "inps", "inns", "d0", "d1", "d2", "d3", "ready"}
 
-COMMON = """\
-.param iref = 50u
-.model gf_backend_lib d_cosim simulation="{root}/build/rtl/gf_backend_cosim.so" delay=10p
-.include {header}
-.include {netlist}
-.include {root}/benches/gf_backend.inc
-.include {root}/ip/gf_core.spice
-.include {root}/benches/gf_fixture.inc
+# the fixture of every whole-converter bench (model/decks.py: the same files in the same order), and a DC input
+COMMON = FIXTURE + """\
 VINP INPS 0 {{vcm + {vd}/2}}
 VINN INNS 0 {{vcm - {vd}/2}}
 """

@@ -62,11 +62,15 @@ def _core_op(root, env, who, transients):
     netlist = include_file(env["netlist"], wd, "model_netlist.inc")
     with open(netlist) as f:
         devs = decks.slice_devices(f.read())
-    out = run_ngspice("core", decks.core_deck(root, header, netlist, devs, transients), wd, who)
+    out = run_ngspice("core", decks.core_deck(root, header, netlist, devs, env["vdd"], transients), wd, who)
     v = values(out)
-    miss = [n for n in [f"tap{j}" for j in decks.TAPS] + ["vbn", "vbp"] if n not in v]
+    miss = [n for n in [f"tap{j}" for j in decks.TAPS] + ["vbn", "vbp", "pdb"] if n not in v]
     if miss:
         raise ExtractError(f"core: values missing from the operating point: {miss}")
+    # the operating point must be the powered one: PDB high, the bias on and the ladder spanning 0.4 V a side
+    if v["pdb"] < 0.9 * env["vdd"] or v["vbn"] < 0.2 or v["tap24"] - v["tap9"] < 0.2:
+        raise ExtractError(f"core: the operating point is not the powered state (PDB {v['pdb']:.3g} V, "
+                           f"VBN {v['vbn']:.3g} V, tap24 - tap9 {v['tap24'] - v['tap9']:.3g} V)")
     core_draws = draws(out, "xcore.xs")
     n_expect = N * sum(len(decks.MOS_PARAMS) if kind in ("nmos", "pmos") else
                        len(decks.RPPD_PARAMS) if kind == "rppd" else 0 for _, kind in devs)
@@ -156,3 +160,14 @@ def extract(root, env, who="model"):
     info = {"cm": cm, "zc_rep_err": zc_rep_err, "noise_pre": pre, "noise_latch": lat, "rppd_check": vn["rppd_check"],
             "kt_c": kt_c, "wake_e0": e0, "vbn": v["vbn"], "vbp": v["vbp"], "draws": core_draws}
     return p, info
+
+
+def bench_main(main, name):
+    """Run a model bench's main(): a failed simulation, a missing figure or a file that cannot be read ends it with
+    exit 1 and the reason on stderr, never a figure."""
+    from measure import MeasureError
+    try:
+        sys.exit(main())
+    except (ExtractError, MeasureError, OSError, ValueError) as e:
+        print(f"{name}: error: {e}", file=sys.stderr)
+        sys.exit(1)

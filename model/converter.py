@@ -24,7 +24,7 @@ The back end (rtl/gf_backend.sv): each word is corrected by a 3-input majority (
 its number of ones; D(n) is the code of the edge n sample.
 
 ``Converter(params)`` converts any input given as a function of time (``convert``), and gives the transition levels
-of a ramp (``ramp_levels``) and the SNDR of a coherent sine (``sine_sndr``).
+of a ramp (``ramp_levels``) and the SNDR of a coherent sine (``sine_sndr``; ``sine_codes`` for its record).
 """
 
 from dataclasses import dataclass, field
@@ -139,3 +139,20 @@ class Converter:
         f = cycles / n * fs
         t = t0 + np.arange(n) / fs
         return self.convert(lambda x: amp * np.sin(2 * np.pi * f * x + phase), t, t_pd)
+
+    def sine_sndr(self, n, cycles, fs, amp, t0=0.0, t_pd=None):
+        """SNDR (dB) of the codes of a coherent sine (measure.sndr: rectangular window, DC left out)."""
+        from measure.sndr import analyse
+        return analyse(self.sine_codes(n, cycles, fs, amp, 0.0, t0, t_pd).astype(float)).sndr_db
+
+    def ramp_levels(self, v0, v1, t_ramp0, t_ramp1, t_edges, t_pd=None):
+        """Transition levels of a ramp of the source from v0 (before t_ramp0) to v1 (after t_ramp1), sampled at
+        t_edges: half-way between the pins' Vd of the last sample below each transition and the first at or above
+        it (measure.ramp.transitions_from_ramp, as the transistor ramp is measured)."""
+        from measure.ramp import transitions_from_ramp
+
+        def vsrc(t):
+            return np.interp(t, [t_ramp0 - 1.0, t_ramp0, t_ramp1, t_ramp1 + 1.0], [v0, v0, v1, v1])
+
+        t_edges = np.asarray(t_edges, dtype=float)
+        return transitions_from_ramp(self.v_pin(vsrc, t_edges), self.convert(vsrc, t_edges, t_pd))

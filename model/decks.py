@@ -149,7 +149,7 @@ FIXTURE = """\
 """
 
 
-def core_deck(root, header, netlist, devs, transients=True):
+def core_deck(root, header, netlist, devs, vdd, transients=True):
     pwl, t_ramp_end = ramp_pwl()
     draws = []
     for k in range(1, N + 1):
@@ -160,8 +160,11 @@ def core_deck(root, header, netlist, devs, transients=True):
         "* model: block parameters of the whole core (op, .dc of Vd, wake and fast ramps with CLK stopped)",
         "* written by model/decks.py (core_deck); the same fixture as every whole-converter bench",
         FIXTURE.format(root=root, header=header, netlist=netlist).rstrip(),
-        "* tran 1 has PD high at its start and falling at 1 ns; tran 2 (after alterparam) PD low throughout",
-        ".param pdv0 = {vdd}",
+        "* op and .dc: PD low in its DC value and in its PWL (pdv0 = 0), so that ngspice's fall-back when Newton, gmin",
+        "* and source stepping fail (a transient op from the PWL's value at time 0) finds the same powered state; seen",
+        "* at ss_cold seed 7, where PD came out high and every tap at 33 mV. tran 1 (pdv0 = VDD) has PD high at its",
+        "* start and falling at 1 ns; tran 2 PD low throughout",
+        ".param pdv0 = 0",
         ".param rampt0 = 1",
         "VCLK CLK 0 0",
         f"VPD  PD  0 DC 0 PWL(0 {{pdv0}} {T_WAKE_PD - 25e-12:.6e} {{pdv0}} {T_WAKE_PD + 25e-12:.6e} 0)",
@@ -187,6 +190,8 @@ def core_deck(root, header, netlist, devs, transients=True):
     if not transients:   # the operating point and the .dc alone (benches/thresholds.py's start window)
         return "\n".join(lines + [".endc", ".end"]) + "\n"
     lines += [
+        f"alterparam pdv0 = {vdd:.6g}",
+        "reset",
         f"save {taps} v(xcore.vbn) v(xcore.vbp) v(pd)",
         f"tran 50p {T_WAKE_STOP:.6e} 0 {TMAX_WAKE}",
         f"wrdata wake.txt {taps} v(xcore.vbn) v(xcore.vbp) v(pd)",
@@ -211,6 +216,16 @@ REP_WIN = (-0.002, 0.018) # window about the core's preamp zero crossing (V of V
 REP_SWEEP = (-0.003, 0.003, 0.5e-3)  # .dc of the common offset VSW: each copy's own zero crossing
 
 
+def slice_copy(k, wiring, taps, inputs):
+    """Netlist lines of a copy of slice k outside the core: its three taps as ideal sources at the core's operating
+    point, ``inputs`` (lines that drive INPS<k> and INNS<k>), the 100 ohm legs, and the slice on the shared VBN, VBP,
+    CLKI, PDI and PDB."""
+    lo, hi, rn = (taps[j] for j in wiring[k])
+    return ([f"VLO{k} LO{k} 0 {lo:.9g}", f"VHI{k} HI{k} 0 {hi:.9g}", f"VRN{k} RN{k} 0 {rn:.9g}"] + inputs
+            + [f"RSP{k} INPS{k} INP{k} 100", f"RSN{k} INNS{k} INN{k} 100",
+               f"XR{k} VDD 0 INP{k} INN{k} LO{k} HI{k} RN{k} VBN VBP CLKI PDI PDB Q{k} gf_slice"])
+
+
 def replica_deck(header, netlist, devs, taps, vbn, vbp, zc, core_draws, vdd, wiring):
     """Fifteen copies of gf_slice with the core's slice-k draws, bias and taps (see the module docstring).
 
@@ -233,18 +248,9 @@ def replica_deck(header, netlist, devs, taps, vbn, vbp, zc, core_draws, vdd, wir
         "VSW SW 0 0",
     ]
     for k in range(1, N + 1):
-        lo, hi, rn = (taps[j] for j in wiring[k])
-        lines += [
-            f"VLO{k} LO{k} 0 {lo:.9g}",
-            f"VHI{k} HI{k} 0 {hi:.9g}",
-            f"VRN{k} RN{k} 0 {rn:.9g}",
-            f"VOF{k} OF{k} 0 {zc[k - 1]:.9g}",
-            f"BP{k} INPS{k} 0 V = v(CM) + (v(SW) + v(OF{k})) / 2",
-            f"BN{k} INNS{k} 0 V = v(CM) - (v(SW) + v(OF{k})) / 2",
-            f"RSP{k} INPS{k} INP{k} 100",
-            f"RSN{k} INNS{k} INN{k} 100",
-            f"XR{k} VDD 0 INP{k} INN{k} LO{k} HI{k} RN{k} VBN VBP CLKI PDI PDB Q{k} gf_slice",
-        ]
+        lines += slice_copy(k, wiring, taps, [f"VOF{k} OF{k} 0 {zc[k - 1]:.9g}",
+                                              f"BP{k} INPS{k} 0 V = v(CM) + (v(SW) + v(OF{k})) / 2",
+                                              f"BN{k} INNS{k} 0 V = v(CM) - (v(SW) + v(OF{k})) / 2"])
     lines += [".control"]
     # the core's draws into each copy
     for k in range(1, N + 1):
@@ -295,18 +301,9 @@ def noise_deck(header, netlist, devs, taps, vbn, vbp, zc, core_draws, wiring):
         "VCM CM 0 {vcm}",
     ]
     for k in NOISE_K:
-        lo, hi, rn = (taps[j] for j in wiring[k])
-        lines += [
-            f"VLO{k} LO{k} 0 {lo:.9g}",
-            f"VHI{k} HI{k} 0 {hi:.9g}",
-            f"VRN{k} RN{k} 0 {rn:.9g}",
-            f"VD{k} VDI{k} 0 DC {zc[k - 1]:.9g} AC 1",
-            f"EP{k} INPS{k} CM VDI{k} 0 0.5",
-            f"EN{k} INNS{k} CM VDI{k} 0 -0.5",
-            f"RSP{k} INPS{k} INP{k} 100",
-            f"RSN{k} INNS{k} INN{k} 100",
-            f"XR{k} VDD 0 INP{k} INN{k} LO{k} HI{k} RN{k} VBN VBP CLKI PDI PDB Q{k} gf_slice",
-        ]
+        lines += slice_copy(k, wiring, taps, [f"VD{k} VDI{k} 0 DC {zc[k - 1]:.9g} AC 1",
+                                              f"EP{k} INPS{k} CM VDI{k} 0 0.5",
+                                              f"EN{k} INNS{k} CM VDI{k} 0 -0.5"])
     lines += ["* rppd noise check: one 0.5 x 29 um unit (a preamp load) on 1 pF; sqrt(kT/C) if it makes noise",
               "XRCHK NCHK 0 0 rppd w=0.5u l=29u b=0", "CCHK NCHK 0 1p", "VCHK VCI 0 DC 0 AC 1",
               "RCHK VCI NCHK 1e12"]

@@ -62,3 +62,18 @@ def test_delay_is_linear_in_slope_and_never_negative():
     got = c.delay(0, np.array([2e8, -2e8, 0.0, 5e9]))
     assert np.allclose(got[:3], [350e-12, 350e-12, 450e-12])
     assert got[3] == 0.0
+
+
+def test_ramp_levels_of_an_ideal_converter_sit_within_half_a_step():
+    c = Converter(params())
+    t_edges = 1e-9 + np.arange(200) * 4e-9
+    lv = c.ramp_levels(-0.4, 0.4, t_edges[0], t_edges[-1], t_edges)
+    step = 0.8 / 199
+    # half a ramp step, plus the 300 ps delay at the ramp's slope (0.3 mV): the x-axis is the pins' Vd at the edge
+    assert np.max(np.abs(lv - (np.arange(1, 16) - 8) * 0.05)) <= 0.5 * step + 300e-12 * 0.8 / (199 * 4e-9) + 1e-5
+
+
+def test_sine_sndr_of_an_ideal_converter_is_the_quantiser_s():
+    c = Converter(params())
+    s = c.sine_sndr(4096, 1983, 250e6, 0.4 * 10 ** (-0.5 / 20))
+    assert 24.5 < s < 26.0     # 4 bits at -0.5 dBFS: about 25.3 dB

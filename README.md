@@ -30,34 +30,36 @@ those rows "on the schematic" for that reason. Unmet or unbuilt rows are on `sig
 
 Run: `.ci/run` at commit 8589e5a.
 
-| row | figure | limit | worst (where) | margin | range over runs | view |
-|---|---|---|---|---|---|---|
-| codes | `ramp.codes_seen` | >= 16 codes | 16 (tt) | 0 | 16 to 16 (3 runs) | extracted slice (bias, clock buffer and ladder ends schematic) |
-| dnl | `thresholds.dnl_max_lsb` | <= 0.5 LSB | 0.3273 (tt sample 5) | 0.1727 | 0.1324 to 0.3273 (24 runs) | extracted slice (bias, clock buffer and ladder ends schematic) |
-| inl | `thresholds.inl_max_lsb` | <= 0.5 LSB | 0.2723 (ff_hot sample 6) | 0.2277 | 0.0792 to 0.2723 (24 runs) | extracted slice (bias, clock buffer and ladder ends schematic) |
-| wake_taps | `wake.tap_error_lsb` | <= 0.25 LSB | 0.0093 (ff_hot) | 0.2407 | 0.0058 to 0.0093 (3 runs) | extracted slice (bias, clock buffer and ladder ends schematic) |
-| wake_decode | `wake.code_errors` | <= 0 codes | 0 (tt) | 0 | 0 to 0 (3 runs) | extracted slice (bias, clock buffer and ladder ends schematic) |
-| pd_current | `pdcur.idd_pd_ua` | <= 5 uA | 0.6458 (ff_hot) | 4.354 | 0.0372 to 0.6458 (3 runs) | extracted slice (bias, clock buffer and ladder ends schematic) |
-| power | `sine.total_power_mw` | <= 6 mW | not measured (on `signoff/pending`) | | | |
-| enob | `model.enob_bits` | >= 3.5 bits | not measured (on `signoff/pending`) | | | |
-| model_match | `model_ramp.ramp_match_lsb` | <= 0.2 LSB | not measured (on `signoff/pending`) | | | |
-| logic_failures | `logic.failures` | <= 0 mismatches | not measured (on `signoff/pending`) | | | |
-| ready_clocks | `logic.ready_clocks` | >= 24 and <= 24 clocks | not measured (on `signoff/pending`) | | | |
-| reset_unknowns | `logic.reset_unknowns` | <= 0 bits | not measured (on `signoff/pending`) | | | |
-| route_violations | `flow.route_violations` | <= 0 violations | not measured (on `signoff/pending`) | | | |
-| setup_slack | `flow.setup_slack_ns` | >= 0 ns | not measured (on `signoff/pending`) | | | |
-| hold_slack | `flow.hold_slack_ns` | >= 0 ns | not measured (on `signoff/pending`) | | | |
-| pd_current_stretch (stretch) | `pdcur.idd_pd_ua` | <= 1 uA | 0.6458 (ff_hot) | 0.3542 | 0.0372 to 0.6458 (3 runs) | extracted slice (bias, clock buffer and ladder ends schematic) |
-| enob_stretch (stretch) | `model.enob_bits` | >= 3.7 bits | not measured (its bench is not built) | | | |
-| enob_tran | `sine.enob_tran_bits` | >= 3.5 bits | 3.837 (ss_cold) | 0.3367 | 3.837 to 3.904 (3 runs) | extracted slice (bias, clock buffer and ladder ends schematic) |
-| preamp_gain | `preamp.gain_min` | >= 3 V/V | 3.032 (ff_hot sample 6) | 0.03242 | 3.032 to 4.481 (24 runs) | extracted slice (bias, clock buffer and ladder ends schematic) |
-| preamp_cm_low | `preamp.cm_min_v` | >= 0.7 V | 0.7367 (ss_cold sample 6) | 0.03674 | 0.7367 to 0.8006 (24 runs) | extracted slice (bias, clock buffer and ladder ends schematic) |
-| preamp_cm_high | `preamp.cm_max_v` | <= 0.9 V | 0.8274 (tt sample 3) | 0.07255 | 0.7805 to 0.8274 (24 runs) | extracted slice (bias, clock buffer and ladder ends schematic) |
-| servo_pm | `servo_loop.pm_deg` | >= 60 degrees | 74.73 (ff_hot) | 14.73 | 74.73 to 76.74 (3 runs) | schematic (gf_bias, gf_preamp as its load) |
-| bias_vbn_settle | `bias_start.vbn_settle_ns` | <= 20 ns | 7.103 (ff_hot) | 12.9 | 6.359 to 7.103 (3 runs) | schematic (gf_bias, gf_preamp as its load) |
-| bias_vbp_settle | `bias_start.vbp_settle_ns` | <= 20 ns | 14.89 (ss_cold) | 5.113 | 11.75 to 14.89 (3 runs) | schematic (gf_bias, gf_preamp as its load) |
-| slice_decide | `slice.decision_errors` | <= 0 decisions | 0 (tt sample 1) | 0 | 0 to 0 (24 runs) | extracted slice (bias and clock buffer schematic) |
-| preamp_gain_sampled | `slice.gain_sampled_min` | >= 3 V/V | 3.216 (ff_hot sample 6) | 0.2156 | 3.216 to 4.579 (24 runs) | extracted slice (bias and clock buffer schematic) |
+Typical: the value at tt, or the mean over the tt mismatch samples for a row that has them. Worst: the run nearest its limit (or furthest past it), with its corner and seed; margin: its distance to the limit.
+
+| row | figure | limit | typical | worst (where) | margin | range over runs | view |
+|---|---|---|---|---|---|---|---|
+| codes | `ramp.codes_seen` | >= 16 codes | 16 | 16 (tt) | 0 | 16 to 16 (3 runs) | extracted slice (bias, clock buffer and ladder ends schematic) |
+| dnl | `thresholds.dnl_max_lsb` | <= 0.5 LSB | 0.2274 | 0.3273 (tt sample 5) | 0.1727 | 0.1324 to 0.3273 (24 runs) | extracted slice (bias, clock buffer and ladder ends schematic) |
+| inl | `thresholds.inl_max_lsb` | <= 0.5 LSB | 0.187 | 0.2723 (ff_hot sample 6) | 0.2277 | 0.0792 to 0.2723 (24 runs) | extracted slice (bias, clock buffer and ladder ends schematic) |
+| wake_taps | `wake.tap_error_lsb` | <= 0.25 LSB | 0.0061 | 0.0093 (ff_hot) | 0.2407 | 0.0058 to 0.0093 (3 runs) | extracted slice (bias, clock buffer and ladder ends schematic) |
+| wake_decode | `wake.code_errors` | <= 0 codes | 0 | 0 (tt) | 0 | 0 to 0 (3 runs) | extracted slice (bias, clock buffer and ladder ends schematic) |
+| pd_current | `pdcur.idd_pd_ua` | <= 5 uA | 0.05486 | 0.6458 (ff_hot) | 4.354 | 0.0372 to 0.6458 (3 runs) | extracted slice (bias, clock buffer and ladder ends schematic) |
+| power | `sine.total_power_mw` | <= 6 mW | | not measured (not in this run) | | | |
+| enob | `model.enob_bits` | >= 3.5 bits | | not measured (not in this run) | | | |
+| model_match | `model_ramp.ramp_match_lsb` | <= 0.2 LSB | | not measured (not in this run) | | | |
+| logic_failures | `logic.failures` | <= 0 mismatches | | not measured (not in this run) | | | |
+| ready_clocks | `logic.ready_clocks` | >= 24 and <= 24 clocks | | not measured (not in this run) | | | |
+| reset_unknowns | `logic.reset_unknowns` | <= 0 bits | | not measured (not in this run) | | | |
+| route_violations | `flow.route_violations` | <= 0 violations | | not measured (not in this run) | | | |
+| setup_slack | `flow.setup_slack_ns` | >= 0 ns | | not measured (not in this run) | | | |
+| hold_slack | `flow.hold_slack_ns` | >= 0 ns | | not measured (not in this run) | | | |
+| pd_current_stretch (stretch) | `pdcur.idd_pd_ua` | <= 1 uA | 0.05486 | 0.6458 (ff_hot) | 0.3542 | 0.0372 to 0.6458 (3 runs) | extracted slice (bias, clock buffer and ladder ends schematic) |
+| enob_stretch (stretch) | `model.enob_bits` | >= 3.7 bits | | not measured (stretch row, not in this run) | | | |
+| enob_tran | `sine.enob_tran_bits` | >= 3.5 bits | 3.864 | 3.837 (ss_cold) | 0.3367 | 3.837 to 3.904 (3 runs) | extracted slice (bias, clock buffer and ladder ends schematic) |
+| preamp_gain | `preamp.gain_min` | >= 3 V/V | 3.892 | 3.032 (ff_hot sample 6) | 0.03242 | 3.032 to 4.481 (24 runs) | extracted slice (bias, clock buffer and ladder ends schematic) |
+| preamp_cm_low | `preamp.cm_min_v` | >= 0.7 V | 0.7794 | 0.7367 (ss_cold sample 6) | 0.03674 | 0.7367 to 0.8006 (24 runs) | extracted slice (bias, clock buffer and ladder ends schematic) |
+| preamp_cm_high | `preamp.cm_max_v` | <= 0.9 V | 0.8108 | 0.8274 (tt sample 3) | 0.07255 | 0.7805 to 0.8274 (24 runs) | extracted slice (bias, clock buffer and ladder ends schematic) |
+| servo_pm | `servo_loop.pm_deg` | >= 60 degrees | 75.82 | 74.73 (ff_hot) | 14.73 | 74.73 to 76.74 (3 runs) | schematic (gf_bias, gf_preamp as its load) |
+| bias_vbn_settle | `bias_start.vbn_settle_ns` | <= 20 ns | 6.359 | 7.103 (ff_hot) | 12.9 | 6.359 to 7.103 (3 runs) | schematic (gf_bias, gf_preamp as its load) |
+| bias_vbp_settle | `bias_start.vbp_settle_ns` | <= 20 ns | 12.54 | 14.89 (ss_cold) | 5.113 | 11.75 to 14.89 (3 runs) | schematic (gf_bias, gf_preamp as its load) |
+| slice_decide | `slice.decision_errors` | <= 0 decisions | 0 | 0 (tt sample 1) | 0 | 0 to 0 (24 runs) | extracted slice (bias and clock buffer schematic) |
+| preamp_gain_sampled | `slice.gain_sampled_min` | >= 3 V/V | 3.98 | 3.216 (ff_hot sample 6) | 0.2156 | 3.216 to 4.579 (24 runs) | extracted slice (bias and clock buffer schematic) |
 
 <!-- end of results table -->
 

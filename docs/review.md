@@ -23,9 +23,9 @@ reports in `build/signoff/gimlet_flash/report.json` and `build/signoff/gf_slice/
 
 | id | finding (short) | fix here | result |
 |---|---|---|---|
-| NR1 | the model's circuit slip must lie outside the slice and aim at enob | not built: the model is not built yet (`signoff/pending`: fault_model_circuit) | open |
+| NR1 | the model's circuit slip must lie outside the slice and aim at enob | planted fault `reference_taps_swapped` (`tests/faults/`): in gf_core the RN taps of slices 4 and 12 are swapped, so both compare Vd with 0 V; the model's taps and zero crossings come from that netlist, so the model bench sees it (`[[fault]]` on row enob). A single misplaced comparator was not enough: the back end's majority hides most of it (3.27 to 3.47 bits on hand-made parameters, `docs/design-notes.md`) | @NR1@ |
 | NR2 | goals never run a bench | the stability, start-up and preamp figures are `[[spec]]` rows of `signoff/gimlet_flash.toml` | see LR2 |
-| NR3 | CI time never added up | budget of cycles and runs per bench and fault, and t_c on the extracted core, in `docs/design-notes.md` ("CI cost") | written; the model's and the flow's share is estimated there, about 75 minutes on eight cores before the thresholds are shortened |
+| NR3 | CI time never added up | budget of cycles and runs per bench and fault, and t_c on the extracted core, in `docs/design-notes.md` ("CI cost"); the threshold bench starts from the model's predicted levels (+-3 mV, four main passes instead of seven) | @NR3@ |
 | NR4 | a slice bench printing only decision_errors shows no mismatch | `benches/slice.sp` also prints, per judged slice, the preamp's differential output at the sampling edge (pa_out_k_mv, which mismatch moves), its step for a 1 LSB input step (pa_step_k_mv) and CLKI-to-Q (tcq_k_ps); no seed in the deck | the 24 runs print different figures: comparator 8's pa_out_8_mv -27.8 to +27.4 mV, pa_step_8_mv 218 to 235 mV at ss_cold and 169 to 175 mV at ff_hot, tcq_8_ps 593 to 617 ps at ss_cold; 0 decision errors in all 24 (CI run, `signoff/gf_slice.toml`) |
 | NR5 | the report cannot say "extracted" while undrawn cells are in a bench | the view is named "extracted slice (bias, clock buffer and ladder ends schematic)"; the report's note lists only gf_bias, gf_clkbuf and gf_ladder_end as schematics | the report's notes name only gf_bias, gf_clkbuf and gf_ladder_end as simulated from the SPICE netlist (CI run); the tool still labels the rows "on the schematic", so the README's table names the view |
 
@@ -39,9 +39,9 @@ reports in `build/signoff/gimlet_flash/report.json` and `build/signoff/gf_slice/
 | DR4 | bias wake: IREF >= 40 uA and a x4 stage | `bias_start` (cold and warm wake) at every corner | see LR2 |
 | DR5 | PD leakage: stacked minimum-length switches, no long NMOS off in PD | pdcur at every corner, IREF on through sleep | met: 0.055 / 0.037 / 0.646 uA (tt / ss_cold / ff_hot) against 5 uA, and the stretch bar of 1 uA; the fault mirror_switch_bypassed is caught (CI run) |
 | DR6 | wake_decode must not pass when READY never rises | wake bench counts each missing conversion; planted fault `ready_held_low` | met: 0 code errors at every corner; the fault ready_held_low is caught (CI run) |
-| DR7 | taps judged at READY and at the first flagged sampling edge; PD 50 ps before an edge | wake bench | READY 92.1 ns after PD at every corner (CI run); the logic bench's PD-phase sweep is not built (`signoff/pending`: ready_clocks) |
-| DR8 | model_match must compose T_k from block parameters | the model | not built (`signoff/pending`: model_match) |
-| DR9 | slope-dependent delay; sine >= 160 cycles, 128 conversions after READY | `benches/sine.sp` (160 cycles, samples 22 to 149); the sine's post step also finds the comparators' sampling delay | enob_tran 3.86 / 3.84 / 3.90 bits (SNDR 25.02 / 24.86 / 25.26 dB), best-fit sampling delay -4 / +122 / -66 ps from the clock pin's sampling edge, at most 1 code off on 15 to 22 of 128 conversions (CI run, extracted slice); the model's SNDR beside it is not built |
+| DR7 | taps judged at READY and at the first flagged sampling edge; PD 50 ps before an edge | wake bench; the logic bench's sweep of PD's fall over the whole cycle in 1 ps steps outside the synchroniser's window (1.4 ns before to 1.0 ns after a rising edge at the pins) | @DR7@ |
+| DR8 | model_match must compose T_k from block parameters | the model (`model/`): taps from the core's operating point, each preamplifier's zero crossing and gain from a .dc sweep with CLK low, each latch's offset from a copy of its slice outside the core with the core's mismatch draws written in, the delays from fast ramps; `model_ramp` runs the ramp bench's own deck beside it and prints that the draws are the same | @DR8@ |
+| DR9 | slope-dependent delay; sine >= 160 cycles, 128 conversions after READY | `benches/sine.sp` (160 cycles, samples 22 to 149); the model carries each comparator's delay at 0.1 and 0.3 mV/ps, each direction, and prints its SNDR on the sine bench's own stimulus | @DR9@ |
 | DR10 | measure t_c before fixing bench lengths | `docs/design-notes.md`, "CI cost" | see LR6 |
 | DR11 | three issues; faults with their parts | circuit and back-end faults (first landing), layout fault `quad_dummy_via_missing` (drawn slice, caught by lvs) | all three faults caught (CI run) |
 

@@ -1,0 +1,287 @@
+# Gimlet-Flash datasheet
+
+Gimlet-Flash is a 4-bit, 250 MS/s flash analog-to-digital converter hard macro on IHP SG13G2 (sg13_lv devices, one
+1.2 V supply) for the impulse-radio UWB receiver of a wearable patch. It wakes from full power-down in 24 clocks
+(96 ns at 250 MHz): one PD pin cuts every preamplifier tail, the bias and the reference ladder's current, the ladder's
+tap capacitors keep their charge through sleep, and the back end raises READY after a fixed count of clocks.
+
+How to read this datasheet. Limits are the specification's (`signoff/gimlet_flash.limits.toml`, locked) and the
+project's own rows (`signoff/gimlet_flash.toml`, `signoff/gf_slice.toml`). Every measured figure is in one of three
+generated parts, each naming the run it came from: the results table (`make results COMMIT=...`,
+`docs/results_table.py`, from the run's `spec/values.csv`), the run figures (the same generator, from the same run's
+bench logs) and the plots (`make plots COMMIT=...`, `docs/plots.py`). A figure the run did not make is written "not
+measured". Each row names its view: transistors (the drawn slice's extracted netlist in all fifteen positions, the
+other analog blocks as schematics, or schematics alone), the behavioural model, the back end's RTL, or the routed back
+end. Values in the prose below are design values, bench conditions or budgets, and are called so.
+
+## 1. Status
+
+- Drawn: the comparator slice gf_slice (`layout/gf_slice.py`), which `signoff run signoff/gf_slice.toml` checks for
+  zero DRC errors and an LVS match in every run (its report, `build/signoff/gf_slice/report.json`); its extracted
+  netlist runs in all fifteen positions of every whole-converter bench. Not drawn: gf_bias, gf_clkbuf,
+  gf_ladder_end and the core's top level (estimated wire loads stand in for its routing), so a bench that includes
+  them is judged by the sign-off tool "on the schematic"; the results table names the view.
+- The back end (`rtl/gf_backend.sv`) is placed and routed on its own by the kit's stock OpenROAD flow (`make flow`);
+  the macro's top level (core beside back end) is not assembled.
+- The sign-off verdict of a run is the last line of `signoff run`: SIGNOFF PASS, SIGNOFF OPEN (everything that
+  failed is on `signoff/pending`, with its reason) or SIGNOFF FAIL.
+
+## 2. Pins
+
+| pin | direction | level | function |
+|---|---|---|---|
+| INP, INN | analog in | common mode 0.8 V (vcm, from the bench); Vd = v(INP) - v(INN) from -0.4 V to +0.4 V | differential input, driven from a 200 ohm differential source (100 ohm in each leg) |
+| VREFP | analog in | 1.2 V | top of the reference ladder; the ladder's current flows from it (opened in PD) |
+| VREFN | analog in | 0.4 V | bottom of the reference ladder (opened in PD) |
+| IREF | current in | 50 uA into the pin (design value; 40 to 50 uA by design, architecture DR4) | bias reference; its source must stay on through sleep and wake and must not rise above VDD: in PD the core cuts the mirror's input and the pin floats towards the source's supply |
+| CLK | digital in | 0 to VDD; 250 MHz, 50 % duty, 50 ps edges (the benches' clock) | sampling clock: the comparators sample on its rising edge; may stop (low) while PD is high |
+| PD | digital in | 0 to VDD, active high, asynchronous to CLK | power-down of the whole macro; low: converting |
+| VDD | supply | 1.2 V (1.08 to 1.32 V) | analog and back-end supply |
+| VSS | supply | 0 V | ground |
+| D[3:0] | digital out | 0 to VDD; the flow assumes 10 fF of load | output code, straight binary, 0 = most negative input; D changes after CLK falling |
+| READY | digital out | 0 to VDD; the flow assumes 10 fF of load | high: D holds a valid conversion; changes after CLK rising |
+
+Inside the macro the core (`ip/gf_core.spice`: VDD VSS INP INN VREFP VREFN IREF CLK PD T1..T15) hands the thermometer
+T1..T15 to the back end (`rtl/gf_backend.sv`: clk pd t[15:1] d[3:0] ready); T is not a pin.
+
+Transfer: transition k (k = 1 .. 15) lies ideally at Vd = (k - 8) x 50 mV, and D is the number of transitions below
+Vd (0 .. 15). The ladder is one rppd string of 32 equal units from VREFN to VREFP (tap j = VREFN + j x 25 mV); the
+fifteen comparators use taps 9 to 23, comparator k between tap 8+k (positive reference) and tap 24-k (negative).
+
+## 3. Operating conditions
+
+| quantity | value |
+|---|---|
+| supply VDD | 1.2 V typical, 1.08 to 1.32 V (the corners) |
+| temperature | -20 to 85 C (the corners) |
+| reference | VREFP = 1.2 V, VREFN = 0.4 V: 0.8 V across the ladder, centred on vcm |
+| input common mode | 0.8 V |
+| full scale | Vd from -0.4 V to +0.4 V (0.8 V p-p differential), 16 codes; 1 LSB = 50 mV |
+| input source | 200 ohm differential (100 ohm in each leg) |
+| bias current | IREF = 50 uA (every bench) |
+| clock | 250 MHz, 50 % duty, 50 ps edges |
+
+Corners of every sign-off run (process, supply, temperature; resistor, capacitor and HBT corners):
+
+| corner | process | VDD | temperature | rppd, cap_cmim, HBT |
+|---|---|---|---|---|
+| tt | typical | 1.2 V | 27 C | typical |
+| ss_cold | slow | 1.08 V | -20 C | worst case (wcs) |
+| ff_hot | fast | 1.32 V | 85 C | best case (bcs) |
+
+The corners pair slow process with low supply and cold, and fast process with high supply and heat; other pairings
+(slow and hot, say) are not simulated. Rows that depend on matching run 8 fixed mismatch seeds (the kit's MOS and
+resistor mismatch) at each corner (the model_match row 2 seeds).
+
+## 4. Block diagram
+
+```
+ INP,INN (200 ohm diff.) --------------------------+---------- ... ---------+
+ VREFN o--[switch, 9 units]--tap9--u--tap10-- ... --tap23--u--tap24--[8 units, switch]--o VREFP   (gf_ladder_end, gf_tap)
+                               |          |             |    (cap_cmim on every used tap)
+ IREF --[gf_bias]-- VBN, VBP ---> [gf_slice 1] [gf_slice 2] ... [gf_slice 15]   preamp > latch > SR
+ CLK, PD --[gf_clkbuf]-- CLKI, PDI, PDB --->  T1 ... T15
+                                                        v
+ CLK, PD -------------------------------------> [gf_backend (rtl/)] --> D[3:0], READY
+```
+
+gf_slice (one comparator: NMOS differential-difference preamplifier, regenerative latch, SR output stage, PD
+switches and its ladder unit with its tap capacitor) is the drawn block. gf_bias makes VBN from a x4 mirror of IREF and
+VBP from a servo on a replica half-preamplifier; gf_clkbuf buffers CLK to the fifteen latches and PD to every switch;
+gf_ladder_end holds the unused units and the switches that open the string in PD. The back end corrects single
+bubbles (3-input majority), encodes the corrected thermometer as its number of ones, and counts the wake.
+
+## 5. Timing
+
+Rising edge n of CLK is sampling edge n: the fifteen latches decide on it (through gf_clkbuf).
+
+| step | when | source |
+|---|---|---|
+| T1..T15 of sample n valid | at most 1.2 ns after rising edge n (budget at ss_cold; the back end's constraint) | architecture, section 3; `flow/gf_backend.sdc` |
+| T captured by the back end | CLK falling edge n (2 ns after rising edge n) | `rtl/gf_backend.sv` |
+| D registered | CLK falling edge n+1 (6 ns after rising edge n) | `rtl/gf_backend.sv` |
+| D holds sample n | from falling edge n+1 to falling edge n+2 (6 to 10 ns after rising edge n), plus the back end's clock-to-output delay | `rtl/gf_backend.sv`; delay: run figures (flow) |
+| latency | 2 clocks: a receiver registering on CLK rising reads sample n on rising edge n+2, the middle of D's window | `flow/gf_backend.sdc` (D settles 0.5 ns before that edge at the pins) |
+
+Wake and READY:
+
+- PD high (asynchronous): every back-end flop is held in reset; D = 0 and READY = 0 while PD is high; the core's
+  thermometer reads 0. CLK may stop.
+- PD falls: edge 1 is the first rising CLK edge after PD's fall at the pins. READY rises after exactly 24 rising
+  edges (just after edge 24) when PD falls outside the synchroniser's window, from 1.4 ns before to 1.0 ns after a
+  rising edge at the pins; the logic bench sweeps PD's fall over the rest of the cycle in 1 ps steps (row
+  ready_clocks, run figures). So READY rises 23 clock periods after edge 1, plus READY's clock-to-output delay: 93.4 to
+  95.0 ns after PD's fall at 250 MHz, outside the window.
+- Inside the window READY rises after 23 to 25 edges: the first flop of the synchroniser (sg13g2_dfrbpq_1 from the
+  kit's library, its reset released by PD) needs 0.4 ns of recovery before an edge in the slow library (its removal
+  time is negative), and the skew between PD's and CLK's paths to it inside the macro, held within 1.0 ns by the flow's
+  constraint from the PD pin to every reset pin, moves that window at the pins by up to 1.0 ns either way; the second
+  flop absorbs the first one's metastability (`benches/logic.py`, `rtl/gf_backend.sv`). This bound comes from the
+  library's recovery and removal tables and the flow's constraint; no simulation with the cells' timing covers the
+  window.
+- PD's minimum pulse: 1 ns (the reset flop's minimum reset pulse is 0.85 ns at 0.52 ns slews in the slow and fast
+  libraries; the logic bench's PD sequences use no shorter pulse). A new PD pulse during the count restarts it.
+- The first conversion READY flags valid: READY rises just after edge 24 while D holds the sample of edge 22 (read in
+  the clock's high phase, as the benches read it), and at the next falling edge D takes the sample of edge 23. A
+  receiver that registers D and READY on CLK rising sees READY high first at edge 25, with the sample of edge 23. The
+  wake_taps row judges the ladder at READY's rise and at the sampling edge of the sample of edge 22, so both readings
+  are covered. The data path runs from PD's fall on: D may carry codes before READY rises, and they are not valid.
+- The wake bench drops PD 50 ps before a rising edge (the earliest READY, inside the window: the co-simulation of the
+  RTL counts 24 there); a READY one edge early (23) would flag the sample of edge 21; the wake plot shows each tap's
+  error at every rising edge of the wake.
+- The wake bench measures a cold start (every tap capacitor at 0 V) and a warm start after 10 us of sleep. Shorter and
+  longer sleeps are not measured in this run; after a very long sleep leakage may move the taps towards the cold case.
+
+## 6. Power and power-down
+
+- Active power (row power): the current into VDD, VREFP and IREF's supply over the sine bench's 128 conversions,
+  times VDD, plus the routed back end's OpenROAD power at typical and 250 MHz. The analog and back-end parts are in the
+  run figures; the total and its limit (6 mW at tt) in the results table. Budget by block (architecture, section 3, a
+  design budget, not a measurement): preamplifiers 15 x 130 uA, latches, SR and clock <= 0.6 mW, bias <= 0.45 mW,
+  ladder 0.8 V over at least 3.2 kOhm, back end <= 1.0 mW.
+- Power-down (row pd_current): the current into VDD, VREFP and IREF with PD high and the clock stopped low, at every
+  corner, binding at ff_hot (limit 5 uA; stretch 1 uA). In PD the preamplifier tails open through stacked
+  minimum-length switches, VBN goes to VSS and VBP to VDD, the latches park and T reads 0, the string opens at both
+  ends and the mirror's input is cut, so IREF's pin rises towards its source's supply.
+- Wake (rows wake_taps and wake_decode): the rows require every used tap within 0.25 LSB of its final value at
+  READY's rise and at the sampling edge of the first conversion READY flags valid, and no wrong code in the 8
+  conversions from READY's rise for DC inputs at the centres of codes 1, 8 and 14, at every corner; the results table
+  gives the figures, the wake plot one cold wake.
+
+## 7. Back end
+
+`rtl/gf_backend.sv` through the kit's stock OpenROAD flow (`make flow`, `flow/config.mk`) on sg13g2_stdcell, with the
+constraints of `flow/gf_backend.sdc`: a 4 ns clock at the CLK pin; a 5 % derate on cells and nets, early and late;
+T's input delay 1.2 ns (max) and 0.1 ns (min) after CLK rising; D and READY settled 0.5 ns before the receiver's
+rising edge, 10 fF of load; PD asynchronous (no setup or hold check from it), with PD's delay to every reset pin
+within 1.0 ns. Static timing at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) libraries on the routed netlist's
+extracted parasitics; power at typical from a gate-level run of 1024 conversions of a sine. The rows route_violations,
+setup_slack and hold_slack are in the results table; the other figures of the flow (cells, area, each corner's slack,
+clock insertion delay, power) in the run figures. The logic bench (Icarus Verilog) checks the RTL against its own
+reference model over every 15-bit thermometer word and 42 PD sequences, sweeps PD's phase, and a reset test from an
+unknown state fails on any X or Z output (rows logic_failures, ready_clocks, reset_unknowns).
+
+## 8. Plots
+
+<!-- plots: generated by docs/plots.py (make plots); do not edit by hand -->
+
+![code against input, ramp bench at tt](plot_ramp_tt.png)
+
+*Figure 1.* Code against input: the ramp bench at tt, the 200 conversions that READY flags valid, whole converter with the back end in d_cosim; the levels, DNL and INL in the box are the ramp's (200 steps: +-0.04 LSB). View: extracted slice (bias, clock buffer and ladder ends schematic). Made by `make plots` from the run `/tmp/ci/main/build/signoff/gimlet_flash` at commit 65d5051 (`spec/ramp/tt/ramp.txt`).
+
+![spectra of the transistor sine and the model](plot_sine_spectrum.png)
+
+*Figure 2.* Spectrum of the transistor sine bench at tt (128 conversions from READY's rise) beside the model's on the same stimulus at tt, mismatch sample 1 (the transistor sine has no mismatch). View: extracted slice (bias, clock buffer and ladder ends schematic); model (parameters from block simulations of the extracted core). Made by `make plots` from the run `/tmp/ci/main/build/signoff/gimlet_flash` at commit 65d5051 (`spec/sine/tt/sine.txt`, `spec/model/tt_sample_1/model_sine128.txt`).
+
+![cold wake at tt: tap errors and READY](plot_wake_tt.png)
+
+*Figure 3.* Cold wake at tt (every tap capacitor at 0 V, PD falling 50 ps before a rising edge, DC input at the centre of code 8): each used tap's distance to its final value (the operating point with PD low), and READY. The dotted lines are the sampling edge of the first conversion READY flags valid and READY's rise, the two instants the wake_taps row judges. View: extracted slice (bias, clock buffer and ladder ends schematic). Made by `make plots` from the run `/tmp/ci/main/build/signoff/gimlet_flash` at commit 65d5051 (`spec/wake/tt/cold_c8/cold_c8.txt`, `spec/wake/tt/final.log`).
+
+*Figure 4* (`plot_linearity.png`): not made from the run `/tmp/ci/main/build/signoff/gimlet_flash` at commit 65d5051: 3 of 24 threshold runs gave no levels under /tmp/ci/main/build/signoff/gimlet_flash/spec/thresholds: ss_cold_sample_4 (comparator 12: T12 low at Vd 202.064 mV against the proven bracket [199.453, 199.828] mV: the output is not a single DC threshold); ss_cold_sample_6 (comparator 11: T11 low at Vd 151.312 mV against the proven bracket [149.250, 149.625] mV: the output is not a single DC threshold); ss_cold_sample_7 (the start window's prediction failed: replica 1: 0 zero crossings of its preamplifier in the check sweep). DNL and INL of the 15 transition levels from the threshold bench (whole core with its ladder, untrimmed), every mismatch seed at every corner; endpoint definitions (measure/ramp.py).
+
+![model against transistors, ramp levels](plot_model_match.png)
+
+*Figure 5.* The model's transition levels against the transistors' on the same 200-cycle ramp, same corner and seed (row model_match); the model's levels come from block simulations, never from the ramp. Both records go through the same ramp measurement, so a difference comes in steps of the ramp's 4 mV (0.08 LSB). View: model against the extracted core's ramp. Made by `make plots` from the run `/tmp/ci/main/build/signoff/gimlet_flash` at commit 65d5051 (`spec/model_ramp/CORNER_sample_N/command.log`).
+
+<!-- end of plots -->
+
+![the drawn comparator slice](gf_slice_layout.png)
+
+The drawn slice gf_slice, written by `layout/gf_slice.py` (`make layout`) from the slice's GDS; 53.7 x 27.2 um
+(1462 um^2) as `docs/design-notes.md` ("The drawn slice") records it.
+
+## 9. Results
+
+The table is the README's, from the same run's `spec/values.csv`. Limit: the row's bound; typical and worst as the
+legend says; margin: the worst run's distance to its limit; view: what the bench simulated.
+
+<!-- results table: generated by docs/results_table.py; do not edit by hand -->
+
+Run: `.ci/run` at commit 8589e5a.
+
+Typical: the value at tt, or the mean over the tt mismatch samples for a row that has them. Worst: the run nearest its limit (or furthest past it), with its corner and seed; margin: its distance to the limit.
+
+| row | figure | limit | typical | worst (where) | margin | range over runs | view |
+|---|---|---|---|---|---|---|---|
+| codes | `ramp.codes_seen` | >= 16 codes | 16 | 16 (tt) | 0 | 16 to 16 (3 runs) | extracted slice (bias, clock buffer and ladder ends schematic) |
+| dnl | `thresholds.dnl_max_lsb` | <= 0.5 LSB | 0.2274 | 0.3273 (tt sample 5) | 0.1727 | 0.1324 to 0.3273 (24 runs) | extracted slice (bias, clock buffer and ladder ends schematic) |
+| inl | `thresholds.inl_max_lsb` | <= 0.5 LSB | 0.187 | 0.2723 (ff_hot sample 6) | 0.2277 | 0.0792 to 0.2723 (24 runs) | extracted slice (bias, clock buffer and ladder ends schematic) |
+| wake_taps | `wake.tap_error_lsb` | <= 0.25 LSB | 0.0061 | 0.0093 (ff_hot) | 0.2407 | 0.0058 to 0.0093 (3 runs) | extracted slice (bias, clock buffer and ladder ends schematic) |
+| wake_decode | `wake.code_errors` | <= 0 codes | 0 | 0 (tt) | 0 | 0 to 0 (3 runs) | extracted slice (bias, clock buffer and ladder ends schematic) |
+| pd_current | `pdcur.idd_pd_ua` | <= 5 uA | 0.05486 | 0.6458 (ff_hot) | 4.354 | 0.0372 to 0.6458 (3 runs) | extracted slice (bias, clock buffer and ladder ends schematic) |
+| power | `sine.total_power_mw` | <= 6 mW | | not measured (not in this run) | | | |
+| enob | `model.enob_bits` | >= 3.5 bits | | not measured (not in this run) | | | |
+| model_match | `model_ramp.ramp_match_lsb` | <= 0.2 LSB | | not measured (not in this run) | | | |
+| logic_failures | `logic.failures` | <= 0 mismatches | | not measured (not in this run) | | | |
+| ready_clocks | `logic.ready_clocks` | >= 24 and <= 24 clocks | | not measured (not in this run) | | | |
+| reset_unknowns | `logic.reset_unknowns` | <= 0 bits | | not measured (not in this run) | | | |
+| route_violations | `flow.route_violations` | <= 0 violations | | not measured (not in this run) | | | |
+| setup_slack | `flow.setup_slack_ns` | >= 0 ns | | not measured (not in this run) | | | |
+| hold_slack | `flow.hold_slack_ns` | >= 0 ns | | not measured (not in this run) | | | |
+| pd_current_stretch (stretch) | `pdcur.idd_pd_ua` | <= 1 uA | 0.05486 | 0.6458 (ff_hot) | 0.3542 | 0.0372 to 0.6458 (3 runs) | extracted slice (bias, clock buffer and ladder ends schematic) |
+| enob_stretch (stretch) | `model.enob_bits` | >= 3.7 bits | | not measured (stretch row, not in this run) | | | |
+| enob_tran | `sine.enob_tran_bits` | >= 3.5 bits | 3.864 | 3.837 (ss_cold) | 0.3367 | 3.837 to 3.904 (3 runs) | extracted slice (bias, clock buffer and ladder ends schematic) |
+| preamp_gain | `preamp.gain_min` | >= 3 V/V | 3.892 | 3.032 (ff_hot sample 6) | 0.03242 | 3.032 to 4.481 (24 runs) | extracted slice (bias, clock buffer and ladder ends schematic) |
+| preamp_cm_low | `preamp.cm_min_v` | >= 0.7 V | 0.7794 | 0.7367 (ss_cold sample 6) | 0.03674 | 0.7367 to 0.8006 (24 runs) | extracted slice (bias, clock buffer and ladder ends schematic) |
+| preamp_cm_high | `preamp.cm_max_v` | <= 0.9 V | 0.8108 | 0.8274 (tt sample 3) | 0.07255 | 0.7805 to 0.8274 (24 runs) | extracted slice (bias, clock buffer and ladder ends schematic) |
+| servo_pm | `servo_loop.pm_deg` | >= 60 degrees | 75.82 | 74.73 (ff_hot) | 14.73 | 74.73 to 76.74 (3 runs) | schematic (gf_bias, gf_preamp as its load) |
+| bias_vbn_settle | `bias_start.vbn_settle_ns` | <= 20 ns | 6.359 | 7.103 (ff_hot) | 12.9 | 6.359 to 7.103 (3 runs) | schematic (gf_bias, gf_preamp as its load) |
+| bias_vbp_settle | `bias_start.vbp_settle_ns` | <= 20 ns | 12.54 | 14.89 (ss_cold) | 5.113 | 11.75 to 14.89 (3 runs) | schematic (gf_bias, gf_preamp as its load) |
+| slice_decide | `slice.decision_errors` | <= 0 decisions | 0 | 0 (tt sample 1) | 0 | 0 to 0 (24 runs) | extracted slice (bias and clock buffer schematic) |
+| preamp_gain_sampled | `slice.gain_sampled_min` | >= 3 V/V | 3.98 | 3.216 (ff_hot sample 6) | 0.2156 | 3.216 to 4.579 (24 runs) | extracted slice (bias and clock buffer schematic) |
+
+<!-- end of results table -->
+
+### Run figures
+
+Figures of the same run that judge no row: the power split, the spectra's SNDR, the ramp's offset and gain error,
+READY's time in the wake bench, the logic bench's sweep and window, and the back end's flow.
+
+<!-- run figures: generated by docs/results_table.py; do not edit by hand -->
+
+From the bench logs of the run of the results table (`.ci/run` at commit 8589e5a; each figure's log under its run folder `build/signoff/gimlet_flash/spec/`). These figures judge no row.
+
+None of these logs is in `build/signoff/gimlet_flash`: only the run's values.csv is there.
+
+| figure | value | where | log |
+|---|---|---|---|
+| analog power: VDD, VREFP and IREF's supply, sine bench (128 conversions at 250 MS/s) | not measured in this run | tt | `sine/tt/run.log`: `analog_power_mw` |
+| back-end power, routed (OpenROAD at typical, 250 MHz, activity of a sine's codes) | not measured in this run | no corner | `flow/tt/command.log`: `backend_power_mw` |
+| back-end power, vectorless bound | not measured in this run | no corner | `flow/tt/command.log`: `backend_power_vectorless_bound_mw` |
+| SNDR, transistors, sine bench (63/128 fs = 123.05 MHz, -0.5 dBFS, 128 conversions) | not measured in this run | tt | `sine/tt/post.log`: `sndr_db` |
+| SNDR, transistors, sine bench (63/128 fs = 123.05 MHz, -0.5 dBFS, 128 conversions) | not measured in this run | ss_cold | `sine/ss_cold/post.log`: `sndr_db` |
+| SNDR, transistors, sine bench (63/128 fs = 123.05 MHz, -0.5 dBFS, 128 conversions) | not measured in this run | ff_hot | `sine/ff_hot/post.log`: `sndr_db` |
+| SNDR, model, the sine bench's stimulus (128 conversions) | not measured in this run | tt sample 1 | `model/tt_sample_1/command.log`: `sine_stimulus_sndr_db` |
+| SNDR, model (1983/4096 fs = 121.03 MHz, -0.5 dBFS, 4096 conversions) | not measured in this run | tt sample 1 | `model/tt_sample_1/command.log`: `sndr_db` |
+| SFDR, model (4096 conversions) | not measured in this run | tt sample 1 | `model/tt_sample_1/command.log`: `sfdr_db` |
+| comparator noise, model's estimate (largest sigma of the fifteen, from .noise) | not measured in this run | tt sample 1 | `model/tt_sample_1/command.log`: `noise_est_mv` |
+| offset, ramp bench (mid-point of T1 and T15) | not measured in this run | tt | `ramp/tt/post.log`: `offset_lsb` |
+| offset, ramp bench (mid-point of T1 and T15) | not measured in this run | ss_cold | `ramp/ss_cold/post.log`: `offset_lsb` |
+| offset, ramp bench (mid-point of T1 and T15) | not measured in this run | ff_hot | `ramp/ff_hot/post.log`: `offset_lsb` |
+| gain error, ramp bench | not measured in this run | tt | `ramp/tt/post.log`: `gain_error_pct` |
+| gain error, ramp bench | not measured in this run | ss_cold | `ramp/ss_cold/post.log`: `gain_error_pct` |
+| gain error, ramp bench | not measured in this run | ff_hot | `ramp/ff_hot/post.log`: `gain_error_pct` |
+| PD falling to READY rising, wake bench (PD falls 50 ps before a rising edge) | not measured in this run | tt | `wake/tt/command.log`: `ready_ns` |
+| PD falling to READY rising, wake bench (PD falls 50 ps before a rising edge) | not measured in this run | ss_cold | `wake/ss_cold/command.log`: `ready_ns` |
+| PD falling to READY rising, wake bench (PD falls 50 ps before a rising edge) | not measured in this run | ff_hot | `wake/ff_hot/command.log`: `ready_ns` |
+| rising CLK edges from PD falling to READY, least over the PD phase sweep | not measured in this run | no corner | `logic/tt/command.log`: `ready_clocks_least` |
+| rising CLK edges from PD falling to READY, greatest over the PD phase sweep | not measured in this run | no corner | `logic/tt/command.log`: `ready_clocks_greatest` |
+| PD phases swept (1 ps steps outside the window) | not measured in this run | no corner | `logic/tt/command.log`: `pd_phases` |
+| synchroniser window before a rising edge (at the pins) | not measured in this run | no corner | `logic/tt/command.log`: `window_before_ps` |
+| synchroniser window after a rising edge (at the pins) | not measured in this run | no corner | `logic/tt/command.log`: `window_after_ps` |
+| setup slack, slow library (1.08 V, 125 C) | not measured in this run | no corner | `flow/tt/command.log`: `setup_slack_slow_ns` |
+| setup slack, fast library (1.32 V, -40 C) | not measured in this run | no corner | `flow/tt/command.log`: `setup_slack_fast_ns` |
+| hold slack, slow library | not measured in this run | no corner | `flow/tt/command.log`: `hold_slack_slow_ns` |
+| hold slack, fast library | not measured in this run | no corner | `flow/tt/command.log`: `hold_slack_fast_ns` |
+| PD to every reset pin within 1 ns: slack, slow library | not measured in this run | no corner | `flow/tt/command.log`: `pd_bound_slack_slow_ns` |
+| PD to every reset pin within 1 ns: slack, fast library | not measured in this run | no corner | `flow/tt/command.log`: `pd_bound_slack_fast_ns` |
+| clock insertion delay, slow library | not measured in this run | no corner | `flow/tt/command.log`: `clock_latency_slow_ns` |
+| clock insertion delay, fast library | not measured in this run | no corner | `flow/tt/command.log`: `clock_latency_fast_ns` |
+| standard cells | not measured in this run | no corner | `flow/tt/command.log`: `cells` |
+| standard-cell area (without fill) | not measured in this run | no corner | `flow/tt/command.log`: `area_um2` |
+| die area of the routed back end | not measured in this run | no corner | `flow/tt/command.log`: `die_area_um2` |
+| detailed-routing violations | not measured in this run | no corner | `flow/tt/command.log`: `drc_violations` |
+| antenna violations (nets) | not measured in this run | no corner | `flow/tt/command.log`: `antenna_violations` |
+| slew, capacitance and fanout violations, both libraries | not measured in this run | no corner | `flow/tt/command.log`: `electrical_violations` |
+
+<!-- end of run figures -->
