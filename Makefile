@@ -1,13 +1,14 @@
 # Gimlet-Flash: a 4-bit 250 MS/s flash ADC hard macro on IHP SG13G2.
 #   make          build the back end, convert the 200-cycle ramp at typical (signoff sim ... ramp --corner tt)
-#                 and plot code against input (build/ramp_tt.png; docs/ramp_tt.png is a committed copy)
+#                 and plot code against input (build/ramp_tt.png, a work plot; the datasheet's are made by make plots)
 #   make test     the measurement and back-end tests (pytest)
 #   make tables   the gm/ID and latch-delay sizing tables (sizing/tables, generated)
 #   make backend  the Verilated back end for ngspice d_cosim (build/rtl/gf_backend_cosim.so)
 #   make layout   the drawn slice build/layout/gf_slice.gds and its plot (layout/layout.mk; signoff/gf_slice.toml checks it)
 #   make flow     the back end through the stock OpenROAD flow, its slow/fast STA and typical power (flow/flow.mk)
 #   make signoff  the whole sign-off run (signoff run signoff/gimlet_flash.toml)
-#   make results COMMIT=abc1234   the README's results table from both configurations' spec/values.csv
+#   make results COMMIT=abc1234 [RUN=...]   the README's and the datasheet's results tables from the run's spec/values.csv
+#   make plots COMMIT=abc1234 [RUN=...]     the datasheet's plots (docs/plot_*.png) from one run (docs/plots.mk)
 PYTHON ?= python3
 .DEFAULT_GOAL := all
 CONFIG := signoff/gimlet_flash.toml

@@ -35,7 +35,7 @@ from measure.ramp import dnl_inl  # noqa: E402
 from measure.sndr import analyse  # noqa: E402
 from model.blocks import bench_main, corner_env, extract  # noqa: E402
 from model.converter import Converter  # noqa: E402
-from model.extract import ExtractError  # noqa: E402
+from model.extract import ExtractError, retries  # noqa: E402
 
 FS = 250e6
 T_CLK0 = 1.025e-9            # rising edge m crosses vdd/2 at T_CLK0 + m / FS (benches/sine.sp, ramp.sp)
@@ -104,6 +104,7 @@ def main():
         print(f"tap{j}_v = {p.taps[j]:.6f}")
     print(f"replica_zc_err_uv = {np.max(np.abs(info['zc_rep_err'])) * 1e6:.2f}")
     print(f"rppd_noise_uv = {info['rppd_check'] * 1e6:.2f}")
+    print(f"solver_retries = {len(retries)}")
     print(f"model: corner {p.corner}, seed {p.seed}: ENOB {r.enob:.3f} bits ({r.sndr_db:.2f} dB); on the sine "
           f"bench's stimulus {r2.sndr_db:.2f} dB; latch offsets {np.mean(vos):+.2f} +- {np.std(vos, ddof=1):.2f} mV at "
           f"the input; delays {np.min(p.delays) * 1e12:.0f} to {np.max(p.delays) * 1e12:.0f} ps; noise (estimate) "

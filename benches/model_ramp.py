@@ -35,7 +35,7 @@ sys.path.insert(0, ROOT)
 from model import decks  # noqa: E402
 from model.blocks import bench_main, corner_env, extract, include_file  # noqa: E402
 from model.converter import Converter  # noqa: E402
-from model.extract import ExtractError, draws, run_ngspice, values  # noqa: E402
+from model.extract import ExtractError, draws, retries, run_ngspice, values  # noqa: E402
 
 FS = 250e6
 T_CLK0 = 1.025e-9
@@ -118,6 +118,7 @@ def main():
         print(f"m{k + 1} = {t_mod[k]:.6f}")
     print(f"draw_check_max = {dmax:.3g}")
     print(f"draws_checked = {len(ramp_draws)}")
+    print(f"solver_retries = {len(retries)}")
     print(f"tap_check_max_mv = {tmax_mv:.4f}")
     print(f"conversions = {figs.get('conversions', 'nan')}")
     print(f"model_ramp: corner {p.corner}, seed {p.seed}: model against transistors {match:.3f} LSB at most "

@@ -42,7 +42,7 @@ sys.path.insert(0, str(ROOT))
 from measure import MeasureError  # noqa: E402
 from measure.ramp import dnl_inl, ideal_transitions  # noqa: E402
 from model.blocks import corner_env, predict_levels  # noqa: E402
-from model.extract import ExtractError  # noqa: E402
+from model.extract import ExtractError, retries as model_retries  # noqa: E402
 
 N = 15                  # comparators
 LSB = 0.05              # V (architecture.md, section 1)
@@ -52,6 +52,8 @@ MAIN_PASSES = 4         # 7.5 mV / 2^4 = 0.47 mV
 WIDEN = 2 * HALF_WINDOW  # a window edge beyond which the level is proven moves out by this
 IDEAL_HALF_WINDOW, IDEAL_MAIN_PASSES = 0.5 * LSB, 7   # --ideal-window: ideal T_k +- 25 mV, 50 mV / 2^7 = 0.39 mV
 MAX_PASSES = 24         # main passes plus the short passes of levels found at or beyond a window edge
+TMAX = 50e-12           # step ceiling of a pass (a larger one moves levels by up to 0.4 mV at 200 ps; design notes, "CI cost")
+TMAX_RETRY = 40e-12     # the ceiling of a pass run again after "Timestep too small" (run_pass)
 VD_LIMIT = 0.8          # no level is sought beyond +-0.8 V (twice full scale)
 TOLERATED = 1e-3        # a reading that contradicts a proven bound by at most this is noted and dropped
 
@@ -106,7 +108,7 @@ def pwl_points(vds):
     return " ".join(f"{t:.6e} {v:.9g}" for t, v in pts)
 
 
-def make_deck(npass, vds, header, netlist):
+def make_deck(npass, vds, header, netlist, tmax=TMAX):
     n = len(vds)
     meas = []
     for j in range(1, n + 1):
@@ -119,6 +121,7 @@ def make_deck(npass, vds, header, netlist):
     fields = {
         "PASS": str(npass), "NCYC": str(n), "HEADER": header, "NETLIST": netlist, "ROOT": str(ROOT),
         "PWL": pwl_points(vds), "TSTOP": f"{T0 + (n + 1) * TCLK:.6e}", "MEAS": "\n".join(meas),
+        "TMAX": f"{tmax * 1e12:.0f}p",
     }
     text = TEMPLATE.read_text()
     for key, val in fields.items():
@@ -129,14 +132,27 @@ def make_deck(npass, vds, header, netlist):
     return text
 
 
-def run_pass(workdir, npass, vds, header, netlist, vdd):
-    """One ngspice transient; returns per cycle the measured Vd at its sampling edge and the 15 readings."""
-    deck = workdir / f"pass{npass:02d}.sp"
-    log = workdir / f"pass{npass:02d}.log"
-    deck.write_text(make_deck(npass, vds, header, netlist))
-    with open(log, "w") as f:
-        r = subprocess.run(["ngspice", "-b", deck.name], cwd=workdir, stdout=f, stderr=subprocess.STDOUT)
-    text = log.read_text(errors="replace")
+def run_pass(workdir, npass, vds, header, netlist, vdd, retries):
+    """One ngspice transient; returns per cycle the measured Vd at its sampling edge and the 15 readings.
+
+    A transient that stops on "Timestep too small" runs once more with the step ceiling TMAX_RETRY (another step
+    sequence through the same circuit; seen twice in 24 runs at ff_hot, at a latch's regeneration, and both passes
+    ran through at 40 ps); retries[0] counts them. Any other failure, or a second one, ends the bench."""
+    for tmax, suffix in ((TMAX, ""), (TMAX_RETRY, "_retry")):
+        deck = workdir / f"pass{npass:02d}{suffix}.sp"
+        log = workdir / f"pass{npass:02d}{suffix}.log"
+        deck.write_text(make_deck(npass, vds, header, netlist, tmax))
+        with open(log, "w") as f:
+            r = subprocess.run(["ngspice", "-b", deck.name], cwd=workdir, stdout=f, stderr=subprocess.STDOUT)
+        text = log.read_text(errors="replace")
+        if "imestep too small" in text and not suffix:
+            where = re.search(r"time = ([-+0-9.eE]+)", text)
+            print(f"thresholds: pass {npass}: ngspice stopped, timestep too small at "
+                  f"{where.group(1) if where else '?'} s; the pass again with a {TMAX_RETRY * 1e12:.0f} ps ceiling",
+                  file=sys.stderr)
+            retries[0] += 1
+            continue
+        break
     if r.returncode != 0:
         raise BenchError(f"pass {npass}: ngspice exited {r.returncode} (see {log})")
     for bad in ("simulation(s) aborted", "Timestep too small", "timestep too small", "run simulation(s) aborted"):
@@ -322,6 +338,7 @@ def main():
         main_passes = MAIN_PASSES
     npass = 0
     ncycles = 0
+    retries = [0]
     while True:
         todo = [k for k in range(N) if not s.found(k)]
         if not todo:
@@ -343,7 +360,7 @@ def main():
                     judged.append(False)
                 vds.append(v)
                 judged.append(True)
-        cycles = run_pass(workdir, npass, vds, header, netlist, vdd)
+        cycles = run_pass(workdir, npass, vds, header, netlist, vdd, retries)
         ncycles += len(vds) + 1
         err = max(abs(vd_meas - vd) for (vd_meas, _), vd in zip(cycles, vds))
         print(f"thresholds: pass {npass}: {len(vds)} cycles, {len(todo)} levels open, "
@@ -382,6 +399,7 @@ def main():
         print(f"predict_err_max_mv = {max(abs(t[k] - predicted[k]) for k in range(N)) * 1e3:.3f}")
     print(f"passes = {npass}")
     print(f"cycles = {ncycles}")
+    print(f"solver_retries = {retries[0] + len(model_retries)}")  # the passes and the start window's block runs
     print(f"thresholds: corner {corner}, seed {seed}: {npass} passes, {ncycles} cycles, "
           f"{time.time() - t_start:.0f} s", file=sys.stderr)
     return 0

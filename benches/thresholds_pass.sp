@@ -39,7 +39,7 @@ VINN CM INNS PWL(@PWL@)
 
 * ---- analysis ----
 .options method=gear
-.tran 5p @TSTOP@ 0 50p
+.tran 5p @TSTOP@ 0 @TMAX@
 
 * ---- measurements: q<j>_<k> = v(Tk) read before rising edge j+1; vp<j>, vn<j> = input pins as edge j begins ----
 @MEAS@

@@ -358,18 +358,28 @@ def plot_wake(ctx, out):
     return [path, wdir / "final.log"]
 
 
-def plot_linearity(ctx, out):
-    runs = runs_of("dnl")
-    got, missing = {}, []
+def sampled_logs(ctx, bench, rowname, prefixes):
+    """(runs, [(corner, n, log path, figures)], missing) for every mismatch run of a row's bench: a run is missing
+    when its log is absent or lacks any of the figures PREFIX1 .. PREFIX15."""
+    runs, found, missing = runs_of(rowname), [], []
     for corner, n in runs:
-        p = ctx.spec / "thresholds" / f"{corner}_sample_{n}" / "command.log"
+        p = ctx.spec / bench / f"{corner}_sample_{n}" / "command.log"
         if not p.is_file():
             missing.append(p.parent.name)
             continue
         figs = log_figures(p)
-        if not all(f"t{k}" in figs for k in range(1, 16)):
-            missing.append(f"{p.parent.name} ({bench_error(p) or 'no t1 .. t15'})")
+        if not all(f"{x}{k}" in figs for x in prefixes for k in range(1, 16)):
+            names = " and ".join(f"{x}1 .. {x}15" for x in prefixes)
+            missing.append(f"{p.parent.name} ({bench_error(p) or 'no ' + names})")
             continue
+        found.append((corner, n, p, figs))
+    return runs, found, missing
+
+
+def plot_linearity(ctx, out):
+    runs, found, missing = sampled_logs(ctx, "thresholds", "dnl", "t")
+    got = {}
+    for corner, n, p, figs in found:
         lin = dnl_inl(levels(figs, "t", p))
         for key, mine in (("dnl_max_lsb", lin.dnl_max_lsb), ("inl_max_lsb", lin.inl_max_lsb)):
             if key not in figs:
@@ -411,17 +421,9 @@ def plot_linearity(ctx, out):
 
 
 def plot_model(ctx, out):
-    runs = runs_of("model_match")
-    got, missing = {}, []
-    for corner, n in runs:
-        p = ctx.spec / "model_ramp" / f"{corner}_sample_{n}" / "command.log"
-        if not p.is_file():
-            missing.append(p.parent.name)
-            continue
-        figs = log_figures(p)
-        if not all(f"{x}{k}" in figs for x in "tm" for k in range(1, 16)):
-            missing.append(f"{p.parent.name} ({bench_error(p) or 'no t1 .. t15 and m1 .. m15'})")
-            continue
+    runs, found, missing = sampled_logs(ctx, "model_ramp", "model_match", "tm")
+    got = {}
+    for corner, n, p, figs in found:
         diff = (levels(figs, "m", p) - levels(figs, "t", p)) / LSB
         agree(float(np.max(np.abs(diff))), p, "ramp_match_lsb", 6e-4, "model match")
         got[(corner, n)] = diff

@@ -78,7 +78,7 @@ RUN_FIGURES = [
      "model", ["tt_sample_1"], "command.log", "sndr_db", "dB"),
     ("SFDR, model (4096 conversions)", "model", ["tt_sample_1"], "command.log", "sfdr_db", "dB"),
     ("comparator noise, model's estimate (largest sigma of the fifteen, from .noise)",
-     "model", ["tt_sample_1"], "command.log", "noise_est_mv", "mV rms"),
+     "model", ["tt_sample_1"], "command.log", "noise_estimate_mv", "mV rms"),
     ("offset, ramp bench (mid-point of T1 and T15)", "ramp", CORNERS, "post.log", "offset_lsb", "LSB"),
     ("gain error, ramp bench", "ramp", CORNERS, "post.log", "gain_error_pct", "%"),
     ("PD falling to READY rising, wake bench (PD falls 50 ps before a rising edge)",

@@ -12,7 +12,7 @@ import numpy as np
 
 from . import decks
 from .converter import Params
-from .extract import ExtractError, draws, preamp_dc, ramp_delays, run_ngspice, values, wake_tau
+from .extract import ExtractError, draws, preamp_dc, ramp_delays, run_ngspice, run_ngspice_retry, values, wake_tau
 
 N = decks.N
 K_B = 1.380649e-23
@@ -62,7 +62,8 @@ def _core_op(root, env, who, transients):
     netlist = include_file(env["netlist"], wd, "model_netlist.inc")
     with open(netlist) as f:
         devs = decks.slice_devices(f.read())
-    out = run_ngspice("core", decks.core_deck(root, header, netlist, devs, env["vdd"], transients), wd, who)
+    out = run_ngspice_retry("core", lambda c: decks.core_deck(root, header, netlist, devs, env["vdd"], transients, c),
+                            wd, who)
     v = values(out)
     miss = [n for n in [f"tap{j}" for j in decks.TAPS] + ["vbn", "vbp", "pdb"] if n not in v]
     if miss:
@@ -84,8 +85,8 @@ def _latches(root, env, who, wd, header, netlist, devs, v, core_draws, zc, wirin
     """Each latch's offset referred to Vd, from the copies of the slices (replica deck), and the copies' zero
     crossings' error against the core's."""
     taps = {j: v[f"tap{j}"] for j in decks.TAPS}
-    out_r = run_ngspice("replica", decks.replica_deck(header, netlist, devs, taps, v["vbn"], v["vbp"], zc,
-                                                      core_draws, env["vdd"], wiring), wd, who)
+    out_r = run_ngspice_retry("replica", lambda c: decks.replica_deck(header, netlist, devs, taps, v["vbn"], v["vbp"],
+                                                                     zc, core_draws, env["vdd"], wiring, c), wd, who)
     vr = values(out_r)
     miss = [k for k in range(1, N + 1) if f"blo{k}" not in vr or f"bhi{k}" not in vr]
     if miss:

@@ -45,13 +45,13 @@ DC_LO, DC_HI, DC_STEP = -0.42, 0.42, 10e-3  # a cubic through four points gives 
 # tran 1 (wake, CLK stopped)
 T_WAKE_PD = 1e-9          # PD falls (mid-point) here
 T_WAKE_STOP = 30e-9
-TMAX_WAKE = "0.5n"
+TMAX_WAKE = 0.5e-9
 
 # tran 2 (fast ramps, CLK stopped, PD low): ramps of Vd at the source, from -VR to +VR and back
 VR = 0.50
 SLOPES = (0.1e9, 0.3e9)   # V/s: 0.1 and 0.3 mV/ps
 T_HOLD = 0.6e-9           # flat part before and between the ramps
-TMAX_RAMP = "50p"      # delays within 0.4 ps of a 25 ps ceiling (tt, seed 1)
+TMAX_RAMP = 50e-12      # delays within 0.4 ps of a 25 ps ceiling (tt, seed 1)
 
 
 def ramp_segments():
@@ -149,7 +149,8 @@ FIXTURE = """\
 """
 
 
-def core_deck(root, header, netlist, devs, vdd, transients=True):
+def core_deck(root, header, netlist, devs, vdd, transients=True, ceiling=1.0):
+    """ceiling scales the transients' step ceilings (below 1 for a run again after "Timestep too small")."""
     pwl, t_ramp_end = ramp_pwl()
     draws = []
     for k in range(1, N + 1):
@@ -193,13 +194,13 @@ def core_deck(root, header, netlist, devs, vdd, transients=True):
         f"alterparam pdv0 = {vdd:.6g}",
         "reset",
         f"save {taps} v(xcore.vbn) v(xcore.vbp) v(pd)",
-        f"tran 50p {T_WAKE_STOP:.6e} 0 {TMAX_WAKE}",
+        f"tran 50p {T_WAKE_STOP:.6e} 0 {TMAX_WAKE * ceiling:.4g}",
         f"wrdata wake.txt {taps} v(xcore.vbn) v(xcore.vbp) v(pd)",
         "alterparam pdv0 = 0",
         "alterparam rampt0 = 0",
         "reset",
         f"save v(inps) v(inns) v(inp) v(inn) {outs}",
-        f"tran 5p {t_ramp_end:.6e} 0 {TMAX_RAMP}",
+        f"tran 5p {t_ramp_end:.6e} 0 {TMAX_RAMP * ceiling:.4g}",
         f"wrdata ramps.txt v(inps) v(inns) v(inp) v(inn) {outs}",
         ".endc",
         ".end",
@@ -213,6 +214,7 @@ T_REP_READ = 1.25e-9      # Q read here (CLKI to Q at most 0.63 ns extracted at 
 T_REP_STOP = 1.3e-9
 REP_ITER = 5              # bisection steps: the 20 mV window below halves to 0.63 mV (level within 0.31 mV)
 REP_WIN = (-0.002, 0.018) # window about the core's preamp zero crossing (V of Vd): the latch's offset over the gain
+TMAX_REP = 50e-12         # step ceiling of each clocked decision
 REP_SWEEP = (-0.003, 0.003, 0.5e-3)  # .dc of the common offset VSW: each copy's own zero crossing
 
 
@@ -226,7 +228,7 @@ def slice_copy(k, wiring, taps, inputs):
                f"XR{k} VDD 0 INP{k} INN{k} LO{k} HI{k} RN{k} VBN VBP CLKI PDI PDB Q{k} gf_slice"])
 
 
-def replica_deck(header, netlist, devs, taps, vbn, vbp, zc, core_draws, vdd, wiring):
+def replica_deck(header, netlist, devs, taps, vbn, vbp, zc, core_draws, vdd, wiring, ceiling=1.0):
     """Fifteen copies of gf_slice with the core's slice-k draws, bias and taps (see the module docstring).
 
     taps: {j: V} from the core's operating point; zc: the core's zero crossings (V of Vd); core_draws: {(k, dev,
@@ -269,7 +271,7 @@ def replica_deck(header, netlist, devs, taps, vbn, vbp, zc, core_draws, vdd, wir
     for it in range(REP_ITER):
         for k in range(1, N + 1):
             lines += [f"let bm{k} = ($blo{k} + $bhi{k}) / 2", f"set vm{k} = \"$&bm{k}\"", f"alter vof{k} dc = $vm{k}"]
-        lines += [f"tran 5p {T_REP_STOP:.6e} 0 50p"]
+        lines += [f"tran 5p {T_REP_STOP:.6e} 0 {TMAX_REP * ceiling:.4g}"]
         for k in range(1, N + 1):
             lines += [f"meas tran dq{k} find v(q{k}) at={T_REP_READ:.6e}",
                       f'echo "it{it}_q{k} = $&dq{k}"',

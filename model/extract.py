@@ -48,6 +48,27 @@ def run_ngspice(name, text, wd, who="model"):
     return out
 
 
+RETRY_CEILING = 0.8   # step ceilings of a run again after "Timestep too small"
+retries = []          # names of the runs that ran again (the benches print how many as solver_retries)
+
+
+def run_ngspice_retry(name, make_deck, wd, who="model"):
+    """run_ngspice of make_deck(1.0); a run that stops on "Timestep too small" runs once more as NAME_retry with its
+    step ceilings times RETRY_CEILING (another step sequence through the same circuit: seen at a clock edge of
+    the slice copies, ff_hot sample 6). Any other failure, or a second one, raises."""
+    try:
+        return run_ngspice(name, make_deck(1.0), wd, who)
+    except ExtractError:
+        both = "".join(open(os.path.join(wd, f"{name}.{x}"), errors="replace").read() for x in ("log", "err"))
+        m = re.search(r"imestep too small; time = ([-+0-9.eE]+)", both)
+        if not m:
+            raise
+    print(f"{who}: {name}: ngspice stopped, timestep too small at {m.group(1)} s; run again with the step "
+          f"ceilings x {RETRY_CEILING}", file=sys.stderr)
+    retries.append(name)
+    return run_ngspice(name + "_retry", make_deck(RETRY_CEILING), wd, who)
+
+
 def values(out):
     vals = {}
     for line in out.splitlines():

@@ -77,3 +77,40 @@ def test_sine_sndr_of_an_ideal_converter_is_the_quantiser_s():
     c = Converter(params())
     s = c.sine_sndr(4096, 1983, 250e6, 0.4 * 10 ** (-0.5 / 20))
     assert 24.5 < s < 26.0     # 4 bits at -0.5 dBFS: about 25.3 dB
+
+
+def test_timestep_failure_runs_again_with_lower_ceilings(tmp_path, monkeypatch):
+    """run_ngspice_retry: a run that stops on "Timestep too small" runs once more with the step ceilings x 0.8;
+    any other failure is not retried (run_ngspice replaced by a stand-in that writes what ngspice would)."""
+    from model import extract
+    calls = []
+
+    def fake(name, text, wd, who="model"):
+        calls.append((name, text))
+        (tmp_path / f"{name}.err").write_text("")
+        if text == "ceiling 1.0":
+            (tmp_path / f"{name}.log").write_text('doAnalyses: TRAN:  Timestep too small; time = 5.33199e-10, '
+                                                  'timestep = 6.25e-23: trouble with node "xcb.cb"\n')
+            raise extract.ExtractError("ngspice failed")
+        (tmp_path / f"{name}.log").write_text("ok\n")
+        return "ok"
+
+    monkeypatch.setattr(extract, "run_ngspice", fake)
+    monkeypatch.setattr(extract, "retries", [])
+    assert extract.run_ngspice_retry("replica", lambda c: f"ceiling {c}", str(tmp_path)) == "ok"
+    assert calls == [("replica", "ceiling 1.0"), ("replica_retry", f"ceiling {extract.RETRY_CEILING}")]
+    assert extract.retries == ["replica"]
+
+
+def test_other_failures_are_not_run_again(tmp_path, monkeypatch):
+    import pytest
+    from model import extract
+
+    def fake(name, text, wd, who="model"):
+        (tmp_path / f"{name}.err").write_text("Error: no such vector v(q1)\n")
+        (tmp_path / f"{name}.log").write_text("")
+        raise extract.ExtractError("ngspice failed")
+
+    monkeypatch.setattr(extract, "run_ngspice", fake)
+    with pytest.raises(extract.ExtractError):
+        extract.run_ngspice_retry("core", lambda c: "deck", str(tmp_path))

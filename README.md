@@ -70,21 +70,38 @@ parallel with a PMOS current source that gf_bias's replica servo sets (`docs/des
 
 ## Use
 
-Needs: ngspice 45 (with vlnggen and XSPICE d_cosim), Verilator, g++, make, Python 3 with numpy, pytest and matplotlib
-and gdstk (`requirements.txt`), KLayout (the kit's PCells), the IHP SG13G2 kit under `$PDK_ROOT`, and **`signoff`**, the project's sign-off tool. Its last
-line is the verdict: only **SIGNOFF PASS** is signed off; SIGNOFF OPEN means that everything that failed is on
-`signoff/pending`.
+Needs: ngspice 45 (with vlnggen and XSPICE d_cosim), Verilator, Icarus Verilog, g++, make, OpenROAD-flow-scripts
+under `$FLOW_HOME` (openroad, yosys; platform ihp-sg13g2), Python 3 with numpy, pytest, matplotlib and gdstk
+(`requirements.txt`), KLayout (the kit's PCells), the IHP SG13G2 kit under `$PDK_ROOT`, and **`signoff`**, the
+project's sign-off tool. Its last line is the verdict: only **SIGNOFF PASS** is signed off; SIGNOFF OPEN means that
+everything that failed is on `signoff/pending`.
 
     make          # builds the back end, converts the 200-cycle ramp at tt, writes build/ramp_tt.png (about 15 min)
-    make test     # the measurement and back-end tests (pytest): the README's test command
+    make test     # the measurement, model and back-end tests (pytest): the README's test command
     make layout   # draws the comparator slice: build/layout/gf_slice.gds (layout/gf_slice.py, gdstk and the kit's PCells)
+    make flow     # the back end through the kit's stock OpenROAD flow: routed layout, slow/fast STA, typical power
+    make signoff  # the back end, the slice's layout, the flow, then signoff run signoff/gimlet_flash.toml
+    make results COMMIT=... RUN=...  # the results table (here and in the datasheet) from a run's spec/values.csv
+    make plots COMMIT=... RUN=...    # the datasheet's plots from a run of signoff/gimlet_flash.toml
     make tables   # rebuilds the sizing tables (sizing/tables, generated)
     .ci/run       # CI: venv, build, make test, signoff run on every configuration in signoff/
 
-![code against input, ramp bench at tt](docs/ramp_tt.png)
+The datasheet is `docs/datasheet.md`: pins, operating conditions, timing (sampling edge, output valid, READY after 24
+clocks and PD's window), power, the plots and the same results table.
 
-`docs/ramp_tt.png` was made by `python3 benches/plot_ramp.py` from the ramp bench's tt run of the CI run at commit
-5851c62 (schematic slices).
+**The model** (`model/`) is the converter in equations: level k = tap(8+k) - tap(24-k) + the preamplifier's zero
+crossing + the latch's offset over the preamplifier's gain, each comparator sampling at its clock arrival plus a
+slope-dependent delay, Gaussian decision noise from a seeded generator, the 200 ohm source with the input
+capacitance and the ladder's wake settling. Its parameters come from block simulations of the same netlist at the
+same corner and seed, made by the bench itself (`benches/model.py`, `benches/model_ramp.py`): never from the clocked
+threshold search or the ramp. The back end's own benches are `benches/logic.py` (Icarus: every thermometer word, PD
+sequences, PD's phase over the clock cycle, a reset test from unknown state) and `benches/flow.py` (the flow's
+reports).
+
+![code against input, ramp bench at tt](docs/plot_ramp_tt.png)
+
+`docs/plot_ramp_tt.png` is made by `make plots` (`docs/plots.py`) from the ramp bench's tt run of the CI run named
+on the plot.
 
 ![the drawn comparator slice](docs/gf_slice_layout.png)
 
@@ -94,7 +111,8 @@ line is the verdict: only **SIGNOFF PASS** is signed off; SIGNOFF OPEN means tha
 
 `ip/` one block a file (gf_preamp, gf_latch, gf_sr, gf_tap, gf_ladder_end, gf_bias, gf_clkbuf, gf_slice, gf_core);
 `layout/` the gdstk script of the drawn slice and its KLayout PCell step;
-`rtl/` the back end and its cosim wrapper; `benches/` the decks and command benches; `measure/` ramp DNL/INL, FFT
+`rtl/` the back end and its cosim wrapper; `flow/` the back end's OpenROAD configuration, SDC and STA/power scripts;
+`model/` the behavioural model and its block extraction; `benches/` the decks and command benches; `measure/` ramp DNL/INL, FFT
 SNDR, wake time and conversions; `sizing/` gm/ID and latch-delay tables; `signoff/` the configurations
-(`gimlet_flash.toml`, the whole converter; `gf_slice.toml`, the drawn slice), the locked limits and `pending`; `tests/` pytest, `cases/`, `faults/`; `docs/` design notes (`design-notes.md`) and the review
+(`gimlet_flash.toml`, the whole converter; `gf_slice.toml`, the drawn slice), the locked limits and `pending`; `tests/` pytest, `cases/`, `faults/`; `docs/` the datasheet (`datasheet.md`), its plots and their generators, design notes (`design-notes.md`) and the review
 table (`review.md`).

@@ -65,6 +65,19 @@ are a designer's aid and judge no row.
   21 to 23), its faults 490 s. Every figure of both configurations equals that of the CI run at 7eb00f0 except
   pd_current in its sixth digit. What the model and the flow add (above) must still be paid for.
 
+- **With the model, the flow and the logic bench.** CI run at commit e9e00a8: 3,706 s (62 min; 424 CPU-min), over 60,
+  and SIGNOFF FAIL (three threshold and model runs at ss_cold, notes below): the spec check of
+  `signoff/gimlet_flash.toml` 2,549 s and its faults 780 s, `signoff/gf_slice.toml` about 4.5 min after it. Measured
+  costs: a `model` run 47 to 60 s among eight (24 runs, and 24 more for its fault), a `model_ramp` run about 15 min
+  (6 runs), a threshold run 200 to 390 s with four passes of 16 cycles (seven before the model's start window), the
+  flow 141 s (`make flow`, before the sign-off), the logic bench 10 s. Fix of the time: `.ci/run` starts
+  `signoff/gf_slice.toml`, which reads only the slice's GDS, right after `make layout`, beside the flow and the tests,
+  which leave most cores idle. CI run at commit 43082a7: 3,346 s (55.8 min): set-up, build, flow and tests 3.6 min,
+  the spec check 2,479 s, the faults 694 s (in parallel with one another: the wake fault's three runs hold twelve
+  ngspice processes, and the model fault's 24 runs then ran about two at a time), `signoff/gf_slice.toml` finished
+  inside the spec check. It ended SIGNOFF FAIL on three runs that ngspice stopped with "Timestep too small" (model
+  notes, item 11).
+
 ## First landing: failures and fixes
 
 1. **Figures printed with the bench's prefix were not read.** `pdcur.idd_pd_ua = ...` gave "no line
@@ -140,6 +153,20 @@ inside them. The means show a common offset of about +7 mV (tt) and a gain error
 +11.4 mV, comparator 15 at +2.1 mV): the ladder's end losses (first landing, note 5) and a common offset that the
 drawn latch's uneven CLK coupling (1.60 fF to xn, 0.84 fF to xp) is the first suspect for; neither moves DNL or INL,
 which are terminal-based.
+
+**A level that depends on the previous cycle** (CI run at e9e00a8, ss_cold seeds 4 and 6: "T12 low at Vd 202.064
+mV against the proven bracket [199.453, 199.828] mV: the output is not a single DC threshold"). The reading that
+broke the bracket was the lead cycle of a short pass, the first cycle after the warm-up or after a jump of several
+LSB, while every reading that made the bracket followed a cycle 1 LSB below (the main passes' staircase). At ss_cold
+the previous cycle's Vd moves a level by about 2 mV (0.04 LSB); its cause is not traced (candidates: the
+preamplifier's output settling from the previous Vd, the latch's reset, the kickback left on the taps). Fix in the bench, not the circuit: a short pass's lead cycle (1 LSB
+below its test, to give the test the staircase's history) is not judged, so every level is measured with the same
+history as the ramp and sine see for a slowly moving input. The start window grew from +-3 mV to +-3.75 mV about the
+model's predicted level, since the prediction's error reached 3.4 mV at ss_cold (same CI run): four passes halve 7.5
+mV to 0.47 mV. `signoff sim signoff/gimlet_flash.toml thresholds --corner ss_cold --samples 8` (commit 43082a7's
+sources): all eight seeds measured, dnl 0.146 to 0.322 LSB, inl 0.087 to 0.250 LSB, four passes and 64 cycles at
+seeds 4 and 6 (190 and 193 s). The 2 mV memory is open as a figure of the circuit: the specification has no row
+for it, and it is inside the 0.5 LSB DNL limit by a wide margin.
 
 ## gf_bias: the VBP servo and its start-up (LR2)
 
@@ -239,6 +266,31 @@ run's header and cells at tt sample 1 (commit 8589e5a's extracted slice), unless
    bisection steps, each from the operating point, 1.3 ns of clocked transient); noise 2 s. First cut 83 s (2 mV
    .dc steps, a 10 ps step ceiling on the ramps, seven bisection steps); a cubic through four points of a 10 mV .dc
    gives each zero crossing within 0.05 uV of 2 mV steps.
+10. **ss_cold seed 7: the model bench found the core powered down** (CI run at e9e00a8: "replica 1: 0 zero
+    crossings"; every tap at 33 mV, VBN 0.3 uV, PDB 6 nV). Cause: the core's operating point does not converge at
+    that seed by Newton, gmin or source stepping, and ngspice 45 then falls back to a transient op, which takes each
+    source's PWL value at time 0; the core deck's PD was `DC 0 PWL(0 {pdv0} ...)` with pdv0 = VDD for the wake run
+    that follows, so the fall-back solved the circuit with PD high. A first fix drove the slice copies' PDI and PDB
+    from ideal sources, on the wrong diagnosis that the copies' own clock buffer had come out low; a `signoff sim
+    ... model --corner ss_cold --samples 8` with it failed at seed 7 as before, and an op-only deck printing v(pd)
+    showed 1.08 V. Fix: the op and the .dc run with pdv0 = 0 (PD low in its DC value and its PWL, so both routes
+    reach the powered state), then `alterparam pdv0 = VDD` and `reset` before the wake run; the bench refuses an
+    operating point with PDB below 0.9 VDD, VBN below 0.2 V or the used taps spanning less than 0.2 V. The copies
+    take PDI and PDB from their gf_clkbuf again. `signoff sim signoff/gimlet_flash.toml model --corner ss_cold
+    --samples 8` at commit 43082a7's sources: enob 3.908 to 3.982 bits, all eight seeds measured. The threshold
+    bench shares the deck (its start window) and failed at the same seed the same way; the same run of it after the
+    fix measured all eight seeds.
+11. **"Timestep too small" at a clock edge** (CI run at 43082a7): two threshold runs (ff_hot samples 3 and 8, pass 4,
+    29.36 ns, "trouble with node iref") and one slice-copy run of the model under its planted fault (ff_hot sample
+    6, 0.53 ns, "trouble with node xcb.cb") stopped. Each is a transient through a latch's regeneration at a CLK
+    edge; each of the three decks ran through with a 40 ps step ceiling in place of 50 ps (the threshold pass also when
+    stopped at 29.4 ns instead of 65 ns), so it is the step sequence, not the circuit: a 50 fF capacitor on IREF, the
+    Sparse solver and gmin 1e-12 each left the failure where it was. Fix: a run that stops on "Timestep too small"
+    runs once more with its step ceilings x 0.8 (`model/extract.py`, run_ngspice_retry, for the core and copy decks;
+    `benches/thresholds.py`, run_pass, 40 ps), with a note on stderr; the benches print `solver_retries`. A second
+    stop, or any other failure, still ends the run. `signoff sim signoff/gimlet_flash.toml thresholds --corner
+    ff_hot --samples 8`: both passes ran again at 40 ps, all eight seeds measured (dnl 0.150 to 0.309 LSB, inl
+    0.086 to 0.281 LSB).
 
 ## The back end: logic bench, reset test and flow
 

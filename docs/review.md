@@ -25,7 +25,7 @@ reports in `build/signoff/gimlet_flash/report.json` and `build/signoff/gf_slice/
 |---|---|---|---|
 | NR1 | the model's circuit slip must lie outside the slice and aim at enob | planted fault `reference_taps_swapped` (`tests/faults/`): in gf_core the RN taps of slices 4 and 12 are swapped, so both compare Vd with 0 V; the model's taps and zero crossings come from that netlist, so the model bench sees it (`[[fault]]` on row enob). A single misplaced comparator was not enough: the back end's majority hides most of it (3.27 to 3.47 bits on hand-made parameters, `docs/design-notes.md`) | @NR1@ |
 | NR2 | goals never run a bench | the stability, start-up and preamp figures are `[[spec]]` rows of `signoff/gimlet_flash.toml` | see LR2 |
-| NR3 | CI time never added up | budget of cycles and runs per bench and fault, and t_c on the extracted core, in `docs/design-notes.md` ("CI cost"); the threshold bench starts from the model's predicted levels (+-3 mV, four main passes instead of seven) | @NR3@ |
+| NR3 | CI time never added up | budget of cycles and runs per bench and fault, and t_c on the extracted core, in `docs/design-notes.md` ("CI cost"); the threshold bench starts from the model's predicted levels (+-3.75 mV, four main passes instead of seven); `signoff/gf_slice.toml` runs beside the flow and the tests | @NR3@ |
 | NR4 | a slice bench printing only decision_errors shows no mismatch | `benches/slice.sp` also prints, per judged slice, the preamp's differential output at the sampling edge (pa_out_k_mv, which mismatch moves), its step for a 1 LSB input step (pa_step_k_mv) and CLKI-to-Q (tcq_k_ps); no seed in the deck | the 24 runs print different figures: comparator 8's pa_out_8_mv -27.8 to +27.4 mV, pa_step_8_mv 218 to 235 mV at ss_cold and 169 to 175 mV at ff_hot, tcq_8_ps 593 to 617 ps at ss_cold; 0 decision errors in all 24 (CI run, `signoff/gf_slice.toml`) |
 | NR5 | the report cannot say "extracted" while undrawn cells are in a bench | the view is named "extracted slice (bias, clock buffer and ladder ends schematic)"; the report's note lists only gf_bias, gf_clkbuf and gf_ladder_end as schematics | the report's notes name only gf_bias, gf_clkbuf and gf_ladder_end as simulated from the SPICE netlist (CI run); the tool still labels the rows "on the schematic", so the README's table names the view |
 
