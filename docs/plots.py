@@ -207,13 +207,18 @@ def save(fig, path, title):
 
 # ---------------------------------------------------------------- the plots
 
+def flagged(ctx, bench, n, what):
+    """(path, conversions, indices) of the first n conversions that READY flags valid in BENCH's record at tt."""
+    path = need(ctx.spec / bench / "tt" / f"{bench}.txt", what)
+    c = _load(str(path), corner_vdd("tt"))
+    idx = _valid(c, 0, n, bench)
+    if idx.size < n:
+        raise PlotError(f"{path}: {idx.size} conversions that READY flags valid, {n} needed")
+    return path, c, idx
+
+
 def plot_ramp(ctx, out):
-    vdd = corner_vdd("tt")
-    path = need(ctx.spec / "ramp" / "tt" / "ramp.txt", "ramp at tt")
-    c = _load(str(path), vdd)
-    idx = _valid(c, 0, 200, "ramp")
-    if idx.size < 200:
-        raise PlotError(f"{path}: {idx.size} conversions that READY flags valid, 200 needed")
+    path, c, idx = flagged(ctx, "ramp", 200, "ramp at tt")
     vd, code = c["vd"][idx], c["code"][idx]
     tk = transitions_from_ramp(vd, code)
     lin = dnl_inl(tk)
@@ -254,12 +259,7 @@ def spectrum_axes(ax, r, n, title):
 
 
 def plot_spectrum(ctx, out):
-    vdd = corner_vdd("tt")
-    path = need(ctx.spec / "sine" / "tt" / "sine.txt", "transistor sine at tt")
-    c = _load(str(path), vdd)
-    idx = _valid(c, 0, 128, "sine")
-    if idx.size < 128:
-        raise PlotError(f"{path}: {idx.size} conversions that READY flags valid, 128 needed")
+    path, c, idx = flagged(ctx, "sine", 128, "transistor sine at tt")
     rt = analyse(c["code"][idx].astype(float))
     agree(rt.sndr_db, ctx.spec / "sine" / "tt" / "post.log", "sndr_db", 1e-3, "transistor SNDR")
     mdir = ctx.spec / "model" / "tt_sample_1"
@@ -516,6 +516,8 @@ def main(argv=None):
     p = argparse.ArgumentParser(prog="docs/plots.py", description="the datasheet's plots (see the docstring)")
     p.add_argument("--run", default=str(ROOT / "build" / "signoff" / CONFIG), help="the run folder")
     p.add_argument("--commit", required=True, help="the commit the run was made at (7 to 40 hex digits)")
+    p.add_argument("--label", default=None,
+                   help="how the plots name the run (default: its folder), e.g. '.ci/run' for a CI run's folder")
     p.add_argument("--out", default=str(ROOT / "docs"), help="where the PNGs go (default docs/)")
     p.add_argument("--datasheet", default=str(ROOT / "docs" / "datasheet.md"),
                    help="the datasheet whose plots block is rewritten ('' for none)")
@@ -534,7 +536,7 @@ def main(argv=None):
     if not (run_abs / "spec").is_dir():
         print(f"plots: error: {a.run} has no spec/ folder: not a sign-off run folder", file=sys.stderr)
         return 2
-    ctx = Ctx(run_abs, a.run, a.commit)
+    ctx = Ctx(run_abs, a.label or a.run, a.commit)
     out = pathlib.Path(a.out)
     out.mkdir(parents=True, exist_ok=True)
     results = {}

@@ -138,7 +138,8 @@ Wake and READY:
   times VDD, plus the routed back end's OpenROAD power at typical and 250 MHz. The analog and back-end parts are in the
   run figures; the total and its limit (6 mW at tt) in the results table. Budget by block (architecture, section 3, a
   design budget, not a measurement): preamplifiers 15 x 130 uA, latches, SR and clock <= 0.6 mW, bias <= 0.45 mW,
-  ladder 0.8 V over at least 3.2 kOhm, back end <= 1.0 mW.
+  ladder 0.8 V over at least 3.2 kOhm, back end <= 1.0 mW. The routed back end's power in the run figures is over
+  its share of that budget (about 0.45 mW of it the 27 flip-flops' clock pins); the total stays inside the limit.
 - Power-down (row pd_current): the current into VDD, VREFP and IREF with PD high and the clock stopped low, at every
   corner, binding at ff_hot (limit 5 uA; stretch 1 uA). In PD the preamplifier tails open through stacked
   minimum-length switches, VBN goes to VSS and VBP to VDD, the latches park and T reads 0, the string opens at both
@@ -167,21 +168,23 @@ unknown state fails on any X or Z output (rows logic_failures, ready_clocks, res
 
 ![code against input, ramp bench at tt](plot_ramp_tt.png)
 
-*Figure 1.* Code against input: the ramp bench at tt, the 200 conversions that READY flags valid, whole converter with the back end in d_cosim; the levels, DNL and INL in the box are the ramp's (200 steps: +-0.04 LSB). View: extracted slice (bias, clock buffer and ladder ends schematic). Made by `make plots` from the run `/tmp/ci/main/build/signoff/gimlet_flash` at commit 65d5051 (`spec/ramp/tt/ramp.txt`).
+*Figure 1.* Code against input: the ramp bench at tt, the 200 conversions that READY flags valid, whole converter with the back end in d_cosim; the levels, DNL and INL in the box are the ramp's (200 steps: +-0.04 LSB). View: extracted slice (bias, clock buffer and ladder ends schematic). Made by `make plots` from the run `.ci/run` at commit a50daa8 (`spec/ramp/tt/ramp.txt`).
 
 ![spectra of the transistor sine and the model](plot_sine_spectrum.png)
 
-*Figure 2.* Spectrum of the transistor sine bench at tt (128 conversions from READY's rise) beside the model's on the same stimulus at tt, mismatch sample 1 (the transistor sine has no mismatch). View: extracted slice (bias, clock buffer and ladder ends schematic); model (parameters from block simulations of the extracted core). Made by `make plots` from the run `/tmp/ci/main/build/signoff/gimlet_flash` at commit 65d5051 (`spec/sine/tt/sine.txt`, `spec/model/tt_sample_1/model_sine128.txt`).
+*Figure 2.* Spectrum of the transistor sine bench at tt (128 conversions from READY's rise) beside the model's on the same stimulus at tt, mismatch sample 1 (the transistor sine has no mismatch). View: extracted slice (bias, clock buffer and ladder ends schematic); model (parameters from block simulations of the extracted core). Made by `make plots` from the run `.ci/run` at commit a50daa8 (`spec/sine/tt/sine.txt`, `spec/model/tt_sample_1/model_sine128.txt`).
 
 ![cold wake at tt: tap errors and READY](plot_wake_tt.png)
 
-*Figure 3.* Cold wake at tt (every tap capacitor at 0 V, PD falling 50 ps before a rising edge, DC input at the centre of code 8): each used tap's distance to its final value (the operating point with PD low), and READY. The dotted lines are the sampling edge of the first conversion READY flags valid and READY's rise, the two instants the wake_taps row judges. View: extracted slice (bias, clock buffer and ladder ends schematic). Made by `make plots` from the run `/tmp/ci/main/build/signoff/gimlet_flash` at commit 65d5051 (`spec/wake/tt/cold_c8/cold_c8.txt`, `spec/wake/tt/final.log`).
+*Figure 3.* Cold wake at tt (every tap capacitor at 0 V, PD falling 50 ps before a rising edge, DC input at the centre of code 8): each used tap's distance to its final value (the operating point with PD low), and READY. The dotted lines are the sampling edge of the first conversion READY flags valid and READY's rise, the two instants the wake_taps row judges. View: extracted slice (bias, clock buffer and ladder ends schematic). Made by `make plots` from the run `.ci/run` at commit a50daa8 (`spec/wake/tt/cold_c8/cold_c8.txt`, `spec/wake/tt/final.log`).
 
-*Figure 4* (`plot_linearity.png`): not made from the run `/tmp/ci/main/build/signoff/gimlet_flash` at commit 65d5051: 3 of 24 threshold runs gave no levels under /tmp/ci/main/build/signoff/gimlet_flash/spec/thresholds: ss_cold_sample_4 (comparator 12: T12 low at Vd 202.064 mV against the proven bracket [199.453, 199.828] mV: the output is not a single DC threshold); ss_cold_sample_6 (comparator 11: T11 low at Vd 151.312 mV against the proven bracket [149.250, 149.625] mV: the output is not a single DC threshold); ss_cold_sample_7 (the start window's prediction failed: replica 1: 0 zero crossings of its preamplifier in the check sweep). DNL and INL of the 15 transition levels from the threshold bench (whole core with its ladder, untrimmed), every mismatch seed at every corner; endpoint definitions (measure/ramp.py).
+![DNL and INL over seeds and corners](plot_linearity.png)
+
+*Figure 4.* DNL and INL of the 15 transition levels from the threshold bench (whole core with its ladder, untrimmed), every mismatch seed at every corner; endpoint definitions (measure/ramp.py). View: extracted slice (bias, clock buffer and ladder ends schematic). Made by `make plots` from the run `.ci/run` at commit a50daa8 (`spec/thresholds/CORNER_sample_N/command.log`).
 
 ![model against transistors, ramp levels](plot_model_match.png)
 
-*Figure 5.* The model's transition levels against the transistors' on the same 200-cycle ramp, same corner and seed (row model_match); the model's levels come from block simulations, never from the ramp. Both records go through the same ramp measurement, so a difference comes in steps of the ramp's 4 mV (0.08 LSB). View: model against the extracted core's ramp. Made by `make plots` from the run `/tmp/ci/main/build/signoff/gimlet_flash` at commit 65d5051 (`spec/model_ramp/CORNER_sample_N/command.log`).
+*Figure 5.* The model's transition levels against the transistors' on the same 200-cycle ramp, same corner and seed (row model_match); the model's levels come from block simulations, never from the ramp. Both records go through the same ramp measurement, so a difference comes in steps of the ramp's 4 mV (0.08 LSB). View: model against the extracted core's ramp. Made by `make plots` from the run `.ci/run` at commit a50daa8 (`spec/model_ramp/CORNER_sample_N/command.log`).
 
 <!-- end of plots -->
 
@@ -197,29 +200,29 @@ legend says; margin: the worst run's distance to its limit; view: what the bench
 
 <!-- results table: generated by docs/results_table.py; do not edit by hand -->
 
-Run: `.ci/run` at commit 8589e5a.
+Run: `.ci/run` at commit a50daa8.
 
 Typical: the value at tt, or the mean over the tt mismatch samples for a row that has them. Worst: the run nearest its limit (or furthest past it), with its corner and seed; margin: its distance to the limit.
 
 | row | figure | limit | typical | worst (where) | margin | range over runs | view |
 |---|---|---|---|---|---|---|---|
 | codes | `ramp.codes_seen` | >= 16 codes | 16 | 16 (tt) | 0 | 16 to 16 (3 runs) | extracted slice (bias, clock buffer and ladder ends schematic) |
-| dnl | `thresholds.dnl_max_lsb` | <= 0.5 LSB | 0.2274 | 0.3273 (tt sample 5) | 0.1727 | 0.1324 to 0.3273 (24 runs) | extracted slice (bias, clock buffer and ladder ends schematic) |
-| inl | `thresholds.inl_max_lsb` | <= 0.5 LSB | 0.187 | 0.2723 (ff_hot sample 6) | 0.2277 | 0.0792 to 0.2723 (24 runs) | extracted slice (bias, clock buffer and ladder ends schematic) |
+| dnl | `thresholds.dnl_max_lsb` | <= 0.5 LSB | 0.2286 | 0.3218 (ss_cold sample 5) | 0.1782 | 0.1375 to 0.3218 (24 runs) | extracted slice (bias, clock buffer and ladder ends schematic) |
+| inl | `thresholds.inl_max_lsb` | <= 0.5 LSB | 0.1872 | 0.2808 (ff_hot sample 6) | 0.2192 | 0.0761 to 0.2808 (24 runs) | extracted slice (bias, clock buffer and ladder ends schematic) |
 | wake_taps | `wake.tap_error_lsb` | <= 0.25 LSB | 0.0061 | 0.0093 (ff_hot) | 0.2407 | 0.0058 to 0.0093 (3 runs) | extracted slice (bias, clock buffer and ladder ends schematic) |
 | wake_decode | `wake.code_errors` | <= 0 codes | 0 | 0 (tt) | 0 | 0 to 0 (3 runs) | extracted slice (bias, clock buffer and ladder ends schematic) |
 | pd_current | `pdcur.idd_pd_ua` | <= 5 uA | 0.05486 | 0.6458 (ff_hot) | 4.354 | 0.0372 to 0.6458 (3 runs) | extracted slice (bias, clock buffer and ladder ends schematic) |
-| power | `sine.total_power_mw` | <= 6 mW | | not measured (not in this run) | | | |
-| enob | `model.enob_bits` | >= 3.5 bits | | not measured (not in this run) | | | |
-| model_match | `model_ramp.ramp_match_lsb` | <= 0.2 LSB | | not measured (not in this run) | | | |
-| logic_failures | `logic.failures` | <= 0 mismatches | | not measured (not in this run) | | | |
-| ready_clocks | `logic.ready_clocks` | >= 24 and <= 24 clocks | | not measured (not in this run) | | | |
-| reset_unknowns | `logic.reset_unknowns` | <= 0 bits | | not measured (not in this run) | | | |
-| route_violations | `flow.route_violations` | <= 0 violations | | not measured (not in this run) | | | |
-| setup_slack | `flow.setup_slack_ns` | >= 0 ns | | not measured (not in this run) | | | |
-| hold_slack | `flow.hold_slack_ns` | >= 0 ns | | not measured (not in this run) | | | |
+| power | `sine.total_power_mw` | <= 6 mW | 5.587 | 5.587 (tt) | 0.4128 | 5.587 to 5.587 (1 run) | extracted slice (bias, clock buffer and ladder ends schematic), plus the routed back end's OpenROAD power at typical |
+| enob | `model.enob_bits` | >= 3.5 bits | 3.94 | 3.88 (ff_hot sample 4) | 0.3801 | 3.88 to 3.982 (24 runs) | model (parameters from block simulations of the extracted core) |
+| model_match | `model_ramp.ramp_match_lsb` | <= 0.2 LSB | 0.0808 | 0.0845 (ff_hot sample 1) | 0.1155 | 0.0783 to 0.0845 (6 runs) | model against the extracted core's ramp |
+| logic_failures | `logic.failures` | <= 0 mismatches | 0 | 0 (tt) | 0 | 0 to 0 (1 run) | RTL (Icarus Verilog) |
+| ready_clocks | `logic.ready_clocks` | >= 24 and <= 24 clocks | 24 | 24 (tt) | 0 | 24 to 24 (1 run) | RTL (Icarus Verilog) |
+| reset_unknowns | `logic.reset_unknowns` | <= 0 bits | 0 | 0 (tt) | 0 | 0 to 0 (1 run) | RTL (Icarus Verilog) |
+| route_violations | `flow.route_violations` | <= 0 violations | 0 | 0 (tt) | 0 | 0 to 0 (1 run) | routed back end (OpenROAD, slow and fast libraries) |
+| setup_slack | `flow.setup_slack_ns` | >= 0 ns | 0.1733 | 0.1733 (tt) | 0.1733 | 0.1733 to 0.1733 (1 run) | routed back end (OpenROAD, slow and fast libraries) |
+| hold_slack | `flow.hold_slack_ns` | >= 0 ns | 0.1154 | 0.1154 (tt) | 0.1154 | 0.1154 to 0.1154 (1 run) | routed back end (OpenROAD, slow and fast libraries) |
 | pd_current_stretch (stretch) | `pdcur.idd_pd_ua` | <= 1 uA | 0.05486 | 0.6458 (ff_hot) | 0.3542 | 0.0372 to 0.6458 (3 runs) | extracted slice (bias, clock buffer and ladder ends schematic) |
-| enob_stretch (stretch) | `model.enob_bits` | >= 3.7 bits | | not measured (stretch row, not in this run) | | | |
+| enob_stretch (stretch) | `model.enob_bits` | >= 3.7 bits | 3.94 | 3.88 (ff_hot sample 4) | 0.1801 | 3.88 to 3.982 (24 runs) | model (parameters from block simulations of the extracted core) |
 | enob_tran | `sine.enob_tran_bits` | >= 3.5 bits | 3.864 | 3.837 (ss_cold) | 0.3367 | 3.837 to 3.904 (3 runs) | extracted slice (bias, clock buffer and ladder ends schematic) |
 | preamp_gain | `preamp.gain_min` | >= 3 V/V | 3.892 | 3.032 (ff_hot sample 6) | 0.03242 | 3.032 to 4.481 (24 runs) | extracted slice (bias, clock buffer and ladder ends schematic) |
 | preamp_cm_low | `preamp.cm_min_v` | >= 0.7 V | 0.7794 | 0.7367 (ss_cold sample 6) | 0.03674 | 0.7367 to 0.8006 (24 runs) | extracted slice (bias, clock buffer and ladder ends schematic) |
@@ -239,49 +242,47 @@ READY's time in the wake bench, the logic bench's sweep and window, and the back
 
 <!-- run figures: generated by docs/results_table.py; do not edit by hand -->
 
-From the bench logs of the run of the results table (`.ci/run` at commit 8589e5a; each figure's log under its run folder `build/signoff/gimlet_flash/spec/`). These figures judge no row.
-
-None of these logs is in `build/signoff/gimlet_flash`: only the run's values.csv is there.
+From the bench logs of the run of the results table (`.ci/run` at commit a50daa8; each figure's log under its run folder `build/signoff/gimlet_flash/spec/`). These figures judge no row.
 
 | figure | value | where | log |
 |---|---|---|---|
-| analog power: VDD, VREFP and IREF's supply, sine bench (128 conversions at 250 MS/s) | not measured in this run | tt | `sine/tt/run.log`: `analog_power_mw` |
-| back-end power, routed (OpenROAD at typical, 250 MHz, activity of a sine's codes) | not measured in this run | no corner | `flow/tt/command.log`: `backend_power_mw` |
-| back-end power, vectorless bound | not measured in this run | no corner | `flow/tt/command.log`: `backend_power_vectorless_bound_mw` |
-| SNDR, transistors, sine bench (63/128 fs = 123.05 MHz, -0.5 dBFS, 128 conversions) | not measured in this run | tt | `sine/tt/post.log`: `sndr_db` |
-| SNDR, transistors, sine bench (63/128 fs = 123.05 MHz, -0.5 dBFS, 128 conversions) | not measured in this run | ss_cold | `sine/ss_cold/post.log`: `sndr_db` |
-| SNDR, transistors, sine bench (63/128 fs = 123.05 MHz, -0.5 dBFS, 128 conversions) | not measured in this run | ff_hot | `sine/ff_hot/post.log`: `sndr_db` |
-| SNDR, model, the sine bench's stimulus (128 conversions) | not measured in this run | tt sample 1 | `model/tt_sample_1/command.log`: `sine_stimulus_sndr_db` |
-| SNDR, model (1983/4096 fs = 121.03 MHz, -0.5 dBFS, 4096 conversions) | not measured in this run | tt sample 1 | `model/tt_sample_1/command.log`: `sndr_db` |
-| SFDR, model (4096 conversions) | not measured in this run | tt sample 1 | `model/tt_sample_1/command.log`: `sfdr_db` |
-| comparator noise, model's estimate (largest sigma of the fifteen, from .noise) | not measured in this run | tt sample 1 | `model/tt_sample_1/command.log`: `noise_est_mv` |
-| offset, ramp bench (mid-point of T1 and T15) | not measured in this run | tt | `ramp/tt/post.log`: `offset_lsb` |
-| offset, ramp bench (mid-point of T1 and T15) | not measured in this run | ss_cold | `ramp/ss_cold/post.log`: `offset_lsb` |
-| offset, ramp bench (mid-point of T1 and T15) | not measured in this run | ff_hot | `ramp/ff_hot/post.log`: `offset_lsb` |
-| gain error, ramp bench | not measured in this run | tt | `ramp/tt/post.log`: `gain_error_pct` |
-| gain error, ramp bench | not measured in this run | ss_cold | `ramp/ss_cold/post.log`: `gain_error_pct` |
-| gain error, ramp bench | not measured in this run | ff_hot | `ramp/ff_hot/post.log`: `gain_error_pct` |
-| PD falling to READY rising, wake bench (PD falls 50 ps before a rising edge) | not measured in this run | tt | `wake/tt/command.log`: `ready_ns` |
-| PD falling to READY rising, wake bench (PD falls 50 ps before a rising edge) | not measured in this run | ss_cold | `wake/ss_cold/command.log`: `ready_ns` |
-| PD falling to READY rising, wake bench (PD falls 50 ps before a rising edge) | not measured in this run | ff_hot | `wake/ff_hot/command.log`: `ready_ns` |
-| rising CLK edges from PD falling to READY, least over the PD phase sweep | not measured in this run | no corner | `logic/tt/command.log`: `ready_clocks_least` |
-| rising CLK edges from PD falling to READY, greatest over the PD phase sweep | not measured in this run | no corner | `logic/tt/command.log`: `ready_clocks_greatest` |
-| PD phases swept (1 ps steps outside the window) | not measured in this run | no corner | `logic/tt/command.log`: `pd_phases` |
-| synchroniser window before a rising edge (at the pins) | not measured in this run | no corner | `logic/tt/command.log`: `window_before_ps` |
-| synchroniser window after a rising edge (at the pins) | not measured in this run | no corner | `logic/tt/command.log`: `window_after_ps` |
-| setup slack, slow library (1.08 V, 125 C) | not measured in this run | no corner | `flow/tt/command.log`: `setup_slack_slow_ns` |
-| setup slack, fast library (1.32 V, -40 C) | not measured in this run | no corner | `flow/tt/command.log`: `setup_slack_fast_ns` |
-| hold slack, slow library | not measured in this run | no corner | `flow/tt/command.log`: `hold_slack_slow_ns` |
-| hold slack, fast library | not measured in this run | no corner | `flow/tt/command.log`: `hold_slack_fast_ns` |
-| PD to every reset pin within 1 ns: slack, slow library | not measured in this run | no corner | `flow/tt/command.log`: `pd_bound_slack_slow_ns` |
-| PD to every reset pin within 1 ns: slack, fast library | not measured in this run | no corner | `flow/tt/command.log`: `pd_bound_slack_fast_ns` |
-| clock insertion delay, slow library | not measured in this run | no corner | `flow/tt/command.log`: `clock_latency_slow_ns` |
-| clock insertion delay, fast library | not measured in this run | no corner | `flow/tt/command.log`: `clock_latency_fast_ns` |
-| standard cells | not measured in this run | no corner | `flow/tt/command.log`: `cells` |
-| standard-cell area (without fill) | not measured in this run | no corner | `flow/tt/command.log`: `area_um2` |
-| die area of the routed back end | not measured in this run | no corner | `flow/tt/command.log`: `die_area_um2` |
-| detailed-routing violations | not measured in this run | no corner | `flow/tt/command.log`: `drc_violations` |
-| antenna violations (nets) | not measured in this run | no corner | `flow/tt/command.log`: `antenna_violations` |
-| slew, capacitance and fanout violations, both libraries | not measured in this run | no corner | `flow/tt/command.log`: `electrical_violations` |
+| analog power: VDD, VREFP and IREF's supply, sine bench (128 conversions at 250 MS/s) | 4.481 mW | tt | `sine/tt/run.log`: `analog_power_mw` |
+| back-end power, routed (OpenROAD at typical, 250 MHz, activity of a sine's codes) | 1.107 mW | no corner | `flow/tt/command.log`: `backend_power_mw` |
+| back-end power, vectorless bound | 2.493 mW | no corner | `flow/tt/command.log`: `backend_power_vectorless_bound_mw` |
+| SNDR, transistors, sine bench (63/128 fs = 123.05 MHz, -0.5 dBFS, 128 conversions) | 25.02 dB | tt | `sine/tt/post.log`: `sndr_db` |
+| SNDR, transistors, sine bench (63/128 fs = 123.05 MHz, -0.5 dBFS, 128 conversions) | 24.86 dB | ss_cold | `sine/ss_cold/post.log`: `sndr_db` |
+| SNDR, transistors, sine bench (63/128 fs = 123.05 MHz, -0.5 dBFS, 128 conversions) | 25.26 dB | ff_hot | `sine/ff_hot/post.log`: `sndr_db` |
+| SNDR, model, the sine bench's stimulus (128 conversions) | 25.54 dB | tt sample 1 | `model/tt_sample_1/command.log`: `sine_stimulus_sndr_db` |
+| SNDR, model (1983/4096 fs = 121.03 MHz, -0.5 dBFS, 4096 conversions) | 25.52 dB | tt sample 1 | `model/tt_sample_1/command.log`: `sndr_db` |
+| SFDR, model (4096 conversions) | 37.85 dB | tt sample 1 | `model/tt_sample_1/command.log`: `sfdr_db` |
+| comparator noise, model's estimate (largest sigma of the fifteen, from .noise) | 0.3221 mV rms | tt sample 1 | `model/tt_sample_1/command.log`: `noise_estimate_mv` |
+| offset, ramp bench (mid-point of T1 and T15) | 0.1184 LSB | tt | `ramp/tt/post.log`: `offset_lsb` |
+| offset, ramp bench (mid-point of T1 and T15) | 0.1184 LSB | ss_cold | `ramp/ss_cold/post.log`: `offset_lsb` |
+| offset, ramp bench (mid-point of T1 and T15) | 0.1585 LSB | ff_hot | `ramp/ff_hot/post.log`: `offset_lsb` |
+| gain error, ramp bench | -1.775 % | tt | `ramp/tt/post.log`: `gain_error_pct` |
+| gain error, ramp bench | -1.775 % | ss_cold | `ramp/ss_cold/post.log`: `gain_error_pct` |
+| gain error, ramp bench | -1.177 % | ff_hot | `ramp/ff_hot/post.log`: `gain_error_pct` |
+| PD falling to READY rising, wake bench (PD falls 50 ps before a rising edge) | 92.1 ns | tt | `wake/tt/command.log`: `ready_ns` |
+| PD falling to READY rising, wake bench (PD falls 50 ps before a rising edge) | 92.1 ns | ss_cold | `wake/ss_cold/command.log`: `ready_ns` |
+| PD falling to READY rising, wake bench (PD falls 50 ps before a rising edge) | 92.1 ns | ff_hot | `wake/ff_hot/command.log`: `ready_ns` |
+| rising CLK edges from PD falling to READY, least over the PD phase sweep | 24 clocks | no corner | `logic/tt/command.log`: `ready_clocks_least` |
+| rising CLK edges from PD falling to READY, greatest over the PD phase sweep | 24 clocks | no corner | `logic/tt/command.log`: `ready_clocks_greatest` |
+| PD phases swept (1 ps steps outside the window) | 1599 phases | no corner | `logic/tt/command.log`: `pd_phases` |
+| synchroniser window before a rising edge (at the pins) | 1400 ps | no corner | `logic/tt/command.log`: `window_before_ps` |
+| synchroniser window after a rising edge (at the pins) | 1000 ps | no corner | `logic/tt/command.log`: `window_after_ps` |
+| setup slack, slow library (1.08 V, 125 C) | 0.1733 ns | no corner | `flow/tt/command.log`: `setup_slack_slow_ns` |
+| setup slack, fast library (1.32 V, -40 C) | 0.66 ns | no corner | `flow/tt/command.log`: `setup_slack_fast_ns` |
+| hold slack, slow library | 0.2781 ns | no corner | `flow/tt/command.log`: `hold_slack_slow_ns` |
+| hold slack, fast library | 0.1154 ns | no corner | `flow/tt/command.log`: `hold_slack_fast_ns` |
+| PD to every reset pin within 1 ns: slack, slow library | 0.1733 ns | no corner | `flow/tt/command.log`: `pd_bound_slack_slow_ns` |
+| PD to every reset pin within 1 ns: slack, fast library | 0.66 ns | no corner | `flow/tt/command.log`: `pd_bound_slack_fast_ns` |
+| clock insertion delay, slow library | 0.3744 ns | no corner | `flow/tt/command.log`: `clock_latency_slow_ns` |
+| clock insertion delay, fast library | 0.1664 ns | no corner | `flow/tt/command.log`: `clock_latency_fast_ns` |
+| standard cells | 284 cells | no corner | `flow/tt/command.log`: `cells` |
+| standard-cell area (without fill) | 3750 um^2 | no corner | `flow/tt/command.log`: `area_um2` |
+| die area of the routed back end | 22500 um^2 | no corner | `flow/tt/command.log`: `die_area_um2` |
+| detailed-routing violations | 0 violations | no corner | `flow/tt/command.log`: `drc_violations` |
+| antenna violations (nets) | 0 violations | no corner | `flow/tt/command.log`: `antenna_violations` |
+| slew, capacitance and fanout violations, both libraries | 0 violations | no corner | `flow/tt/command.log`: `electrical_violations` |
 
 <!-- end of run figures -->

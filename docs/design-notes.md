@@ -76,7 +76,9 @@ are a designer's aid and judge no row.
   the spec check 2,479 s, the faults 694 s (in parallel with one another: the wake fault's three runs hold twelve
   ngspice processes, and the model fault's 24 runs then ran about two at a time), `signoff/gf_slice.toml` finished
   inside the spec check. It ended SIGNOFF FAIL on three runs that ngspice stopped with "Timestep too small" (model
-  notes, item 11).
+  notes, item 11). CI run at commit a50daa8 (that fix): green, 3,388 s (56.5 min; 401 CPU-min): set-up, build,
+  flow and tests about 3.5 min, the spec check 2,492 s, the faults 724 s; `signoff/gimlet_flash.toml` SIGNOFF PASS,
+  `signoff/gf_slice.toml` SIGNOFF OPEN on its two pending rows; three runs ran a deck again (solver_retries 1).
 
 ## First landing: failures and fixes
 
@@ -137,7 +139,7 @@ mismatch between tail and load currents. Attempts, each with its run:
    of 128, all by one code (the review saw 114 of 128 off by up to 4 at ss_cold). CI run, extracted slice: SNDR 25.02 /
    24.86 / 25.26 dB, ENOB 3.86 / 3.84 / 3.90 bits, 17 / 15 / 22 codes off, all by one code.
 
-## Threshold errors against the budget (CI run, threshold bench, 8 seeds a corner, extracted slice)
+## Threshold errors against the budget (CI run at 8589e5a, threshold bench, 8 seeds a corner, extracted slice)
 
 Each comparator's threshold error e_k = T_k - (k - 8) x 50 mV (the bench's e1_mv .. e15_mv), over the 8 seeds:
 

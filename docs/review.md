@@ -3,7 +3,7 @@
 The project's own table of review findings: each finding of the plan's reviews (the design review of the plan, DR1
 to DR11; its second review, case 1; the review of the first landing, LR1 to LR7; the review of the drawn-slice and
 model issues, NR1 to NR5), the fix in this project, and the run that shows it. "CI run" is `.ci/run` on a clean clone
-with an empty HOME at commit 8589e5a (`signoff run signoff/gimlet_flash.toml` and `signoff run signoff/gf_slice.toml`;
+with an empty HOME at commit a50daa8 (`signoff run signoff/gimlet_flash.toml` and `signoff run signoff/gf_slice.toml`;
 reports in `build/signoff/gimlet_flash/report.json` and `build/signoff/gf_slice/report.json`). "Work run" is a
 `signoff sim` of one bench on the work tree that became that commit.
 
@@ -11,10 +11,10 @@ reports in `build/signoff/gimlet_flash/report.json` and `build/signoff/gf_slice/
 
 | id | finding (short) | fix | run that shows it | result |
 |---|---|---|---|---|
-| LR7 | comparators lose their threshold at ss_cold under mismatch: "triode" PMOS loads saturated, output common mode floating on tail-to-load current mismatch | gf_preamp's loads are an rppd (0.5 x 29 um) in parallel with a saturated PMOS current source on VBP; the resistor sets the output impedance and never saturates. Tails 16/0.5 (4x the area). gf_bias: replica of four preamp half-units, REF 0.80 V at every corner from an rppd divider on a PMOS diode foot, cascoded servo OTA (ROUT - REF within 3 mV). Attempts in `docs/design-notes.md` | preamp bench, all fifteen preamps at their own thresholds, 8 seeds x 3 corners (rows preamp_gain, preamp_cm_low, preamp_cm_high); threshold bench at ss_cold; sine at every corner (row enob_tran) | fixed: preamp_gain 3.03 (ff_hot sample 6) to 4.48, output common mode 0.737 V (ss_cold sample 6) to 0.827 V (tt sample 3) over 24 runs; at ss_cold all 8 seeds give fifteen single thresholds (dnl 0.146 to 0.322 LSB, inl 0.088 to 0.252 LSB); enob_tran 3.84 (ss_cold), 3.86 (tt), 3.90 (ff_hot); CI run, extracted slice. The gain margin at ff_hot is thin (0.03) |
+| LR7 | comparators lose their threshold at ss_cold under mismatch: "triode" PMOS loads saturated, output common mode floating on tail-to-load current mismatch | gf_preamp's loads are an rppd (0.5 x 29 um) in parallel with a saturated PMOS current source on VBP; the resistor sets the output impedance and never saturates. Tails 16/0.5 (4x the area). gf_bias: replica of four preamp half-units, REF 0.80 V at every corner from an rppd divider on a PMOS diode foot, cascoded servo OTA (ROUT - REF within 3 mV). Attempts in `docs/design-notes.md` | preamp bench, all fifteen preamps at their own thresholds, 8 seeds x 3 corners (rows preamp_gain, preamp_cm_low, preamp_cm_high); threshold bench at ss_cold; sine at every corner (row enob_tran) | fixed: preamp_gain 3.03 (ff_hot sample 6) to 4.48, output common mode 0.737 V (ss_cold sample 6) to 0.827 V (tt sample 3) over 24 runs; at ss_cold all 8 seeds give fifteen single thresholds (dnl 0.145 to 0.322 LSB, inl 0.087 to 0.250 LSB); enob_tran 3.84 (ss_cold), 3.86 (tt), 3.90 (ff_hot); CI run, extracted slice. The gain margin at ff_hot is thin (0.03) |
 | LR1 | wake_taps had no figure: the warm case had no TMAX | every long transient has its TMAX; the warm case runs as three chained runs (3 cycles at 50 ps, 10 us of sleep with the clock stopped at 2 ns, the wake at 50 ps); `tap_error_lsb` is the worst of the warm and the three cold cases | cold_c8 at tt with a 20 ps and a 50 ps ceiling (outside signoff, the tt header): 0.0057 LSB both, READY 92.095 / 92.096 ns, 91 s / 73 s; CI run, wake at every corner | met: tap_error_lsb 0.0061 / 0.0058 / 0.0093 LSB (tt / ss_cold / ff_hot; worst of warm and cold), 0 code errors, READY 92.09 to 92.10 ns after PD at every corner (CI run, extracted slice) |
 | LR2 | stability and start-up not shown | benches `servo_loop` (Middlebrook loop gain at VLB, two load states, the fifteen preamps as load) and `bias_start` (cold and warm wake of gf_bias), and the preamp bench, as the project's `[[spec]]` rows at every corner: servo_pm >= 60 degrees, bias_vbn_settle and bias_vbp_settle <= 20 ns, preamp_gain >= 3, 0.7 V <= output common mode <= 0.9 V | CI run | met: servo_pm 75.8 / 76.7 / 74.7 degrees, VBN settles in 6.4 / 6.4 / 7.1 ns and VBP in 12.5 / 14.9 / 11.8 ns (tt / ss_cold / ff_hot, schematic); preamp rows as LR7 (CI run) |
-| LR3 | dnl and inl had no figure | `benches/thresholds.py` is the `thresholds` command bench (bare names), 3 corners x 8 seeds, kit resistor and MOS mismatch | CI run | met: dnl 0.132 to 0.327 LSB (worst tt sample 5), inl 0.079 to 0.272 LSB (worst ff_hot sample 6), 24 runs, extracted slice (CI run) |
+| LR3 | dnl and inl had no figure | `benches/thresholds.py` is the `thresholds` command bench (bare names), 3 corners x 8 seeds, kit resistor and MOS mismatch | CI run | met: dnl 0.138 to 0.322 LSB (worst ss_cold sample 5), inl 0.076 to 0.281 LSB (worst ff_hot sample 6), 24 runs, extracted slice (CI run) |
 | LR4 | no README | README with block diagram and results table | `README.md` | written |
 | LR5 | role words and foreign issue numbers in project files | `signoff/pending` and `docs/` rewritten in the project's terms | reading `signoff/pending`, `docs/` | done |
 | LR6 | CI time and t_c not in the design notes | `docs/design-notes.md`, section "CI cost" | CI run | written: t_c 5.5 s a cycle on the extracted core; CI wall time in the same section |
@@ -23,9 +23,9 @@ reports in `build/signoff/gimlet_flash/report.json` and `build/signoff/gf_slice/
 
 | id | finding (short) | fix here | result |
 |---|---|---|---|
-| NR1 | the model's circuit slip must lie outside the slice and aim at enob | planted fault `reference_taps_swapped` (`tests/faults/`): in gf_core the RN taps of slices 4 and 12 are swapped, so both compare Vd with 0 V; the model's taps and zero crossings come from that netlist, so the model bench sees it (`[[fault]]` on row enob). A single misplaced comparator was not enough: the back end's majority hides most of it (3.27 to 3.47 bits on hand-made parameters, `docs/design-notes.md`) | @NR1@ |
+| NR1 | the model's circuit slip must lie outside the slice and aim at enob | planted fault `reference_taps_swapped` (`tests/faults/`): in gf_core the RN taps of slices 4 and 12 are swapped, so both compare Vd with 0 V; the model's taps and zero crossings come from that netlist, so the model bench sees it (`[[fault]]` on row enob). A single misplaced comparator was not enough: the back end's majority hides most of it (3.27 to 3.47 bits on hand-made parameters, `docs/design-notes.md`) | caught at every corner and seed: the model's enob with the slip 3.057 to 3.230 bits (24 of 24 below 3.5; worst tt sample 5), without it 3.880 to 3.982 bits (CI run at a50daa8, `spec/model` and `faults/reference_taps_swapped`). One slip run (ff_hot sample 6) ran its slice-copy deck a second time after "Timestep too small" (`docs/design-notes.md`, model item 11) |
 | NR2 | goals never run a bench | the stability, start-up and preamp figures are `[[spec]]` rows of `signoff/gimlet_flash.toml` | see LR2 |
-| NR3 | CI time never added up | budget of cycles and runs per bench and fault, and t_c on the extracted core, in `docs/design-notes.md` ("CI cost"); the threshold bench starts from the model's predicted levels (+-3.75 mV, four main passes instead of seven); `signoff/gf_slice.toml` runs beside the flow and the tests | @NR3@ |
+| NR3 | CI time never added up | budget of cycles and runs per bench and fault, and t_c on the extracted core, in `docs/design-notes.md` ("CI cost"); the threshold bench starts from the model's predicted levels (+-3.75 mV, four main passes instead of seven); `signoff/gf_slice.toml` runs beside the flow and the tests | CI run at a50daa8: 3,388 s (56.5 min; 401 CPU-min) against the 60-minute bound: set-up, build, flow and tests about 3.5 min, the spec check of `signoff/gimlet_flash.toml` 2,492 s, its four faults 724 s, `signoff/gf_slice.toml` inside that time. Earlier runs and the budget in "CI cost" |
 | NR4 | a slice bench printing only decision_errors shows no mismatch | `benches/slice.sp` also prints, per judged slice, the preamp's differential output at the sampling edge (pa_out_k_mv, which mismatch moves), its step for a 1 LSB input step (pa_step_k_mv) and CLKI-to-Q (tcq_k_ps); no seed in the deck | the 24 runs print different figures: comparator 8's pa_out_8_mv -27.8 to +27.4 mV, pa_step_8_mv 218 to 235 mV at ss_cold and 169 to 175 mV at ff_hot, tcq_8_ps 593 to 617 ps at ss_cold; 0 decision errors in all 24 (CI run, `signoff/gf_slice.toml`) |
 | NR5 | the report cannot say "extracted" while undrawn cells are in a bench | the view is named "extracted slice (bias, clock buffer and ladder ends schematic)"; the report's note lists only gf_bias, gf_clkbuf and gf_ladder_end as schematics | the report's notes name only gf_bias, gf_clkbuf and gf_ladder_end as simulated from the SPICE netlist (CI run); the tool still labels the rows "on the schematic", so the README's table names the view |
 
@@ -39,11 +39,11 @@ reports in `build/signoff/gimlet_flash/report.json` and `build/signoff/gf_slice/
 | DR4 | bias wake: IREF >= 40 uA and a x4 stage | `bias_start` (cold and warm wake) at every corner | see LR2 |
 | DR5 | PD leakage: stacked minimum-length switches, no long NMOS off in PD | pdcur at every corner, IREF on through sleep | met: 0.055 / 0.037 / 0.646 uA (tt / ss_cold / ff_hot) against 5 uA, and the stretch bar of 1 uA; the fault mirror_switch_bypassed is caught (CI run) |
 | DR6 | wake_decode must not pass when READY never rises | wake bench counts each missing conversion; planted fault `ready_held_low` | met: 0 code errors at every corner; the fault ready_held_low is caught (CI run) |
-| DR7 | taps judged at READY and at the first flagged sampling edge; PD 50 ps before an edge | wake bench; the logic bench's sweep of PD's fall over the whole cycle in 1 ps steps outside the synchroniser's window (1.4 ns before to 1.0 ns after a rising edge at the pins) | @DR7@ |
-| DR8 | model_match must compose T_k from block parameters | the model (`model/`): taps from the core's operating point, each preamplifier's zero crossing and gain from a .dc sweep with CLK low, each latch's offset from a copy of its slice outside the core with the core's mismatch draws written in, the delays from fast ramps; `model_ramp` runs the ramp bench's own deck beside it and prints that the draws are the same | @DR8@ |
-| DR9 | slope-dependent delay; sine >= 160 cycles, 128 conversions after READY | `benches/sine.sp` (160 cycles, samples 22 to 149); the model carries each comparator's delay at 0.1 and 0.3 mV/ps, each direction, and prints its SNDR on the sine bench's own stimulus | @DR9@ |
+| DR7 | taps judged at READY and at the first flagged sampling edge; PD 50 ps before an edge | wake bench; the logic bench's sweep of PD's fall over the whole cycle in 1 ps steps outside the synchroniser's window (1.4 ns before to 1.0 ns after a rising edge at the pins) | met: READY 92.10 ns after PD at every corner in the wake bench (PD 50 ps before an edge), tap_error_lsb at most 0.0093 LSB (ff_hot); the logic bench counts 24 rising edges, least and greatest, over 1,599 PD phases (CI run at a50daa8) |
+| DR8 | model_match must compose T_k from block parameters | the model (`model/`): taps from the core's operating point, each preamplifier's zero crossing and gain from a .dc sweep with CLK low, each latch's offset from a copy of its slice outside the core with the core's mismatch draws written in, the delays from fast ramps; `model_ramp` runs the ramp bench's own deck beside it and prints that the draws are the same | met: model_match 0.078 to 0.085 LSB (6 runs, worst ff_hot sample 1) against 0.2 LSB; in every run the 24 draws printed by both the ramp deck and the core deck are equal (draw_check_max 0) and the taps agree within 0.31 to 0.49 mV (CI run at a50daa8) |
+| DR9 | slope-dependent delay; sine >= 160 cycles, 128 conversions after READY | `benches/sine.sp` (160 cycles, samples 22 to 149); the model carries each comparator's delay at 0.1 and 0.3 mV/ps, each direction, and prints its SNDR on the sine bench's own stimulus | model's SNDR on the sine bench's own stimulus: 24.98 to 25.73 dB at tt, 25.36 to 25.69 dB at ss_cold, 25.00 to 25.62 dB at ff_hot (8 seeds each); the transistor sine bench (no mismatch): 25.02 / 24.86 / 25.26 dB (tt / ss_cold / ff_hot), enob_tran 3.86 / 3.84 / 3.90 bits (CI run at a50daa8) |
 | DR10 | measure t_c before fixing bench lengths | `docs/design-notes.md`, "CI cost" | see LR6 |
-| DR11 | three issues; faults with their parts | circuit and back-end faults (first landing), layout fault `quad_dummy_via_missing` (drawn slice, caught by lvs) | all three faults caught (CI run) |
+| DR11 | three issues; faults with their parts | circuit and back-end faults (first landing), layout fault `quad_dummy_via_missing` (drawn slice, caught by lvs), the model's circuit slip `reference_taps_swapped` and the logic fault `bubble_fill_missing` (caught by logic_failures: 180,948 mismatches) | all five faults caught: mirror_switch_bypassed, ready_held_low, reference_taps_swapped and bubble_fill_missing by `signoff/gimlet_flash.toml`, quad_dummy_via_missing by `signoff/gf_slice.toml` (CI run) |
 
 ## Second review of the plan
 
