@@ -79,6 +79,14 @@ are a designer's aid and judge no row.
   notes, item 11). CI run at commit a50daa8 (that fix): green, 3,388 s (56.5 min; 401 CPU-min): set-up, build,
   flow and tests about 3.5 min, the spec check 2,492 s, the faults 724 s; `signoff/gimlet_flash.toml` SIGNOFF PASS,
   `signoff/gf_slice.toml` SIGNOFF OPEN on its two pending rows; three runs ran a deck again (solver_retries 1).
+  CI run at commit 12564bc (documents and plot scripts changed, no bench): green, the same values.csv of both
+  configurations line for line, but 4,075 s (67.9 min; 476 CPU-min against 401), over 60: every run took more CPU
+  time for the same work (the threshold run at tt sample 1: the same 4 passes and 64 cycles in 337 s against 294
+  s), the spec check 2,984 s and the faults 916 s, with the sine's ff_hot run again last and nearly alone. So the
+  bound holds only with the margin of the faster run: 56.5 min leaves 3.5 min, and a machine 19 % slower loses it.
+  Still open: more margin, rows, corners and seeds kept. Candidates: the threshold search's main passes (four of
+  16 cycles, about 30 % of the CPU time), and the faults' packing (the wake fault's twelve ngspice processes hold
+  the cores while the model fault's 24 runs wait).
 
 ## First landing: failures and fixes
 
