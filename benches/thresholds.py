@@ -42,7 +42,7 @@ sys.path.insert(0, str(ROOT))
 from measure import MeasureError  # noqa: E402
 from measure.ramp import dnl_inl, ideal_transitions  # noqa: E402
 from model.blocks import corner_env, predict_levels  # noqa: E402
-from model.extract import ExtractError, retries as model_retries  # noqa: E402
+from model.extract import ExtractError, retries, run_ngspice_retry  # noqa: E402
 
 N = 15                  # comparators
 LSB = 0.05              # V (architecture.md, section 1)
@@ -53,7 +53,6 @@ WIDEN = 2 * HALF_WINDOW  # a window edge beyond which the level is proven moves 
 IDEAL_HALF_WINDOW, IDEAL_MAIN_PASSES = 0.5 * LSB, 7   # --ideal-window: ideal T_k +- 25 mV, 50 mV / 2^7 = 0.39 mV
 MAX_PASSES = 24         # main passes plus the short passes of levels found at or beyond a window edge
 TMAX = 50e-12           # step ceiling of a pass (a larger one moves levels by up to 0.4 mV at 200 ps; design notes, "CI cost")
-TMAX_RETRY = 40e-12     # the ceiling of a pass run again after "Timestep too small" (run_pass)
 VD_LIMIT = 0.8          # no level is sought beyond +-0.8 V (twice full scale)
 TOLERATED = 1e-3        # a reading that contradicts a proven bound by at most this is noted and dropped
 
@@ -132,33 +131,22 @@ def make_deck(npass, vds, header, netlist, tmax=TMAX):
     return text
 
 
-def run_pass(workdir, npass, vds, header, netlist, vdd, retries):
+def run_pass(workdir, npass, vds, header, netlist, vdd):
     """One ngspice transient; returns per cycle the measured Vd at its sampling edge and the 15 readings.
 
-    A transient that stops on "Timestep too small" runs once more with the step ceiling TMAX_RETRY (another step
-    sequence through the same circuit; seen twice in 24 runs at ff_hot, at a latch's regeneration, and both passes
-    ran through at 40 ps); retries[0] counts them. Any other failure, or a second one, ends the bench."""
-    for tmax, suffix in ((TMAX, ""), (TMAX_RETRY, "_retry")):
-        deck = workdir / f"pass{npass:02d}{suffix}.sp"
-        log = workdir / f"pass{npass:02d}{suffix}.log"
-        deck.write_text(make_deck(npass, vds, header, netlist, tmax))
-        with open(log, "w") as f:
-            r = subprocess.run(["ngspice", "-b", deck.name], cwd=workdir, stdout=f, stderr=subprocess.STDOUT)
-        text = log.read_text(errors="replace")
-        if "imestep too small" in text and not suffix:
-            where = re.search(r"time = ([-+0-9.eE]+)", text)
-            print(f"thresholds: pass {npass}: ngspice stopped, timestep too small at "
-                  f"{where.group(1) if where else '?'} s; the pass again with a {TMAX_RETRY * 1e12:.0f} ps ceiling",
-                  file=sys.stderr)
-            retries[0] += 1
-            continue
-        break
-    if r.returncode != 0:
-        raise BenchError(f"pass {npass}: ngspice exited {r.returncode} (see {log})")
-    for bad in ("simulation(s) aborted", "Timestep too small", "timestep too small", "run simulation(s) aborted"):
-        if bad in text:
-            raise BenchError(f"pass {npass}: ngspice: '{bad}' (see {log})")
-    if "Transient op started" in text or "transient op started" in text:
+    Run by model.extract.run_ngspice_retry (stdout to passNN.log, stderr to passNN.err): a transient that stops on
+    "Timestep too small" runs once more as passNN_retry with the step ceiling TMAX x RETRY_CEILING (40 ps; seen
+    twice in 24 runs at ff_hot, at a latch's regeneration, and both passes ran through at 40 ps). Any other
+    failure, or a second one, ends the bench."""
+    name = f"pass{npass:02d}"
+    try:
+        text = run_ngspice_retry(name, lambda c: make_deck(npass, vds, header, netlist, TMAX * c), str(workdir),
+                                 "thresholds")
+    except ExtractError as e:
+        raise BenchError(f"pass {npass}: {e}") from None
+    log = workdir / (f"{name}_retry.log" if (workdir / f"{name}_retry.log").exists() else f"{name}.log")
+    notes = "".join(p.read_text(errors="replace") for p in workdir.glob(f"{name}*.err"))
+    if "ransient op started" in notes:
         print(f"thresholds: pass {npass}: the operating point failed and became a transient one", file=sys.stderr)
     vals = {}
     for line in text.splitlines():
@@ -338,7 +326,6 @@ def main():
         main_passes = MAIN_PASSES
     npass = 0
     ncycles = 0
-    retries = [0]
     while True:
         todo = [k for k in range(N) if not s.found(k)]
         if not todo:
@@ -360,7 +347,7 @@ def main():
                     judged.append(False)
                 vds.append(v)
                 judged.append(True)
-        cycles = run_pass(workdir, npass, vds, header, netlist, vdd, retries)
+        cycles = run_pass(workdir, npass, vds, header, netlist, vdd)
         ncycles += len(vds) + 1
         err = max(abs(vd_meas - vd) for (vd_meas, _), vd in zip(cycles, vds))
         print(f"thresholds: pass {npass}: {len(vds)} cycles, {len(todo)} levels open, "
@@ -399,7 +386,7 @@ def main():
         print(f"predict_err_max_mv = {max(abs(t[k] - predicted[k]) for k in range(N)) * 1e3:.3f}")
     print(f"passes = {npass}")
     print(f"cycles = {ncycles}")
-    print(f"solver_retries = {retries[0] + len(model_retries)}")  # the passes and the start window's block runs
+    print(f"solver_retries = {len(retries)}")  # the passes and the start window's block runs
     print(f"thresholds: corner {corner}, seed {seed}: {npass} passes, {ncycles} cycles, "
           f"{time.time() - t_start:.0f} s", file=sys.stderr)
     return 0

@@ -296,8 +296,8 @@ run's header and cells at tt sample 1 (commit 8589e5a's extracted slice), unless
     edge; each of the three decks ran through with a 40 ps step ceiling in place of 50 ps (the threshold pass also when
     stopped at 29.4 ns instead of 65 ns), so it is the step sequence, not the circuit: a 50 fF capacitor on IREF, the
     Sparse solver and gmin 1e-12 each left the failure where it was. Fix: a run that stops on "Timestep too small"
-    runs once more with its step ceilings x 0.8 (`model/extract.py`, run_ngspice_retry, for the core and copy decks;
-    `benches/thresholds.py`, run_pass, 40 ps), with a note on stderr; the benches print `solver_retries`. A second
+    runs once more with its step ceilings x 0.8 (`model/extract.py`, run_ngspice_retry, for the core and copy decks and
+    the threshold passes, 40 ps), with a note on stderr; the benches print `solver_retries`. A second
     stop, or any other failure, still ends the run. `signoff sim signoff/gimlet_flash.toml thresholds --corner
     ff_hot --samples 8`: both passes ran again at 40 ps, all eight seeds measured (dnl 0.150 to 0.309 LSB, inl
     0.086 to 0.281 LSB).
