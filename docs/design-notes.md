@@ -87,6 +87,23 @@ are a designer's aid and judge no row.
   Still open: more margin, rows, corners and seeds kept. Candidates: the threshold search's main passes (four of
   16 cycles, about 30 % of the CPU time), and the faults' packing (the wake fault's twelve ngspice processes hold
   the cores while the model fault's 24 runs wait).
+- **Merged fingers.** Magic's extraction gives one MOS a finger: 75 in a slice (10 of them dummies), against 36
+  devices in the schematic, so every step of a whole-core run evaluated 1,125 PSP103 models in the slices alone.
+  Fix, rows, corners, seeds and cycles kept: `make pex` (layout/pex_merge.py) writes the netlist that
+  signoff/gimlet_flash.toml simulates (its `extracted` key; the tool matches it to the schematic again and compares
+  its capacitance with Magic's): Magic's extraction with the fingers in parallel (the same model, w, l and nets,
+  drain and source either way round) as one m-instance with the mean of their junction areas and perimeters, and the
+  two MOS with all four terminals on VDD dropped: 42 MOS instances. This is the same circuit: JUNCAP2 is linear in
+  area and perimeter and `mult` scales every current and charge; the kit's wrapper gives an m-instance the mismatch of
+  m fingers in parallel (sigma over sqrt(m w l)), in one draw where the fingers took m, so the seeds' draws are new
+  ones. Dummies with as = 0 (the wrapper then computes its own junction) merge only with their like. Checks (outside
+  signoff, the tt header of a pdcur run, mismatch off in the slices with mm_ok=0): the operating point of the whole
+  core with PD low, every one of 449 core nodes within 12 uV, except the SR latches' two bistable nodes, which hold
+  either state with the clock low; a 40-cycle ramp deck, the same waveforms within the two runs' different time
+  steps; `tests/test_pex_merge.py` on a test netlist, operating-point currents and 1 GHz admittances equal to 6
+  digits. Cost: the 40-cycle ramp deck in 124 s against 196 s (two runs at once); under `signoff sim` at tt, pdcur
+  28 s against 61 s, the wake bench 191 s against 256 s, two threshold runs at once 156 s (294 to 337 s a run in
+  the last CI runs, eight at once). signoff/gf_slice.toml still simulates Magic's netlist as it is.
 
 ## First landing: failures and fixes
 
