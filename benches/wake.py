@@ -26,11 +26,16 @@ In each wake PD falls 50 ps before a rising CLK edge (edge 1 of the back end's c
 READY), and the run goes on to the read instant of the 8th conversion after READY's rise.
 
 Step ceilings (every transient has its TMAX): 50 ps while the clock runs (the wake runs and
-warm_c8_run), 2 ns in warm_c8_sleep, where PD is high and CLK is stopped.  Checks at tt (schematic,
+warm_c8_run), 20 ns in warm_c8_sleep, where PD is high and CLK is stopped.  Checks at tt (schematic,
 no mismatch): cold_c8 with a 20 ps ceiling (--tmax-active 20p) against 50 ps: taps within 0.018 mV
 over the wake, READY's rise within 0.01 ps, the same figures (0.0057 LSB, 0 errors, 92.095 and
 92.096 ns), 91 s against 73 s; and the segmented warm case against one run at 50 ps, on a 300 ns
 sleep (--sleep 300n [--continuous] warm_c8): taps within 2 uV, 0.0060 LSB and 0 errors in both.
+The sleep's 20 ns ceiling against the former 2 ns (extracted slice, seed of the unsampled row; the
+sleep deck run again with only its TMAX changed): at the end of the 10 us sleep the taps within
+0.35 uV (tt) and 16 nV (ff_hot), every node within 18 uV (tt) and 0.32 mV (ff_hot, xbi.na, a bias
+node parked by PD); the warm wake from that state at ff_hot: 0.007933 against 0.007932 LSB, 0
+errors in both, READY 92.092 against 92.098 ns; the sleep in 11 s against 72 to 79 s.
 
 Figures (stdout, 'name = value'):
   tap_error_lsb   worst over the four cases of: max over taps 9..23 of |v - v_final|, and max over
@@ -79,7 +84,7 @@ CASES = [  # name, start, Vd, expected code
 T_CLK = 4e-9
 T_SLEEP = 10e-6
 TMAX_ACTIVE = "50p"   # step ceiling while the clock runs
-TMAX_SLEEP = "2n"     # step ceiling while PD is high and CLK is stopped
+TMAX_SLEEP = "20n"    # step ceiling while PD is high and CLK is stopped (2 ns before: the same state within 0.35 uV on the taps)
 T_E1 = 5.025e-9       # rising edge 1 of a wake run crosses vdd/2 here; PD falls 50 ps before
 T_PD_RISE = 12.5e-9   # warm_c8_run: PD rises (mid-point) here
 T_RUN_END = 40e-9     # warm_c8_run ends here, 27.5 ns into the sleep

@@ -18,9 +18,7 @@ end. Values in the prose below are design values, bench conditions or budgets, a
 
 - Drawn: the comparator slice gf_slice (`layout/gf_slice.py`), which `signoff run signoff/gf_slice.toml` checks for
   zero DRC errors and an LVS match in every run (its report, `build/signoff/gf_slice/report.json`); its extracted
-  netlist runs in all fifteen positions of every whole-converter bench, there with its parallel fingers merged
-  into m-instances (`make pex`, `layout/pex_merge.py`: 75 MOS fingers become 42 instances, the same circuit with
-  fewer models to evaluate each step; the sign-off tool matches it to the schematic again). Not drawn: gf_bias, gf_clkbuf,
+  netlist runs in all fifteen positions of every whole-converter bench. Not drawn: gf_bias, gf_clkbuf,
   gf_ladder_end and the core's top level (estimated wire loads stand in for its routing), so a bench that includes
   them is judged by the sign-off tool "on the schematic"; the results table names the view.
 - The back end (`rtl/gf_backend.sv`) is placed and routed on its own by the kit's stock OpenROAD flow (`make flow`);

@@ -87,23 +87,27 @@ are a designer's aid and judge no row.
   Still open: more margin, rows, corners and seeds kept. Candidates: the threshold search's main passes (four of
   16 cycles, about 30 % of the CPU time), and the faults' packing (the wake fault's twelve ngspice processes hold
   the cores while the model fault's 24 runs wait).
-- **Merged fingers.** Magic's extraction gives one MOS a finger: 75 in a slice (10 of them dummies), against 36
-  devices in the schematic, so every step of a whole-core run evaluated 1,125 PSP103 models in the slices alone.
-  Fix, rows, corners, seeds and cycles kept: `make pex` (layout/pex_merge.py) writes the netlist that
-  signoff/gimlet_flash.toml simulates (its `extracted` key; the tool matches it to the schematic again and compares
-  its capacitance with Magic's): Magic's extraction with the fingers in parallel (the same model, w, l and nets,
-  drain and source either way round) as one m-instance with the mean of their junction areas and perimeters, and the
-  two MOS with all four terminals on VDD dropped: 42 MOS instances. This is the same circuit: JUNCAP2 is linear in
-  area and perimeter and `mult` scales every current and charge; the kit's wrapper gives an m-instance the mismatch of
-  m fingers in parallel (sigma over sqrt(m w l)), in one draw where the fingers took m, so the seeds' draws are new
-  ones. Dummies with as = 0 (the wrapper then computes its own junction) merge only with their like. Checks (outside
-  signoff, the tt header of a pdcur run, mismatch off in the slices with mm_ok=0): the operating point of the whole
-  core with PD low, every one of 449 core nodes within 12 uV, except the SR latches' two bistable nodes, which hold
-  either state with the clock low; a 40-cycle ramp deck, the same waveforms within the two runs' different time
-  steps; `tests/test_pex_merge.py` on a test netlist, operating-point currents and 1 GHz admittances equal to 6
-  digits. Cost: the 40-cycle ramp deck in 124 s against 196 s (two runs at once); under `signoff sim` at tt, pdcur
-  28 s against 61 s, the wake bench 191 s against 256 s, two threshold runs at once 156 s (294 to 337 s a run in
-  the last CI runs, eight at once). signoff/gf_slice.toml still simulates Magic's netlist as it is.
+- **Merged fingers: tried and dropped (mismatch).** Magic's extraction gives one MOS a finger: 75 in a slice,
+  against 36 devices in the schematic, and a step's time is nearly all device evaluation (a 12-cycle ramp deck at
+  tt: 41.0 of 45.1 s in the matrix load, `rusage all`). Tried: the netlist that signoff/gimlet_flash.toml simulates
+  (its `extracted` key) made from Magic's with the fingers in parallel merged into m-instances (mean junction
+  areas; exact for currents and charges, JUNCAP2 being linear in area and perimeter): 42 instances; mismatch off
+  (mm_ok=0), the core's operating point within 12 uV on 449 nodes and a 40-cycle ramp deck in 124 s against
+  196 s. CI run at commit 2c9a69b (clean clone, empty HOME): green, 2,579 s (43.0 min; 310 CPU-min), the spec check
+  1,953 s and the faults 432 s. But the mismatch was not the drawn one: the kit's wrapper draws w and l
+  (sg13g2_lv_*_dw_mm 4 nm, dl_mm 2 nm) once an instance whatever its m, where only delvto and factuo scale as
+  1/sqrt(m w l), so a merged device of four fingers gets twice the fingers' averaged dl and dw. That CI run's
+  threshold spread was 4.8 to 5.0 mV a comparator (mean over the fifteen, 8 seeds) against 3.8 mV with the
+  fingers (run at 8589e5a), dnl up to 0.457 LSB (ff_hot sample 3, the model agreeing at 0.437); the preamp bench
+  at ff_hot, 8 seeds (work runs, the same sources otherwise): zero-crossing spread 4.77 mV merged against 3.81 mV
+  with the fingers. Fingers are separate gates whose length varies on its own, so the finger-by-finger netlist is
+  the drawn circuit's mismatch; the merge was reverted and both configurations simulate Magic's netlist as it is.
+- **The warm wake's sleep at a 20 ns ceiling** (was 2 ns). Nothing switches while PD is high and the clock is
+  stopped, and the local-error control sets the steps: the sleep deck run again with only its TMAX changed ends
+  with the taps within 0.35 uV (tt) and 16 nV (ff_hot) of the 2 ns run, every node within 18 uV (tt) and 0.32 mV
+  (ff_hot, a bias node that PD parks); the warm wake from that state at ff_hot gives 0.007933 against 0.007932 LSB,
+  0 errors in both, READY 92.092 against 92.098 ns (work runs outside signoff, decks of `signoff sim ... wake`).
+  The sleep takes 11 s against 72 to 79 s, on the warm chain that is the longest path of the wake fault's reruns.
 
 ## First landing: failures and fixes
 
