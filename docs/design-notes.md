@@ -108,6 +108,20 @@ are a designer's aid and judge no row.
   (ff_hot, a bias node that PD parks); the warm wake from that state at ff_hot gives 0.007933 against 0.007932 LSB,
   0 errors in both, READY 92.092 against 92.098 ns (work runs outside signoff, decks of `signoff sim ... wake`).
   The sleep takes 11 s against 72 to 79 s, on the warm chain that is the longest path of the wake fault's reruns.
+- **CI run at commit 10d4d2b** (Magic's netlist again, the 20 ns sleep ceiling; clean clone, empty HOME): green,
+  4,160 s (69.3 min; 485 CPU-min), over 60: set-up, build, flow and tests about 3.5 min, the spec check of
+  `signoff/gimlet_flash.toml` 3,115 s and its faults 868 s, `signoff/gf_slice.toml` (spec 442 s) inside that time.
+  Every figure of the report equals that of the run at a50daa8 to its printed digits (codes, dnl 0.3218, inl 0.2808,
+  wake_taps 0.0093, pd_current 0.6458 uA, power 5.587 mW, enob 3.880, model_match 0.0845, the flow's slacks).
+  It did the work of the run at a50daa8 (401 CPU-min, 56.5 min) in 21 % more CPU time: the three CI runs of the
+  same benches took 56.5, 67.9 and 69.3 min, and the landing's own run at 47b93db 4,675 s. So the bound is met
+  only on the machine's faster days; it stays open on `signoff/pending` (ci:wall_time). What is left, rows,
+  corners, seeds and cycles kept: about 80 % of the CPU time is whole-core transients whose steps are nearly all
+  PSP103 evaluations of the slices' fingers (ramp 3 x 225 cycles and model_ramp 6 x 225, thresholds 24 x 64,
+  wake 6 x 4 cases, sine 3 x 160); the smaller savings not yet taken are a wake case that stops once READY has
+  missed its edge (the fault's reruns only), fewer settling cycles in the slice bench, and a threshold start window
+  that knows the staircase's 1.2 mV history effect (the model's levels sit 1.18 mV under the search's on average,
+  sd 0.94 mV, CI run at 2c9a69b).
 
 ## First landing: failures and fixes
 

@@ -25,7 +25,7 @@ reports in `build/signoff/gimlet_flash/report.json` and `build/signoff/gf_slice/
 |---|---|---|---|
 | NR1 | the model's circuit slip must lie outside the slice and aim at enob | planted fault `reference_taps_swapped` (`tests/faults/`): in gf_core the RN taps of slices 4 and 12 are swapped, so both compare Vd with 0 V; the model's taps and zero crossings come from that netlist, so the model bench sees it (`[[fault]]` on row enob). A single misplaced comparator was not enough: the back end's majority hides most of it (3.27 to 3.47 bits on hand-made parameters, `docs/design-notes.md`) | caught at every corner and seed: the model's enob with the slip 3.057 to 3.230 bits (24 of 24 below 3.5; worst tt sample 5), without it 3.880 to 3.982 bits (CI run at a50daa8, `spec/model` and `faults/reference_taps_swapped`). One slip run (ff_hot sample 6) ran its slice-copy deck a second time after "Timestep too small" (`docs/design-notes.md`, model item 11) |
 | NR2 | goals never run a bench | the stability, start-up and preamp figures are `[[spec]]` rows of `signoff/gimlet_flash.toml` | see LR2 |
-| NR3 | CI time never added up | budget of cycles and runs per bench and fault, and t_c on the extracted core, in `docs/design-notes.md` ("CI cost"); the threshold bench starts from the model's predicted levels (+-3.75 mV, four main passes instead of seven); `signoff/gf_slice.toml` runs beside the flow and the tests | CI run at a50daa8: 3,388 s (56.5 min; 401 CPU-min) against the 60-minute bound: set-up, build, flow and tests about 3.5 min, the spec check of `signoff/gimlet_flash.toml` 2,492 s, its four faults 724 s, `signoff/gf_slice.toml` inside that time. Open: the CI run at 12564bc (no bench changed; the same figures) took 4,075 s (67.9 min; 476 CPU-min): the same work ran about 19 % slower, so the margin is too thin. Earlier runs and the budget in "CI cost" |
+| NR3 | CI time never added up | budget of cycles and runs per bench and fault, and t_c on the extracted core, in `docs/design-notes.md` ("CI cost"); the threshold bench starts from the model's predicted levels (+-3.75 mV, four main passes instead of seven); `signoff/gf_slice.toml` runs beside the flow and the tests | CI run at a50daa8: 3,388 s (56.5 min; 401 CPU-min) against the 60-minute bound: set-up, build, flow and tests about 3.5 min, the spec check of `signoff/gimlet_flash.toml` 2,492 s, its four faults 724 s, `signoff/gf_slice.toml` inside that time. Open (`signoff/pending`, ci:wall_time): the CI runs at 12564bc and 10d4d2b (the same benches and figures) took 4,075 s (67.9 min; 476 CPU-min) and 4,160 s (69.3 min; 485 CPU-min): the same work ran 19 to 21 % slower, so the bound holds only on faster days. Merging the slices' fingers (CI run at 2c9a69b: 2,579 s) was dropped: the kit draws w and l once an m-instance, which raised the threshold spread from 3.8 to 4.9 mV. Earlier runs and the budget in "CI cost" |
 | NR4 | a slice bench printing only decision_errors shows no mismatch | `benches/slice.sp` also prints, per judged slice, the preamp's differential output at the sampling edge (pa_out_k_mv, which mismatch moves), its step for a 1 LSB input step (pa_step_k_mv) and CLKI-to-Q (tcq_k_ps); no seed in the deck | the 24 runs print different figures: comparator 8's pa_out_8_mv -27.8 to +27.4 mV, pa_step_8_mv 218 to 235 mV at ss_cold and 169 to 175 mV at ff_hot, tcq_8_ps 593 to 617 ps at ss_cold; 0 decision errors in all 24 (CI run, `signoff/gf_slice.toml`) |
 | NR5 | the report cannot say "extracted" while undrawn cells are in a bench | the view is named "extracted slice (bias, clock buffer and ladder ends schematic)"; the report's note lists only gf_bias, gf_clkbuf and gf_ladder_end as schematics | the report's notes name only gf_bias, gf_clkbuf and gf_ladder_end as simulated from the SPICE netlist (CI run); the tool still labels the rows "on the schematic", so the README's table names the view |
 
