@@ -23,7 +23,11 @@ Runs, each with the whole gf_core and the back end in d_cosim, IREF on throughou
     boundary lies in the sleep, where nothing moves faster than the leakage.  The sleep lasts
     10 us from PD's rise (12.5 ns into _run) to PD's fall (4.975 ns into the wake).
 In each wake PD falls 50 ps before a rising CLK edge (edge 1 of the back end's count; the earliest
-READY), and the run goes on to the read instant of the 8th conversion after READY's rise.
+READY), and the run goes on to the read instant of the 8th conversion after READY's rise. A wake run
+whose READY is still low 0.5 ns after edge 25 (a cycle late) stops there: the case is judged on what
+ran, and scores as a READY that never rises (8 conversions missing; the tap error at edge 24). Under
+the planted fault ready_held_low a case then costs 25 cycles instead of 35 (wake fault rerun at tt:
+594 against 811 CPU-s, the same figures: design notes, "CI cost").
 
 Step ceilings (every transient has its TMAX): 50 ps while the clock runs (the wake runs and
 warm_c8_run), 20 ns in warm_c8_sleep, where PD is high and CLK is stopped.  Checks at tt (schematic,
@@ -89,6 +93,11 @@ T_E1 = 5.025e-9       # rising edge 1 of a wake run crosses vdd/2 here; PD falls
 T_PD_RISE = 12.5e-9   # warm_c8_run: PD rises (mid-point) here
 T_RUN_END = 40e-9     # warm_c8_run ends here, 27.5 ns into the sleep
 N_CYCLES = 24 + 8 + 3  # READY at edge 24; 8 conversions read up to edge 32 + 1.9 ns
+# READY rises just after edge 24 (92.1 ns after PD's fall). A wake run whose READY is still low 0.5 ns after edge 25
+# has missed its edge by a cycle: the run stops there (ngspice's stop, both conditions at once), and the case is
+# judged on what ran: the tap error at edge 24 and 8 conversions missing, as for a READY that never rises in a full
+# run. A run whose READY rose in time never meets the condition and runs to its end unchanged.
+T_MISS = 24 * T_CLK + 0.5e-9      # after edge 1 (T_E1): edge 25 is at T_E1 + 24 T_CLK
 # nodes held by a source or a bridge: no .ic
 HELD = {"vdd", "vrefp", "vrefn", "irs", "clk", "pd", "inps", "inns", "d0", "d1", "d2", "d3", "ready"}
 
@@ -142,7 +151,8 @@ def deck_wake(hdr, net, vd, title, ic, tmax, t_stop=None):
              f"VPD PD 0 PWL(0 {{vdd}} {T_E1 - 75e-12:.6e} {{vdd}} {T_E1 - 25e-12:.6e} 0)"]
     lines += ic
     lines += [f".save {SAVE}", f".tran 5p {t_stop:.6e} 0 {tmax}",
-              ".control", "set wr_singlescale", "set wr_vecnames", "run",
+              ".control", "set wr_singlescale", "set wr_vecnames",
+              f"stop when time > {T_E1 + T_MISS:.6e} when v(ready) < 0.3", "run",
               f"wrdata wake.txt {SAVE}", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -254,6 +264,9 @@ def judge(d, vf, vdd, t_e1, code_exp):
         raise MeasureError(f"{pdf.size} falls of PD in the wake, one expected")
     rdy = crossings(d.t, d["v(ready)"], vdd / 2, "rise")
     rdy = rdy[rdy > pdf[0]]
+    if not rdy.size and d.t[-1] < t_e1 + (N_CYCLES - 1) * T_CLK:
+        print(f"wake: READY still low {T_MISS * 1e9 - 96:.1f} ns after edge 25: the run stopped at "
+              f"{d.t[-1] * 1e9:.2f} ns, the case scores 8 conversions missing", file=sys.stderr)
     if rdy.size:
         t_r = rdy[0]
         i_edge = int(np.searchsorted(e_wake, t_r)) - 1      # READY's rising edge
