@@ -8,10 +8,11 @@ Method (DR10): each pass is one ngspice transient (benches/thresholds_pass.sp) t
 operating point with PD and CLK low, runs a warm-up cycle and then one cycle per comparator still being
 searched, cycle j holding Vd at that comparator's current estimate. In every cycle all fifteen outputs are
 read, and each reading bounds its comparator: Tk low at Vd means T_k >= Vd (lower bound L_k), Tk high means
-T_k < Vd (upper bound U_k). Each comparator starts in a window of +- 3.75 mV about its level as the behavioural
+T_k < Vd (upper bound U_k). Each comparator starts in a window of +- 1.875 mV about its level as the behavioural
 model predicts it from block simulations of the same netlist and seed (model/blocks.py, predict_levels: the
 core's preamplifier zero crossings from an operating point and a .dc sweep with CLK low, plus each latch's offset
-from a copy of its slice outside the core), so four passes of 16 cycles halve 7.5 mV to 0.47 mV. A window
+from a copy of its slice outside the core), moved by the prediction's measured bias at the corner (PREDICT_BIAS),
+so three passes of 16 cycles halve 3.75 mV to 0.47 mV. A window
 edge is a guess, not a bound: a comparator whose proven bracket is not yet 0.5 mV wide after that (its level
 at or beyond an edge) gets short further passes, which test the edge and, once the level is proven outside,
 widen the window by 7.5 mV at a time. T_k is the middle of its final bracket, within 0.25 mV: the prediction only
@@ -20,9 +21,9 @@ starts as it did before the model existed, at ideal T_k +- 25 mV with seven main
 prediction's effect: the same levels within the 0.5 mV resolution).
 
 Prints (bare names; signoff adds the bench's name) t1 .. t15 (V), e1_mv .. e15_mv (T_k minus the ideal (k - 8) x 50 mV,
-in mV), dnl_max_lsb, inl_max_lsb, offset_lsb, gain_error_pct (measure.ramp.dnl_inl),
+in mV), offset_mv (the mean of e1 .. e15: the comparators' common offset), dnl_max_lsb, inl_max_lsb, offset_lsb, gain_error_pct (measure.ramp.dnl_inl),
 out_of_window (comparators whose level lies outside the start window), predict_err_max_mv (largest |T_k -
-predicted T_k|), passes and cycles (cost).
+predicted T_k|), predict_err_mean_mv (mean of T_k - predicted T_k), passes and cycles (cost).
 Exits non-zero when an ngspice run fails, a reading is missing or unparsed, or a level is not found.
 
 Environment (the sign-off tool's): SIGNOFF_DIR (work there), SIGNOFF_HEADER and SIGNOFF_NETLIST (each a file
@@ -46,9 +47,16 @@ from model.extract import ExtractError, retries, run_ngspice_retry  # noqa: E402
 
 N = 15                  # comparators
 LSB = 0.05              # V (architecture.md, section 1)
-HALF_WINDOW = 3.75e-3   # start window: the model's level +- 3.75 mV (its error against this bench: 1.1 to 3.4 mV at most, CI run at e9e00a8)
+HALF_WINDOW = 1.875e-3  # start window: the model's level plus its bias (below) +- 1.875 mV
 RES = 0.5e-3            # a level is found when its proven bracket is at most this wide (0.01 LSB)
-MAIN_PASSES = 4         # 7.5 mV / 2^4 = 0.47 mV
+MAIN_PASSES = 3         # 3.75 mV / 2^3 = 0.47 mV
+# The model's levels sit under this bench's by a corner-dependent bias: T_k - predicted T_k over the 8 seeds and 15
+# comparators of the CI run of commit 78ec85c (design notes, "CI cost"): tt +1.05 mV (sd 0.49, +0.08 to +2.47),
+# ss_cold +2.22 mV (sd 0.67, -0.39 to +3.76), ff_hot +0.5 mV (sd 0.6, -1.0 to +1.6). The copies that give the model
+# its latch offsets decide once from reset, while the staircase's cycles follow a cycle 1 LSB below (the comparator's
+# memory, largest at ss_cold). The window is centred on the predicted level plus this bias; a level outside it is
+# still found (short passes widen the window), at a cost of a few cycles.
+PREDICT_BIAS = {"tt": 1.05e-3, "ss_cold": 2.2e-3, "ff_hot": 0.5e-3}
 WIDEN = 2 * HALF_WINDOW  # a window edge beyond which the level is proven moves out by this
 IDEAL_HALF_WINDOW, IDEAL_MAIN_PASSES = 0.5 * LSB, 7   # --ideal-window: ideal T_k +- 25 mV, 50 mV / 2^7 = 0.39 mV
 MAX_PASSES = 24         # main passes plus the short passes of levels found at or beyond a window edge
@@ -322,7 +330,12 @@ def main():
             predicted = predict_levels(str(ROOT), corner_env(), who="thresholds")
         except (ExtractError, ValueError) as e:
             raise BenchError(f"the start window's prediction failed: {e}")
-        s = Search(predicted)
+        bias = PREDICT_BIAS.get(corner)
+        if bias is None:
+            bias = PREDICT_BIAS["tt"]
+            print(f"thresholds: corner {corner} has no measured prediction bias: the window is centred as at tt",
+                  file=sys.stderr)
+        s = Search([x + bias for x in predicted])
         main_passes = MAIN_PASSES
     npass = 0
     ncycles = 0
@@ -377,6 +390,9 @@ def main():
     # each comparator's threshold error against the ideal level (k - 8) x 50 mV, in mV: ladder and comparator together
     for k in range(N):
         print(f"e{k + 1}_mv = {(t[k] - s.ideal[k]) * 1e3:.3f}")
+    # the systematic part of the errors: their mean over the fifteen, in mV (the project's row offset_systematic
+    # judges its mean over the 8 seeds); the ladder's end losses cancel in it (comparators 1 and 15 move oppositely)
+    print(f"offset_mv = {sum((t[k] - s.ideal[k]) for k in range(N)) / N * 1e3:.3f}")
     print(f"dnl_max_lsb = {lin.dnl_max_lsb:.4f}")
     print(f"inl_max_lsb = {lin.inl_max_lsb:.4f}")
     print(f"offset_lsb = {lin.offset_lsb:.4f}")
@@ -384,6 +400,7 @@ def main():
     print(f"out_of_window = {oow}")
     if predicted is not None:
         print(f"predict_err_max_mv = {max(abs(t[k] - predicted[k]) for k in range(N)) * 1e3:.3f}")
+        print(f"predict_err_mean_mv = {sum(t[k] - predicted[k] for k in range(N)) / N * 1e3:.3f}")
     print(f"passes = {npass}")
     print(f"cycles = {ncycles}")
     print(f"solver_retries = {len(retries)}")  # the passes and the start window's block runs
