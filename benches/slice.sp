@@ -7,8 +7,8 @@
 * INP = vcm + Vd/2 and INN = vcm - Vd/2 behind 100 ohm a leg, with Vd stepping between threshold + 25 mV and
 * threshold - 25 mV (0.5 LSB either side) every cycle, 1 ns after each rising edge; the other twelve share a
 * still input at Vd = 0. CLK 250 MHz, 50 ps edges (edge m crosses vdd/2 at tclk0 + m x 4 ns); PD high at the start
-* (latches and SR parked), falling 50 ps before edge 1. The 16 conversions are edges 10 to 25 (bias settled,
-* bias_start row: <= 20 ns); Q is read 0.1 ns before the next rising edge. No seed: signoff runs the samples.
+* (latches and SR parked), falling 50 ps before edge 1. The 16 conversions are edges 6 to 21 (edge 6 is 20 ns after PD falls: the bias
+* has settled, bias_start rows <= 20 ns, 14.9 ns at worst); Q is read 0.1 ns before the next rising edge. No seed: signoff runs the samples.
 * Prints decision_errors (wrong Q of slices 1, 8 and 15 over the 48 decisions) and, per judged slice k, the preamp's
 * differential output at the sampling edge (mean of the two steps, pa_out_k_mv: its offset at the threshold, which
 * mismatch moves, NR4), its step (pa_step_k_mv: gain x 50 mV) and the CLKI-to-Q delay of the last rising Q
@@ -17,7 +17,7 @@
 .param iref = 50u
 .param tclk0 = 1.025n
 .param tpdf = {tclk0 + 4n - 50p}
-.param tstop = {tclk0 + 26*4n}
+.param tstop = {tclk0 + 22*4n}
 .param thr1 = {(1 - 8) * 0.05}
 .param thr8 = {(8 - 8) * 0.05}
 .param thr15 = {(15 - 8) * 0.05}
@@ -126,7 +126,7 @@ let pm8 = 0
 let pp15 = 0
 let pm15 = 0
 while n < 16
-  let m = n + 10
+  let m = n + 6
   let ts = 1.025e-9 + m * 4e-9
   let tq = ts + 3.9e-9
   let qexp = 1 - qexp
@@ -158,13 +158,13 @@ let o15 = 1000 * (pp15 + pm15) / 16
 let s1 = 1000 * (pp1 - pm1) / 8
 let s8 = 1000 * (pp8 - pm8) / 8
 let s15 = 1000 * (pp15 - pm15) / 8
-* CLK-to-Q of the last rising Q (edge 24, Vd above the threshold), from the slice's own clock (CLKI, the clock
+* CLK-to-Q of the last rising Q (edge 20, Vd above the threshold), from the slice's own clock (CLKI, the clock
 * buffer's output) crossing vdd/2
-let t23 = 1.025e-9 + 23.5 * 4e-9
-meas tran tck when v(CLKI)=$&h rise=1 td=$&t23
-meas tran qr1 when v(Q1)=$&h rise=1 td=$&t23
-meas tran qr8 when v(Q8)=$&h rise=1 td=$&t23
-meas tran qr15 when v(Q15)=$&h rise=1 td=$&t23
+let tlast = 1.025e-9 + 19.5 * 4e-9
+meas tran tck when v(CLKI)=$&h rise=1 td=$&tlast
+meas tran qr1 when v(Q1)=$&h rise=1 td=$&tlast
+meas tran qr8 when v(Q8)=$&h rise=1 td=$&tlast
+meas tran qr15 when v(Q15)=$&h rise=1 td=$&tlast
 let c1 = (qr1 - tck) * 1e12
 let c8 = (qr8 - tck) * 1e12
 let c15 = (qr15 - tck) * 1e12
