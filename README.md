@@ -73,11 +73,13 @@ parallel with a PMOS current source that gf_bias's replica servo sets (`docs/des
 Needs: ngspice 45 (with vlnggen and XSPICE d_cosim), Verilator, Icarus Verilog, g++, make, OpenROAD-flow-scripts
 under `$FLOW_HOME` (openroad, yosys; platform ihp-sg13g2), Python 3 with numpy, pytest, matplotlib and gdstk
 (`requirements.txt`), KLayout (the kit's PCells), the IHP SG13G2 kit under `$PDK_ROOT`, and **`signoff`**, the
-project's sign-off tool. Its last line is the verdict: only **SIGNOFF PASS** is signed off; SIGNOFF OPEN means that
+project's sign-off tool (`make tools` checks that they are there and names what is missing; `make` and `make test`
+run that check first and make the venv themselves). Its last line is the verdict: only **SIGNOFF PASS** is signed off; SIGNOFF OPEN means that
 everything that failed is on `signoff/pending`.
 
-    make          # builds the back end, converts the 200-cycle ramp at tt, writes build/ramp_tt.png (about 15 min)
-    make test     # the measurement, model and back-end tests (pytest): the README's test command
+    make          # the main job: makes the venv (build/venv, from requirements.txt), the back end and the drawn
+                  # slice, converts the 200-cycle ramp at tt and writes build/ramp_tt.png (about 20 min)
+    make test     # the measurement, model and back-end tests (pytest), with the same set-up: the README's test command
     make layout   # draws the comparator slice: build/layout/gf_slice.gds (layout/gf_slice.py, gdstk and the kit's PCells)
     make flow     # the back end through the kit's stock OpenROAD flow: routed layout, slow/fast STA, typical power
     make signoff  # the back end, the slice's layout, the flow, then signoff run signoff/gimlet_flash.toml
