@@ -28,8 +28,10 @@ EP     INP   CM VDI 0 0.5
 EN     INN   CM VDI 0 -0.5
 XCORE VDD 0 INP INN VREFP VREFN IREF CLK PD T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 gf_core
 .options method=gear
-* 1 mV steps over the full scale and 1 LSB beyond each end: every threshold lies at least 50 mV inside the sweep.
-.dc VD -0.42 0.42 1m
+* 2 mV steps over the full scale and 1 LSB beyond each end: every threshold lies at least 50 mV inside the sweep; each
+* preamp is linear within +-10 mV of its zero crossing, where its gain and common mode are read (1 mV steps gave the same
+* figures within 0.0002 V/V and 1 uV at ff_hot, 8 seeds: design notes, "CI cost").
+.dc VD -0.42 0.42 2m
 .control
 run
 let gmin = 1e9
