@@ -213,6 +213,98 @@ sources): all eight seeds measured, dnl 0.146 to 0.322 LSB, inl 0.087 to 0.250 L
 seeds 4 and 6 (190 and 193 s). The 2 mV memory is open as a figure of the circuit: the specification has no row
 for it, and it is inside the 0.5 LSB DNL limit by a wide margin.
 
+## The comparator's memory (RR3; bench memory)
+
+**What was seen.** At ss_cold a level read on the lead cycle of a threshold pass sat about 2 mV above the
+staircase's (above, "A level that depends on the previous cycle"), and of the transistor sine's 17 wrong codes at tt,
+13 lie toward the previous conversion's code. The threshold bench works round it (the lead cycle is not judged).
+
+**The bench** (`benches/memory.py`, command bench `memory` of `signoff/gimlet_flash.toml`, no row): copies of slice
+12 outside the core, without mismatch, clocked at 250 MS/s with the threshold bench's timing (Vd steps 0.3 ns after
+the falling edge, 1.65 ns before the next rising edge begins). Each copy starts from an operating point at its
+history Vd, decides twice there (a warm-up and the history cycle), then decides its test Vd. memory_mv = the level
+after a history 1 LSB above minus the level after a history 1 LSB below; a lag gives a negative figure. The levels
+come from four runs of clocked decisions in parallel (four copies a history a run; brackets of 0.08 mV). Variants:
+`ideal` (ideal taps, VBN and VBP from gf_bias's operating point, ideal sources at the pins), `taps` (each copy its
+own string: gf_ladder_end, the fifteen units with their cap_cmim, the core's 5 fF a tap), `legs` (as taps, behind
+the 100 ohm legs with 60 fF a leg: memory_mv). Probes, each at the test edge's CLKI crossing, history above minus
+below, referred to the input: the preamplifier's output over its gain (preamp_lag), the reference v(LO) - v(RN)
+(tap_lag), the pins' Vd (pin_lag), the same preamplifier with the clock stopped (step_lag, and preamp_tau_ps, the
+single-pole time constant that leaves that residue), the latch's nodes 50 ps before the test edge.
+First failure of the bench itself: at ff_hot, with ngspice's default reltol (1e-3) and the 50 ps ceiling, decisions
+0.05 to 0.5 mV apart came out of order ("not a single threshold"); reltol 1e-4 moved a level by 0.05 mV against
+1e-5, and 1e-6 or a 20 ps ceiling moved no memory figure (trace runs at ff_hot). The bench runs at reltol 1e-5.
+
+**Figures at every corner** (`signoff sim signoff/gimlet_flash.toml memory --corner C -j 1 --out
+build/signoff/memory-C`, and the same with `--schematic`; work tree at 78ec85c + this bench; mV at the input):
+
+| corner | memory_mv (legs) | memory_ideal_mv | tap_lag_mv | pin_lag_mv | preamp_lag_ideal_mv | step_lag_mv | preamp_tau_ps | schematic slice: memory_mv / memory_ideal_mv / preamp_tau_ps |
+|---|---|---|---|---|---|---|---|---|
+| tt | -1.20 | -0.88 | -0.28 | 0.012 | 1.01 | 0.71 | 381 | -0.40 / -0.16 / 260 |
+| ss_cold | -1.28 | -0.80 | -0.31 | 0.012 | 1.05 | 0.99 | 435 | -0.40 / -0.16 / 298 |
+| ff_hot | -0.88 | -0.56 | -0.22 | 0.008 | 0.66 | 0.37 | 327 | -0.32 / -0.08 / 222 |
+
+Levels relative to 200 mV (extracted): after a history above / below +3.04 / +4.24 mV at tt, +0.24 / +1.52 at
+ss_cold, +6.08 / +6.96 at ff_hot (the slice's own +4 to +9 mV offset, "The drawn slice"). 124 to 134 s a corner,
+two runs at once.
+
+**The trace** (trace runs: `python3 benches/memory.py OPTIONS` with SIGNOFF_DIR, _HEADER, _NETLIST, _VDD and _TEMP
+set to the header and cells of the tt or ss_cold run above; work tree at 78ec85c + this bench):
+
+1. *Where it sits* (`--variants ideal,taps,legs`): the slice alone -0.88 mV at tt, with its own string -1.20, with
+   the legs -1.20 (ss_cold, taps alone: -1.20 against -1.28 with legs). The inputs add nothing (pin_lag 0.01 mV);
+   the taps add 0.3 mV (tap_lag -0.22 to -0.31 mV); two thirds are the slice's own.
+2. *A lag of the input, not of the decision*: with histories 20 mV from the test (`--hist-mv 20`, the same
+   decisions) the figures fall to -0.40 (ideal) and -0.56 mV (legs), 0.45 times those at 50 mV: proportional within
+   one bracket, so a part that follows the decision, if any, is under 0.1 mV. Six history cycles in place of two
+   (`--history 6`) give the same figures to the last digit: only the last cycle counts (no slow tail on the taps).
+3. *Its time constant*: moving the Vd step earlier (`--step-before 2.0`, `2.65` ns, against 1.65) gives -0.40 and
+   -0.08 mV (ideal, tt), step_lag 0.71, 0.28, 0.05 mV: the memory falls as exp(-t / 0.40 to 0.44 ns), the clock-
+   stopped preamplifier as exp(-t / 381 ps). A 4 LSB history at ss_cold (`--hist-mv 200`): -2.56 (ideal) and
+   -3.76 mV (legs), 2.9 times the 1 LSB figure (the preamplifier limits); the level after a history 4 LSB below
+   sits 1.44 mV above the one after 1 LSB below: the size of the CI run's lead-cycle reading (2.2 mV, with mismatch).
+4. *The latch and the SR are reset*: 50 ps before the test edge XN, XP, XNS and XPS sit within 1.8 / 2.5 / 1.3 mV
+   of VDD (tt / ss_cold / ff_hot, latch_reset_short_mv); XNS - XPS differs by 0.65 / 1.24 / 0.26 mV between the
+   histories, driven by the preamplifier's outputs, which are still settling; every copy's SR held its history's
+   decision until the test (checked in every run). The latch does add to the lag: 1.01 mV on the preamplifier's
+   outputs at the edge against 0.71 with the clock stopped (tt). In a probe deck (the tt run's last deck with both
+   histories at one test Vd), the reset lifts OP1/ON1 by 0.2 V in common mode and the input pair charges the tail T,
+   which no device holds in reset, from 0 to 0.68 V; the outputs' differential time constant is 436 ps over the
+   first 0.6 ns after the falling edge against 379 ps with the clock stopped, 387 ps later. On the schematic the
+   slice's whole memory is 0.16 mV, so this share is small once the outputs are fast.
+5. *What sets the time constant: the wiring on the preamplifier's outputs.* preamp_tau_ps is 381 extracted against
+   260 on the schematic at tt (a gain of 4 with gm 0.68 mS a device, gm/ID 20.9 at 32.5 uA: R_out about 6 kOhm, so
+   about 44 fF of devices and 20 fF of wiring, counted differentially, on each output), and e^(-1.65 ns / tau) goes from 0.17 % to 1.3 %. Deleting
+   groups of gf_slice's extracted capacitors from the cells netlist (ideal variant, tt): all 45 on OP1/ON1 (17.8 /
+   18.8 fF): -0.16 mV, tau 265 ps (all 265 of the slice: the same -0.16 mV, 268 ps); the 12 to static nets (PD 3.8 /
+   3.2 fF, VSS 3.1 / 3.7, VBN, VDD, VBP, PDB; 8.7 / 9.2 fF): -0.48 mV, 332 ps; the 4 to the pairs' sources SA and SB
+   (3.9 fF on OP1, 5.4 on ON1: SB-ON1 3.37 fF against SB-OP1 1.92): -0.56 mV, 356 ps; OP1-ON1 (2.6 fF): -0.56 mV,
+   353 ps. At ss_cold: all OP1/ON1 wiring -0.08 mV (ideal) and -0.48 (legs), the static nets' -0.32 and -0.72.
+6. *The taps' share*: the Vd step moves each pair's common source, which kicks LO and RN through the input devices'
+   gate capacitance (about 20 fF against the tap's 0.94 pF), in the direction that lags (history above: LO - RN
+   lower); 0.2 to 0.3 mV remains at the edge at every corner, on the schematic too (-0.24 mV at tt).
+
+**Cause.** A plain lag: the preamplifier settles from the previous Vd with tau = 327 to 435 ps (extracted) in the
+1.65 ns between the input's step and the sampling edge, and the Vd step's kick on the taps recovers through the
+string; both are linear in the step. No node is left unreset, and no part follows the decision. **No circuit
+change:** the load resistance is set by the gain (3.03 at the worst seed against the limit of 3, "Corners and
+mismatch"), the latch's input pair by its offset. Neither the specification nor the architecture has a row or a
+budget line for it: at 1 LSB it is 0.018 to 0.026 LSB, after a 4 LSB jump 0.075 LSB at ss_cold, and the transistor
+sine, which carries it, gives 3.84 to 3.90 bits (CI run at a50daa8, limit 3.5); the model does not carry it. The
+threshold bench keeps its lead cycle unjudged, so that its levels are the staircase's.
+
+**What the layout can do** (layout/gf_slice.py; not changed here): five sixths of the slice's share at tt (0.72 of
+0.88 mV) is the drawn wiring on OUTP and OUTN. The 9 fF a side to static nets alone take it to 0.48 mV (0.32 at
+ss_cold): no static line beside the outputs (the PD shield between the two Metal4 tracks, 3.2 to 3.8 fF; keep
+OP1-ON1 at 2.6 fF or less by spacing instead), less VSS around them (3.1 to 3.7 fF; the cap_cmim's Metal5 bottom
+plate, on VSS, lies over the Metal4 tracks), and shorter tracks from the load heads to the latch's pair. SB couples
+3.37 fF to ON1 and 1.92 fF to OP1: a route that passes one output and not the other, to be made symmetric.
+
+**Open.** The copies' taps carry only their own slice's kick; in the core each tap is also RN of a second slice,
+whose pair B follows INN, the other way, and the bias lines are shared: the core's taps' share may be smaller or
+larger than these 0.2 to 0.3 mV. The threshold bench's passes run at the default reltol with a 50 ps ceiling, where
+this bench saw single decisions out of order by up to 0.5 mV at ff_hot (its resolution is 0.5 mV); not checked there.
+
 ## gf_bias: the VBP servo and its start-up (LR2)
 
 1. **48 mV of servo error at ff_hot** (probe): the uncascoded L=0.3 NMOS output mirror's VDS followed VBP (0.53 V
