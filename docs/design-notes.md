@@ -233,7 +233,8 @@ below, referred to the input: the preamplifier's output over its gain (preamp_la
 single-pole time constant that leaves that residue), the latch's nodes 50 ps before the test edge.
 First failure of the bench itself: at ff_hot, with ngspice's default reltol (1e-3) and the 50 ps ceiling, decisions
 0.05 to 0.5 mV apart came out of order ("not a single threshold"); reltol 1e-4 moved a level by 0.05 mV against
-1e-5, and 1e-6 or a 20 ps ceiling moved no memory figure (trace runs at ff_hot). The bench runs at reltol 1e-5.
+1e-5, and 1e-6 or a 20 ps ceiling moved no memory figure (trace runs at ff_hot, ideal variant, with the bench's
+first form: five copies a history, 0.046 mV brackets). The bench runs at reltol 1e-5.
 
 **Figures at every corner** (`signoff sim signoff/gimlet_flash.toml memory --corner C -j 1 --out
 build/signoff/memory-C`, and the same with `--schematic`; work tree at 78ec85c + this bench; mV at the input):
@@ -267,8 +268,8 @@ set to the header and cells of the tt or ss_cold run above; work tree at 78ec85c
    of VDD (tt / ss_cold / ff_hot, latch_reset_short_mv); XNS - XPS differs by 0.65 / 1.24 / 0.26 mV between the
    histories, driven by the preamplifier's outputs, which are still settling; every copy's SR held its history's
    decision until the test (checked in every run). The latch does add to the lag: 1.01 mV on the preamplifier's
-   outputs at the edge against 0.71 with the clock stopped (tt). In a probe deck (the tt run's last deck with both
-   histories at one test Vd), the reset lifts OP1/ON1 by 0.2 V in common mode and the input pair charges the tail T,
+   outputs at the edge against 0.71 with the clock stopped (tt). In a probe deck (the last deck of a tt trace run
+   of the bench's first form, `--wave`, with both histories set to one test Vd), the reset lifts OP1/ON1 by 0.2 V in common mode and the input pair charges the tail T,
    which no device holds in reset, from 0 to 0.68 V; the outputs' differential time constant is 436 ps over the
    first 0.6 ns after the falling edge against 379 ps with the clock stopped, 387 ps later. On the schematic the
    slice's whole memory is 0.16 mV, so this share is small once the outputs are fast.
