@@ -352,7 +352,8 @@ def main():
         if npass > main_passes:
             # short pass: each test preceded by a cycle 1 LSB below, as in the staircase of the main passes. The lead
             # cycle itself follows a different history (the warm-up at its own Vd, or a far jump) and is not judged:
-            # at ss_cold the previous cycle's Vd moves a level by about 2 mV (CI run at e9e00a8, seeds 4 and 6)
+            # at ss_cold the previous cycle's Vd moves a level by about 2 mV (CI run at e9e00a8, seeds 4 and 6; the
+            # preamplifier's lag, bench memory and design notes, "The comparator's memory")
             vds, judged = [], []
             for v, _ in sorted(tests):
                 if not vds or not (0.8 * LSB <= v - vds[-1] <= 1.2 * LSB):

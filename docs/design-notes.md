@@ -203,15 +203,16 @@ which are terminal-based.
 mV against the proven bracket [199.453, 199.828] mV: the output is not a single DC threshold"). The reading that
 broke the bracket was the lead cycle of a short pass, the first cycle after the warm-up or after a jump of several
 LSB, while every reading that made the bracket followed a cycle 1 LSB below (the main passes' staircase). At ss_cold
-the previous cycle's Vd moves a level by about 2 mV (0.04 LSB); its cause is not traced (candidates: the
-preamplifier's output settling from the previous Vd, the latch's reset, the kickback left on the taps). Fix in the bench, not the circuit: a short pass's lead cycle (1 LSB
+the previous cycle's Vd moves a level by about 2 mV (0.04 LSB); its cause is now traced (section "The comparator's
+memory" below: the preamplifier's output settling from the previous Vd, slowed by the drawn wiring on its outputs,
+and the Vd step's kick on the taps). Fix in the bench, not the circuit: a short pass's lead cycle (1 LSB
 below its test, to give the test the staircase's history) is not judged, so every level is measured with the same
 history as the ramp and sine see for a slowly moving input. The start window grew from +-3 mV to +-3.75 mV about the
 model's predicted level, since the prediction's error reached 3.4 mV at ss_cold (same CI run): four passes halve 7.5
 mV to 0.47 mV. `signoff sim signoff/gimlet_flash.toml thresholds --corner ss_cold --samples 8` (commit 43082a7's
 sources): all eight seeds measured, dnl 0.146 to 0.322 LSB, inl 0.087 to 0.250 LSB, four passes and 64 cycles at
-seeds 4 and 6 (190 and 193 s). The 2 mV memory is open as a figure of the circuit: the specification has no row
-for it, and it is inside the 0.5 LSB DNL limit by a wide margin.
+seeds 4 and 6 (190 and 193 s). The memory is a figure of the circuit (bench memory, the stretch row
+memory_stretch): the specification has no row for it, and it is inside the 0.5 LSB DNL limit by a wide margin.
 
 ## The comparator's memory (RR3; bench memory)
 
@@ -219,7 +220,8 @@ for it, and it is inside the 0.5 LSB DNL limit by a wide margin.
 staircase's (above, "A level that depends on the previous cycle"), and of the transistor sine's 17 wrong codes at tt,
 13 lie toward the previous conversion's code. The threshold bench works round it (the lead cycle is not judged).
 
-**The bench** (`benches/memory.py`, command bench `memory` of `signoff/gimlet_flash.toml`, no row): copies of slice
+**The bench** (`benches/memory.py`, command bench `memory` of `signoff/gimlet_flash.toml`; its figure is the
+stretch row memory_stretch, |memory_mv| under 0.5 mV, which gates nothing and makes the sign-off run the bench): copies of slice
 12 outside the core, without mismatch, clocked at 250 MS/s with the threshold bench's timing (Vd steps 0.3 ns after
 the falling edge, 1.65 ns before the next rising edge begins). Each copy starts from an operating point at its
 history Vd, decides twice there (a warm-up and the history cycle), then decides its test Vd. memory_mv = the level
