@@ -11,7 +11,11 @@ Floorplan (x to the right, y up; slices stack in y by abutment), 53.7 x 27.2 um:
   * tap column (left): the gf_tap rppd unit, LO on Metal3 from the bottom edge, HI on Metal3 to the top edge,
     so that the ladder runs from slice to slice; the cap_cmim's top plate (TopMetal1) comes back to LO here.
   * bus: VSS, VDD, INP, INN, VBN, VBP, PDB, PD as Metal3 lines from the bottom edge to the top edge at the left;
-    the bus's CLK line runs from edge to edge on the latch's axis, among the clocked devices (no long track).
+    the bus's CLK line runs from edge to edge on the latch's axis, among the clocked devices (no long track), on
+    Metal4 where it crosses the latch's input pair.
+  * the latch's wiring is mirror-symmetric about its axis, CLK's included, so that CLK couples equally into both
+    halves (XN | XP, XNS | XPS, OUTP | OUTN): mirrored drops, and XN and XP on two tracks that swap at the axis
+    (each net's left half the mirror image of the other's right half); see the routing section.
   * devices: NMOS band on a substrate-tie rail (VSS) at the bottom, PMOS band under a well-tie rail (VDD), the
     preamp's two rppd loads on top. Preamp mirror-symmetric: switch A | input quad | switch B on the bottom rail;
     the quad is one common-centroid row (M1 M4 M3 M2 M2 M3 M4 M1, twice) between two shorted dummies; the tails
@@ -78,11 +82,13 @@ class Group:
     """A row of fingers with its local wiring. fingers: dicts g (gate net; for a dummy the diffusion net it is
     tied to), l, dummy. Gate contacts on side gside ('t' or 'b'); one Metal2 track a gate net on that side.
     Source/drain nets other than the rail and the internal ones get one Metal2 track each over the channel.
-    The rail net's strips run to rail_y on the side away from the gates."""
+    The rail net's strips run to rail_y on the side away from the gates. ext: how far the tracks reach beyond the
+    row (a number, or (left, right))."""
 
     def __init__(self, d, name, x0, y0, kind, w, fingers, diffs, gside, rail=None, rail_y=None,
                  internal=(), psd=True, ext=0.0):
         self.name = name
+        ext_l, ext_r = ext if isinstance(ext, tuple) else (ext, ext)
         for f in fingers:
             f["side"] = gside
         self.row = r = MosRow(d, x0, y0, kind, w, fingers, diffs, nwell=False)
@@ -109,7 +115,7 @@ class Group:
             if x2 - x1 < 0.7:
                 c = (x1 + x2) / 2
                 x1, x2 = c - 0.35, c + 0.35
-            x1, x2 = min(x1, r.x0 - ext), max(x2, r.x1 + ext)
+            x1, x2 = min(x1, r.x0 - ext_l), max(x2, r.x1 + ext_r)
             d.rect(M[2], x1, y - TW / 2, x2, y + TW / 2, n)
             self.pins.append(dict(net=n, layer=2, x1=x1, x2=x2, y=y, grp=name))
             top = max(top, y + TW / 2)
@@ -152,7 +158,7 @@ class Group:
                     c = (x1 + x2) / 2
                     x1, x2 = c - 0.35, c + 0.35
                 if len(sd) == 1:
-                    x1, x2 = min(x1, r.x0 - ext), max(x2, r.x1 + ext)
+                    x1, x2 = min(x1, r.x0 - ext_l), max(x2, r.x1 + ext_r)
                 d.rect(M[2], x1, y - TW / 2, x2, y + TW / 2, n)
                 self.pins.append(dict(net=n, layer=2, x1=x1, x2=x2, y=y, grp=name))
         # Metal1 area (M1.d, 0.09 um2): short strips of narrow rows grow away from the gates to 0.6 um
@@ -224,7 +230,7 @@ class Router:
             lo, hi = p["x1"] + VE + 0.01, p["x2"] - VE - 0.01
             others = [(q["x1"] + q["x2"]) / 2 for j, q in enumerate(pins) if j != k] + list(xs_fixed)
             target = sum(others) / len(others) if others else (lo + hi) / 2
-            pref = p.get("px", min(max(target, lo), hi))
+            pref = p.get("xm", p.get("px", min(max(target, lo), hi)))
             cands = []
             x = lo
             while x <= hi + 1e-9:
@@ -232,6 +238,10 @@ class Router:
                 x += 0.05
             if not cands:
                 cands = [g((lo + hi) / 2)]
+            if "xm" in p:                  # a drop placed by the caller (the latch's mirrored drops): there or nowhere
+                if not lo - 1e-9 <= p["xm"] <= hi + 1e-9:
+                    raise ValueError(f"router: drop of {net} at x={p['xm']} is off its pin ({p['grp']})")
+                cands = [g(p["xm"])]
             cands.sort(key=lambda c: abs(c - pref))
             y1, y2 = min(p["y"], y4), max(p["y"], y4)
             mine = [(c, a, b, net) for c, a, b in xs]
@@ -484,9 +494,14 @@ def build():
     # axis, M7 | M8 and M9 | M10 either side), rather than at the left with a 25 um Metal4 track to the latch
     bus["CLK"] = (xl - TW / 2, xl + TW / 2)
 
+    # the tracks of the outermost rows end at their rows on the outer side (M9 left, M10 right) and M11's at its row
+    # on the inner side: M10's CLK track and M11's XN track, end to end on one line, stay 1 um apart (0.4 um
+    # at first: a coupling of CLK into XN beside M10 that XP had nowhere beside M9)
+    pext = {"M9": (0.0, 0.3), "M10": (0.3, 0.0), "M11": (0.0, 0.3)}
+
     def prow(name, x, fingers, diffs, w):
         return Group(d, name, x, YTOP_L - w if w >= 0.3 else YTOP_L - 0.15 - w / 2, "p", w,
-                     fingers, diffs, "b", rail="VDD", rail_y=RAIL_P, psd=False, ext=0.3)
+                     fingers, diffs, "b", rail="VDD", rail_y=RAIL_P, psd=False, ext=pext.get(name, 0.3))
 
     x = xl - 0.6
     for name, f, dd, w in pl_left:
@@ -501,11 +516,22 @@ def build():
     # NMOS: M0 on the rail under the axis, the input pair above it, the cross pair M3 | M4 on top,
     # the output inverters' NMOS M12 | M14 on the rail under M11 | M13
     groups["M1M2"] = Group(d, "M1M2", xl - pw / 2, 5.0, "n", w1, p_f, p_d, "t")
+    # XPS's track (the two inner drains) as long as XNS's (the two outer ones): the two tracks cross the same
+    # strips and the CLK line alike, and XPS's drop can sit as far from the axis as XNS's
+    tr = {p["net"]: p for p in groups["M1M2"].pins if p["layer"] == 2 and p["net"] in ("XNS", "XPS")}
+    tr["XPS"]["x1"], tr["XPS"]["x2"] = tr["XNS"]["x1"], tr["XNS"]["x2"]
+    yps = groups["M1M2"].sd_y["XPS"]
+    d.rect(M[2], tr["XPS"]["x1"], yps - TW / 2, tr["XPS"]["x2"], yps + TW / 2, "XPS")
     m0_f = [fing(LA["XM0"], "CLK") for _ in range(ng0)]
     m0_d = ["VSS"] + [("T" if k % 2 == 0 else "VSS") for k in range(ng0)]
     w0w = row_width("n", w0, m0_f)
     groups["M0"] = Group(d, "M0", xl - w0w / 2, Y_SW, "n", w0, m0_f, m0_d, "t", rail="VSS", rail_y=RAIL_N,
                          ext=0.3)
+    # M0's CLK track under the input pair's row as wide as the pair's eight fingers (+-2.4 um about the axis), so that
+    # it faces the ends of all of them (OUTP's gates outside, OUTN's inside) and both drains' strips alike, not the
+    # middle four (OUTN's) alone
+    ym0 = groups["M0"].gate_y["CLK"]
+    d.rect(M[2], xl - 2.4, ym0 - TW / 2, xl + 2.4, ym0 + TW / 2, "CLK")
     m12_f = [fing(LA["XM12"], "XN")]
     m14_f = [fing(LA["XM14"], "XP")]
     w12w = row_width("n", w12, m12_f)
@@ -606,6 +632,8 @@ def build():
 
     # ================= bus lines ==========================================================
     for n, (a, b) in bus.items():
+        if n == "CLK":
+            continue
         d.rect(M[3], a, 0.0, b, H, n)
 
     # ================= cap_cmim over the preamp =================================================
@@ -645,10 +673,114 @@ def build():
         d.via(4, xx, yvss, nx=2, net="VSS")
     rt_.add_m4_obstacle(yvss, busx["VSS"] - 0.3, xv1, "VSS")
 
+    # The latch's clocked wiring is mirrored about its axis xl, so that CLK couples equally into both halves (XN and
+    # XP, XNS and XPS, OUTP and OUTN); a first cut let the router place the drops, and CLK coupled 1.60 fF to XN
+    # against 0.84 fF to XP (design notes, "The drawn slice"). M0's CLK track crosses the axis and lands on the bus
+    # line there (no drop of its own beside the line); the Metal4 track joining M7 | M8 and M9 | M10 runs above
+    # the PMOS rows, where no drop of XN, XP, XNS or XPS comes; each drop of XN has its mirror image in one of
+    # XP (and XNS in XPS), placed here as offsets from the axis (left negative): one side's table is the other's
+    # with the sign and the mirrored group. The drops to the output inverters (both on the right) are at their
+    # pins' left ends.
+    pins["CLK"] = [p for p in pins["CLK"] if p["grp"] != "M0"]
+    y0c = groups["M0"].gate_y["CLK"]
+    d.via(2, xl, y0c, net="CLK")
+    mirror = {"M5": "M6", "M6": "M5", "M7": "M8", "M8": "M7", "M9": "M10", "M10": "M9", "M3": "M4", "M4": "M3",
+              "M1M2": "M1M2"}
+    drops = {"CLK": {"M7": -2.775, "M9": -4.585},
+             "XN": {"M7": -3.725, "M5": -2.05, "M3": -1.6, "M6": 1.15, "M4": 2.55},
+             "XNS": {"M9": -5.535, "M3": -2.1, "M1M2": -1.0}}
+    for a, b in (("CLK", "CLK"), ("XN", "XP"), ("XNS", "XPS")):
+        drops.setdefault(b, {}).update({mirror[k]: -v for k, v in drops[a].items()})
+    for net, table in drops.items():
+        for p in pins[net]:
+            if p["grp"] in table:
+                p["xm"] = g(xl + table[p["grp"]])
+    # inverter inputs: XN to M11 | M12, XP to M13 | M14 (both on the right), one drop a net at the pins' left end
+    for net, grps in (("XN", ("M11", "M12")), ("XP", ("M13", "M14"))):
+        xi = g(max(p["x1"] for p in pins[net] if p["grp"] in grps) + VE + 0.01)
+        for p in pins[net]:
+            if p["grp"] in grps:
+                p["xm"] = xi
+
+    # XN and XP, the cross connection, drawn here rather than by the router: two Metal4 tracks, YB below YA, with
+    # XN on YB and XP on YA left of the axis and the other way round right of it, so that each net's half left of
+    # the axis is the mirror image of the other's right half (the same tracks, drops, neighbours and CLK
+    # features at the same distances). They swap at the axis: XN climbs from YB to YA on its M6 gate drop (+1.15),
+    # XP goes down from YA to YB on its M5 gate drop (-1.15) and crosses on Metal2 under XN's Metal4, to its
+    # M6 drain drop (+2.05): over the CLK line XN is Metal4 and XP Metal2, the same crossing either side of the
+    # line's Metal3 (overlap 67.2 aF/um2 both; the kit's extraction rules). Left of the axis both tracks end as
+    # far out as XN's inverter drop is right of it (both cover M9 as they cover M10); right of it both run on
+    # to XP's inverter drop (XN's as a dummy length past its own), both over M12's OP2 track, which lies halfway
+    # between YB and YA (14.30 um). What stays uneven is the inverters' own side: both are right of the latch,
+    # and OP2's track to the SR passes XP's inverter drop (design notes, "The drawn slice").
+    YB, YA = 14.05, 14.55
+    side = {("XN", "l"): YB, ("XN", "r"): YA, ("XP", "l"): YA, ("XP", "r"): YB}
+    for net in ("XN", "XP"):
+        for p in pins[net]:
+            x = p["xm"]
+            y4 = side[(net, "l" if x < xl else "r")]
+            jog = (net == "XN" and p["grp"] == "M6") or (net == "XP" and p["grp"] == "M5")
+            ylo = min(p["y"], y4, YB if jog else y4)
+            ya, yb = ylo - VE, max(p["y"], y4) + VE
+            if yb - ya < 0.62:
+                mid = (ya + yb) / 2
+                ya, yb = mid - 0.31, mid + 0.31
+            d.rect(M[3], x - TW / 2, ya, x + TW / 2, yb, net)
+            rt_.add_m3_obstacle(x, ya, yb, net)
+            d.via(2, x, p["y"], net=net)
+            if net == "XP" and p["grp"] == "M4":
+                d.via(2, x, YB, net=net)          # XP's M4 drain (+1.6) lands on the crossing, where YB is XN's
+            else:
+                d.via(3, x, y4, net=net)
+            if jog and net == "XN":
+                d.via(3, x, YB, net=net)          # XN: up from YB (left) to YA (right)
+            if jog and net == "XP":
+                d.via(2, x, YB, net=net)          # XP: down from YA (left) to the Metal2 crossing
+            if net == "XP" and p["grp"] == "M6":
+                d.via(2, x, YB, net=net)          # XP: the crossing's right end, up to YB (right)
+    xin = [p["xm"] for p in pins["XN"] if p["grp"] in ("M11", "M12")][0]    # XN's inverter drop
+    xip = [p["xm"] for p in pins["XP"] if p["grp"] in ("M13", "M14")][0]    # XP's
+    xleft, xright = g(2 * xl - xin - VE), g(xip + VE)
+    # XN's inverter drop beside M10 and the end of M11's XN gate track facing M10's CLK track have a mirror image
+    # beside M9 on XP: a dummy stub from YA and a Metal2 stub at the gate track's height
+    m11 = [p for p in pins["XN"] if p["grp"] == "M11"][0]
+    xs_ = g(2 * xl - xin)
+    d.rect(M[3], xs_ - TW / 2, YA - VE, xs_ + TW / 2, m11["y"] + VE, "XP")
+    rt_.add_m3_obstacle(xs_, YA - VE, m11["y"] + VE, "XP")
+    d.via(3, xs_, YA, net="XP")
+    d.via(2, xs_, m11["y"], net="XP")
+    d.rect(M[2], g(2 * xl - m11["x2"]), m11["y"] - TW / 2, g(2 * xl - m11["x1"]), m11["y"] + TW / 2, "XP")
+    xjn, xjp, xcr = g(xl + drops["XN"]["M6"]), g(xl + drops["XP"]["M5"]), g(xl + drops["XP"]["M6"])
+    for net, y, xa, xb in (("XN", YB, xleft, xjn + VE), ("XN", YA, xjn - VE, xright),
+                           ("XP", YA, xleft, xjp + VE), ("XP", YB, xcr - VE, xright)):
+        d.rect(M[4], xa, y - TW / 2, xb, y + TW / 2, net)
+        rt_.add_m4_obstacle(y, xa, xb, net)
+    d.rect(M[2], xjp - VE, YB - TW / 2, xcr + VE, YB + TW / 2, "XP")
+    rt_.log += [("XN", YB, [p["xm"] for p in pins["XN"]]), ("XP", YA, [p["xm"] for p in pins["XP"]])]
+
+    # the CLK line: Metal3 from edge to edge on the axis, but Metal4 where it crosses the input pair's row and its
+    # gate tracks (OUTN's fingers are the row's middle four, under the axis: Metal4 lies farther above them)
+    yc0, yc1 = groups["M1M2"].row.y0, groups["M1M2"].gate_y["OUTN"] + 0.65
+    d.rect(M[3], bus["CLK"][0], 0.0, bus["CLK"][1], yc0 + VE, "CLK")
+    d.rect(M[3], bus["CLK"][0], yc1 - VE, bus["CLK"][1], H, "CLK")
+    d.rect(M[4], bus["CLK"][0], yc0 - VE, bus["CLK"][1], yc1 + VE, "CLK")
+    d.via(3, xl, yc0, net="CLK")
+    d.via(3, xl, yc1, net="CLK")
+    yy = yc0
+    while yy <= yc1 + 1e-9:           # the router keeps Metal4 tracks of other nets clear of this piece
+        rt_.add_m4_obstacle(g(yy), xl - TW / 2, xl + TW / 2, "CLK")
+        yy += 0.25
+
+    # XPS's drop from the input pair's row starts 1.45 um higher than XNS's (its track is the upper one): a Metal3
+    # stub below its via, down to XNS's track, gives the two drops the same run beside the CLK line
+    xps_stub = (g(xl + drops["XPS"]["M1M2"]), groups["M1M2"].sd_y["XNS"] - VE, groups["M1M2"].sd_y["XPS"])
+    d.rect(M[3], xps_stub[0] - TW / 2, xps_stub[1], xps_stub[0] + TW / 2, xps_stub[2], "XPS")
+    rt_.add_m3_obstacle(xps_stub[0], xps_stub[1], xps_stub[2], "XPS")
+
     # PD (static while converting) runs between OUTP and OUTN as a shield: no coupling from one output to the other
     order = [("VBP", 13.0), ("OUTP", 10.5), ("PD", 11.0), ("OUTN", 11.5), ("INP", 10.0), ("INN", 10.5), ("LO", 1.6), ("RN", 0.75),
              ("SA", 4.0), ("SB", 5.0), ("TA", 6.0), ("TB", 6.0), ("VBN", 8.0), ("PDB", 7.0),
-             ("CLK", 16.0), ("T", 4.5), ("XN", 14.5), ("XP", 14.5), ("XNS", 13.0), ("XPS", 13.0),
+             ("CLK", 19.25), ("T", 4.5), ("XNS", 13.0), ("XPS", 13.0),
              ("OP2", 15.5), ("ON2", 15.5), ("QB", 16.0), ("Q", 18.0)]
     done = set()
     for net, yp in order:
@@ -671,7 +803,13 @@ def build():
             d.rect(M[4], x2 - 0.1, y4 - TW / 2, XEND, y4 + TW / 2, "Q")
             d.label(4, XEND - 0.12, y4, "Q", (XEND - 0.24, y4 - TW / 2, XEND, y4 + TW / 2))
         done.add(net)
-    missing = set(pins) - done
+    # the mirrored drops landed where the table puts them
+    for net in drops:
+        for p in pins[net]:
+            if "xm" in p:
+                got = [x for n, _, xs in rt_.log if n == net for x in xs]
+                assert any(abs(x - p["xm"]) < 1e-6 for x in got), (net, p["grp"], p["xm"], got)
+    missing = set(pins) - done - {"XN", "XP"}
     assert not missing, missing
 
     # ================= labels and outline =======================================================

@@ -263,6 +263,71 @@ for it, and it is inside the 0.5 LSB DNL limit by a wide margin.
 5. **t_c on the extracted core**: the ramp bench at tt took 20.5 min for its 225 cycles with the first drawn slice
    (work run), about 5.5 s a cycle against about 2 s with schematic slices: each slice's extraction has 79 devices
    (10 of them shorted dummies) against 36 in the schematic, and about 200 wiring capacitors.
+6. **A common latch offset of +5.6 mV at tt (+8.2 to +8.6 mV at ff_hot) from the drawn CLK wiring** (RR2). Seen:
+   in the slice's extraction (`signoff extract signoff/gf_slice.toml gf_slice`, work tree at 78ec85c) CLK coupled
+   unevenly into the two halves of the latch, and the model bench's latch offset referred to Vd had a common part
+   of +5.6 mV (`signoff sim signoff/gimlet_flash.toml model --corner tt --samples 2 -j 1`, samples 1 and 2:
+   +5.646 and +5.562 mV; `--corner ff_hot`: +8.562 and +8.229 mV; `--samples 1` is refused by the tool, "0, or 2
+   or more"). Cause, from Magic's run on copies of the flat GDS with the CLK line and the XN and XP tracks cut
+   into labelled pieces (each piece's coupling to each half): the router's greedy drops. M0's CLK drop ran 12 um
+   up beside the CLK line, 0.455 um left of it (5 nm off the line's centre was no candidate), 0.22 um from XN's M5
+   drop; XN's M5 and M6 drops sat 0.92 and 1.56 um from the line, their XP mirrors 2.06 and 1.97 um; CLK's Metal4 track
+   (16.0 um) crossed the drops of XN and XP; XN's Metal4 track lay 0.75 um nearer the CLK gate tracks of M7 to
+   M10 than XP's and ran under M7 too, where XP's ended short; M10's CLK gate track ended 0.4 um from
+   M11's XN gate track; XPS's drop from the input pair was 1.45 um shorter beside the line than XNS's. Fix
+   (layout/gf_slice.py): every drop of the latch placed as a mirror pair about the axis (one table, the other
+   side's by sign); M0's CLK track lands on the CLK line (no drop) and spans the input pair's eight fingers; CLK's
+   Metal4 track above the PMOS rows, where no latch drop comes; XN and XP on two tracks (14.05 and 14.55 um) that
+   swap at the axis, so that each net's left half is the mirror image of the other's right half (XN crosses on
+   Metal4 over the CLK line, XP on Metal2 under it; the same 67.2 aF/um2 either side), both running as far left
+   as XN's inverter drop is right, with XP dummy stubs mirroring that drop and M11's gate track end beside M9;
+   M9's, M10's and M11's tracks end at their rows on the sides that face across (M10's CLK and M11's XN now
+   1.0 um apart); XPS's drop stub down to XNS's track; the CLK line on Metal4 where it crosses the input pair
+   (the pair's middle four fingers are OUTN's). Area, ports and pitch unchanged (53.74 x 27.20 um); `signoff run
+   signoff/gf_slice.toml --only drc,lvs,pex` passes; slice wiring 177.3 to 178.5 fF, CLK's own 11.45 to 9.49 fF.
+   A first cut (mirrored drops with the router's XN and XP tracks, not committed) gave +1.15 and +0.85 mV at tt;
+   the same with XN's and XP's tracks exchanged -1.44 and -1.52 mV: the two tracks alone weighed about +-1.3 mV,
+   hence the swapping tracks. Extraction before and after (fF; work tree at 78ec85c, then with this change):
+
+   | coupling | before | after |
+   |---|---|---|
+   | CLK-XN / CLK-XP | 1.601 / 0.838 | 0.777 / 0.738 |
+   | CLK-XNS / CLK-XPS | 1.590 / 1.334 | 0.403 / 0.403 |
+   | CLK-OUTP (op1) / CLK-OUTN (on1) | 0.041 / 0.103 | 0.036 / 0.072 |
+   | CLK-OP2 / CLK-ON2 | 0.001 / 0.000 | 0.000 / 0.000 |
+   | XN-XNS / XP-XPS | 0.393 / 0.893 | 0.717 / 0.693 |
+   | XN-XPS / XP-XNS | 0.247 / 0.311 | 0.306 / 0.284 |
+   | XN total / XP total | 8.23 / 8.49 | 10.00 / 10.36 |
+   | XNS total / XPS total | 6.12 / 5.82 | 5.40 / 5.40 |
+
+   Offsets and figures after (same commands, this change): latch offset -0.146 and -0.438 mV at tt, -0.813 mV at
+   ff_hot sample 2; ff_hot sample 1 stopped the bench ("replica 8: its threshold lies at the edge of the window
+   [2.81, 22.81] mV"): model/decks.py's REP_WIN (-2, +18) mV about each zero crossing was sized for the old +5.7 mV
+   and now leaves slices with an offset under -2 mV outside. A probe (the model bench outside signoff, on that
+   run's header and cells, in a scratch copy with REP_WIN (-10, +10) mV) gave -0.646 mV (sd 1.53 mV), ENOB 3.973
+   bits. The window must be re-centred before this layout can sign off (open; model/ is not this change's).
+   Slice bench (`signoff sim signoff/gf_slice.toml slice --corner tt --samples 2 -j 1`, before and after): 0
+   decision errors in both; tcq 368.8 to 381.5 ps before, 364.3 to 376.5 ps after; pa_step 198.0 to 205.2 mV
+   before, 197.8 to 205.0 mV after; gain_sampled_min 3.960 / 4.033 and 3.957 / 4.029. Sine at tt (`signoff sim
+   signoff/gimlet_flash.toml sine --corner tt -j 1`): enob_tran_bits 3.8641 before (its post step, which needs
+   `make flow`'s power report, run again with `python3 -m measure.conversions sine` on the same run) and 3.8929
+   after; SNDR 25.02 to 25.20 dB; codes off by one at the clock edge 20 (19 low, 1 high) before, 21 (11 low, 10
+   high) after: the one-sided error of the +7 mV thresholds is gone.
+
+   What stays (extraction after, each pair as mirrored halves): CLK-XN 0.039 fF over CLK-XP (5 %; M10 and M11
+   beside each other, 0.018 of it); CLK-OUTN 0.036 fF over CLK-OUTP (the common-centroid pair's middle fingers
+   under the CLK line, halved by the Metal4 piece); XP-OP2 0.360 against XN-ON2 0.002 and XN-OP2 0.548 against
+   XP-ON2 0.400 fF (both output inverters right of the latch: OP2's track to the SR passes XP's inverter drop);
+   XNS-T 1.463 against XPS-T 1.323 and XNS-VSS 1.202 against XPS-VSS 1.306 fF (in the input pair's row XNS's
+   track lies next to T's, XPS's next to the gate tracks); OUTN 18.81 against OUTP 17.84 fF in all (the
+   preamplifier's drawn wiring: PD 3.17 / 3.84, VSS 3.66 / 3.06 fF). Their weights, from probes (the model
+   bench outside signoff on an intermediate layout's cells with one capacitor added, tt sample 1, base +0.771
+   mV; a mean over fifteen five-step bisections, about 0.1 mV resolution): CLK-XP +0.05 fF -0.25 mV; CLK-OUTP
+   +0.05 fF -0.21 mV; XP-VSS +0.34 fF -0.54 mV; XN-ON2 +0.41 fF +0.83 mV; XNS-VSS +0.11 fF +0.25 mV; OUTP-VSS
+   +0.95 fF -0.33 mV. So the residual terms are each worth 0.1 to 0.8 mV and partly cancel; the inverters' is the
+   largest drawn asymmetry left. Its fix is mirrored inverters (M11 | M12 left of M9, OP2 across the latch to
+   the SR), which the floorplan has no room for left of M9 (preamp tail B and loads) without widening the slice:
+   not done.
 
 ## The behavioural model (model/, benches model and model_ramp; DR8, DR9)
 
