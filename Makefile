@@ -4,7 +4,7 @@
 #   make test     the measurement and back-end tests (pytest)
 #   make tables   the gm/ID and latch-delay sizing tables (sizing/tables, generated)
 #   make backend  the Verilated back end for ngspice d_cosim (build/rtl/gf_backend_cosim.so)
-#   make layout   the drawn slice build/layout/gf_slice.gds and its plot (layout/layout.mk; signoff/gf_slice.toml checks it)
+#   make layout   the drawn slice build/layout/gf_slice.gds, its plot and its simulated netlist (layout/layout.mk)
 #   make flow     the back end through the stock OpenROAD flow, its slow/fast STA and typical power (flow/flow.mk)
 #   make signoff  the whole sign-off run (signoff run signoff/gimlet_flash.toml)
 #   make results COMMIT=abc1234 [RUN=...]   the README's and the datasheet's results tables from the run's spec/values.csv
@@ -22,7 +22,7 @@ include docs/plots.mk
 .PHONY: all ramp test tables signoff results
 all: build/ramp_tt.png
 
-$(RAMP_DIR)/ramp.txt: backend
+$(RAMP_DIR)/ramp.txt: backend layout
 	signoff sim $(CONFIG) ramp --corner tt | tee build/ramp_tt.log
 	@test -f $@ || { echo "ramp: no $@" >&2; exit 1; }
 

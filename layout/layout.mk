@@ -3,14 +3,18 @@
 #   build/layout/gf_pcells.gds   the kit's PCells at the sizes of ip/*.spice (KLayout, layout/pcells.py)
 #   build/layout/gf_slice.gds    the slice (gdstk, layout/gf_slice.py), checked by signoff/gf_slice.toml
 #   build/layout/gf_slice.png    its plot; docs/gf_slice_layout.png is the committed copy (same script)
-# Needs klayout, the IHP kit under PDK_ROOT and a Python with gdstk and matplotlib (requirements.txt).
+#   build/layout/gf_slice_pex.spice  the slice's netlist that both configurations simulate (their `extracted` key):
+#                                Magic's extraction (`signoff extract signoff/gf_slice.toml gf_slice`) without its
+#                                shorted dummies, those between two nets kept as capacitors (layout/pex_trim.py, which
+#                                runs ngspice on the kit); the tool matches it to the schematic again
+# Needs klayout, ngspice, signoff, the IHP kit under PDK_ROOT and a Python with gdstk and matplotlib (requirements.txt).
 
 LAYOUT_KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 LAYOUT_PYTHON ?= $(shell python3 -c 'import gdstk, matplotlib' 2>/dev/null && echo python3 || echo build/venv/bin/python)
 LAYOUT_SPICE := ip/gf_preamp.spice ip/gf_latch.spice ip/gf_sr.spice ip/gf_tap.spice
 
 .PHONY: layout
-layout: build/layout/gf_slice.gds
+layout: build/layout/gf_slice.gds build/layout/gf_slice_pex.spice
 
 build/layout/gf_pcells.gds: layout/pcells.py layout/netlist.py ip/gf_preamp.spice ip/gf_tap.spice
 	@mkdir -p build/layout
@@ -19,3 +23,19 @@ build/layout/gf_pcells.gds: layout/pcells.py layout/netlist.py ip/gf_preamp.spic
 
 build/layout/gf_slice.gds: layout/gf_slice.py layout/gfl.py layout/netlist.py build/layout/gf_pcells.gds $(LAYOUT_SPICE)
 	$(LAYOUT_PYTHON) layout/gf_slice.py
+
+# Magic's own extraction comes from a copy of signoff/gf_slice.toml without its `extracted` key (with the key, signoff
+# extract writes the project's netlist, this one), into a folder of its own, emptied first. Where the layout does not
+# match its schematic, signoff extract writes no netlist and exits non-zero: then the rule removes the old netlist,
+# says so and ends without one, so that nothing simulates a netlist of another layout, and the sign-off's lvs check
+# fails on the layout (the planted layout fault quad_dummy_via_missing, whose build is `make layout`, needs this:
+# a build that fails is no catch). Every other failure (pex_trim.py's own included) stops make.
+build/layout/gf_slice_pex.spice: build/layout/gf_slice.gds layout/pex_trim.py signoff/gf_slice.toml ip/gf_slice.spice $(LAYOUT_SPICE)
+	grep -v '^extracted = ' signoff/gf_slice.toml > build/layout/gf_slice_magic.toml
+	rm -rf build/layout/magic $@
+	rc=0; signoff extract build/layout/gf_slice_magic.toml gf_slice --out build/signoff/gf_slice_magic \
+	    --to build/layout/magic > build/layout/gf_slice_magic.log 2>&1 || rc=$$?; cat build/layout/gf_slice_magic.log; \
+	if [ $$rc -eq 0 ]; then $(LAYOUT_PYTHON) layout/pex_trim.py build/layout/magic/gf_slice.spice $@; \
+	elif grep -q 'layout does not match the schematic' build/layout/gf_slice_magic.log; \
+	then echo "pex: the layout does not match its schematic: no $@ (signoff run --only lvs)" >&2; \
+	else exit 1; fi
