@@ -4,9 +4,9 @@
 #   build/layout/gf_slice.gds    the slice (gdstk, layout/gf_slice.py), checked by signoff/gf_slice.toml
 #   build/layout/gf_slice.png    its plot; docs/gf_slice_layout.png is the committed copy (same script)
 #   build/layout/gf_slice_pex.spice  the slice's netlist that both configurations simulate (their `extracted` key):
-#                                Magic's extraction (`signoff extract signoff/gf_slice.toml gf_slice`) without its
-#                                shorted dummies, those between two nets kept as capacitors (layout/pex_trim.py, which
-#                                runs ngspice on the kit); the tool matches it to the schematic again
+#                                Magic's extraction (`signoff extract`, rule below) without its shorted dummies, those
+#                                between two nets kept as capacitors (layout/pex_trim.py, which runs ngspice on the
+#                                kit); the sign-off matches it to the schematic again
 # Needs klayout, ngspice, signoff, the IHP kit under PDK_ROOT and a Python with gdstk and matplotlib (requirements.txt).
 
 LAYOUT_KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout

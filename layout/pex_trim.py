@@ -18,11 +18,14 @@ PSP103 evaluation in every step of a transient and carries no current; what it d
   (C = dQ / dV, one ngspice transient of a slow ramp on each). For the latch's tail, which swings over the whole
   range each cycle, that is the charge the node moves a cycle; for the preamplifier's sources, which stay near their
   bias, it is the mean of C(V) over the fifteen slices' biases and the full input swing.
-  Why a fixed capacitor is close enough (`--corners` prints the figures; docs/design-notes.md, "CI cost"): C(V) of
-  these dummies is nearly all junction (reverse-biased, so it falls as the net rises) and gate-to-bulk in
-  depletion; over the corners (mos_ss at -20 C, mos_ff at 85 C) and over each net's range it moves by a few percent,
-  and the dummies are a minority of their nets' capacitance (the fingers' own junctions and the wiring are kept), so
-  the node's capacitance moves by less than that.
+  Why a fixed capacitor is close enough (`--corners` prints these figures; docs/design-notes.md, "CI cost"): C(V)
+  of these dummies is nearly all reverse-biased junction plus gate-to-bulk in depletion. Over the corners (mos_ss
+  at -20 C, mos_ff at 85 C) each capacitor moves by -4.6 to +5.0 % (the eight together by -2.6 and +3.3 %, about
+  1.8 fF a slice); over the net's range at tt, C(V) lies within +-4.7 % of it on SA and +-0.3 % on TA and TB, and
+  on the latch's tail, where C(V) runs from +14 to -10 % of it, the node swings over the whole range every cycle,
+  so the charge it moves is the dummy's. A node's capacitance moves by those fractions times the dummies' share
+  of it, and each dummy's net keeps its other fingers' junctions and gates and its wiring; the whole-core benches
+  with and without the dummies agree to their printed digits at tt (design notes).
 
 Every other line (devices in their order, wiring capacitors, Magic's floating-substrate resistors, comments) is
 written as Magic wrote it. The script stops, naming the line, on anything it does not know: an element other than

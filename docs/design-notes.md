@@ -122,6 +122,51 @@ are a designer's aid and judge no row.
   missed its edge (the fault's reruns only), fewer settling cycles in the slice bench, and a threshold start window
   that knows the staircase's 1.2 mV history effect (the model's levels sit 1.18 mV under the search's on average,
   sd 0.94 mV, CI run at 2c9a69b).
+- **Shorted dummies out of the simulated netlist.** Magic's netlist of the slice holds 75 MOS, ten of them shorted
+  dummies (drain, gate and source on one net): eight NMOS on the preamplifier's SA, TA, TB and the latch's tail T
+  (bulk VSS), two PMOS with all four terminals on VDD; 150 PSP103 evaluations a step in the core that carry no
+  current. `make layout` now also writes build/layout/gf_slice_pex.spice (layout/pex_trim.py; the `extracted` key of
+  gf_slice in both configurations): Magic's netlist (`signoff extract` of a copy of signoff/gf_slice.toml without
+  the key) with the ten dropped and every other line as Magic wrote it; each NMOS dummy is replaced in place by a
+  capacitor from its net to VSS holding the charge that the device itself, as written, takes over the net's range at
+  tt (mismatch off): 54.75 fF a slice, 14.25 fF on SA (0.25 to 0.55 V), 15.44 fF on each of TA and TB (10 to 30 mV),
+  9.61 fF on T (0 to 0.75 V, its swing each cycle). `python3 layout/pex_trim.py --corners
+  build/layout/magic/gf_slice.spice` (work tree at 78ec85c + changes): each capacitor moves by -4.6 to +5.0 % at
+  ss_cold and ff_hot (54.75 fF in all at tt, 56.54 at ss_cold, 53.30 at ff_hot), and C(V) over a net's range stays
+  within +-4.7 % of it on SA and +-0.3 % on TA and TB; on T it runs from +14 to -10 %, but T swings over its whole
+  range each cycle, where the charge is the device's. The ranges come from probes (plain ngspice, the core at tt,
+  mismatch off, Magic's netlist): op with PD low at Vd = -0.4, 0 and +0.4 V, SA 0.24 to 0.55 V over the fifteen
+  slices; TA and TB 21 to 25 mV at all three corners; a 3-cycle transient, T from -30 mV to 0.64 to 0.85 V.
+  Checks, all at the same work tree:
+  `signoff run signoff/gf_slice.toml --only drc,lvs,pex`: PASS, 38 devices and 13 ports match; the tool's reduced
+  netgen netlist of the new file is byte for byte the one of Magic's (the ten are exactly what LVS drops: the 65
+  kept MOS fall into its 34 parallel groups); pex 232.0 fF against Magic's 177.3 fF of wiring (the 54.75 fF counted
+  as wiring). `signoff run signoff/gf_slice.toml --only faults`: quad_dummy_via_missing caught by lvs (its build,
+  `make layout`, then writes no netlist: the layout does not match, and `signoff extract` writes none). Mismatch off,
+  old netlist (a copy of signoff/gimlet_flash.toml without the key) against new: the core's op at tt (probe, PD low,
+  CLK low, Vd = 0), 474 nodes equal to ngspice's printed digits except the fifteen latch tails, which float in reset
+  on leakage (+13 to +14 uV at 1.0 V); `signoff sim signoff/gimlet_flash.toml sine --corner tt -j 1`, both at once:
+  enob_tran_bits 3.8641 and 3.8641, sndr_db 25.022 both, the same 128 codes (code_off 17, code_off_max 1), analog
+  power 4.4806 against 4.4805 mW, total_power_mw 5.5872 against 5.5871; the threshold bench's command at tt with
+  the header's mismatch sections taken out (probe, both at once): 12 of 15 levels within 1 uV, t6 0.469 mV lower,
+  t14 and t15 0.157 mV higher, each within one final bracket (0.47 mV), dnl 0.0268 against 0.0265 LSB; `signoff
+  sim signoff/gimlet_flash.toml pdcur --corner ff_hot`: idd_pd_ua 0.64583 against 0.64600. With mismatch the seeds
+  draw other samples (dropped devices move the kit's draw order), so the statistics are compared, 8 seeds at tt
+  (`signoff sim ... preamp --corner tt --samples 8` and `... thresholds --corner tt --samples 8`): the preamp's zero
+  crossing, spread within a comparator over the seeds 3.57 against 3.40 mV (mean over the fifteen; pooled about each
+  comparator's mean 3.72 against 3.50 mV), gain 3.935 against 3.935 mean, gain_min 3.801 against 3.809, output
+  common mode 0.748 to 0.827 against 0.751 to 0.831 V; the threshold errors e1..e15, spread within a comparator
+  3.81 against 3.85 mV (mean over the fifteen), their mean 6.32 +- 0.46 against 7.27 +- 0.24 mV (over the seeds),
+  dnl_max 0.321 against 0.346 LSB (mean over the seeds 0.2286 against 0.2588), inl_max 0.254 against 0.290 LSB
+  (0.1872 against 0.2012; the old means are the typical figures of the CI run at a50daa8).
+  The model still sees the ramp's draws: `signoff sim signoff/gimlet_flash.toml model_ramp --corner tt -j 2` (its
+  two seeds; `--samples 1` is refused), draw_check_max 0 in both (24 draws checked), ramp_match_lsb 0.0800 and
+  0.0811 (the CI run at a50daa8: 0.0783 to 0.0845 over its six runs), no solver retries.
+  Cost, the same bench on both netlists at once on the shared machine (load average 12 to 17 on 8 cores), user plus
+  system time of `signoff sim` and its ngspice from /usr/bin/time: the sine at tt 843.1 s against 744.1 s (0.88); the threshold
+  bench at tt, 8 seeds one after another, 2,005.3 s against 1,727.0 s (0.86; the same 4 passes and 64 cycles a run, no
+  solver retries). On the CI run at 10d4d2b's 485 CPU-min, of which about 80 % whole-core transients, that is about
+  50 CPU-min, some 6 minutes on eight cores; not yet checked by a CI run.
 
 ## First landing: failures and fixes
 
