@@ -7,7 +7,7 @@
 #   make tools    checks that the tools and the kit this project needs are on the machine
 #   make tables   the gm/ID and latch-delay sizing tables (sizing/tables, generated)
 #   make backend  the Verilated back end for ngspice d_cosim (build/rtl/gf_backend_cosim.so)
-#   make layout   the drawn slice build/layout/gf_slice.gds and its plot (layout/layout.mk; signoff/gf_slice.toml checks it)
+#   make layout   the drawn slice build/layout/gf_slice.gds, its plot and its simulated netlist (layout/layout.mk)
 #   make flow     the back end through the stock OpenROAD flow, its slow/fast STA and typical power (flow/flow.mk)
 #   make signoff  the whole sign-off run (signoff run signoff/gimlet_flash.toml)
 #   make results COMMIT=abc1234 [RUN=...]   the README's and the datasheet's results tables from the run's spec/values.csv
@@ -52,7 +52,7 @@ $(VENV_STAMP): requirements.txt | tools
 	@touch $@
 
 # the layout's scripts and the plots run in the venv
-build/layout/gf_pcells.gds build/layout/gf_slice.gds: $(VENV_STAMP)
+build/layout/gf_pcells.gds build/layout/gf_slice.gds build/layout/gf_slice_pex.spice: $(VENV_STAMP)
 $(BACKEND_SO): | tools
 
 plots: $(VENV_STAMP)
