@@ -72,7 +72,8 @@ LSB = 0.05
 K_DEFAULT = 12            # slice 12: the comparator whose level broke a bracket at ss_cold (design notes)
 H_CYCLES = 2              # decisions at the history value: a warm-up and the history cycle
 M_BRANCH = 4              # copies a (variant, history) a run
-WIN = (-0.005, 0.025)     # first window about (K - 8) x 50 mV: slice 12's levels lie at +0.2 to +9 mV there (this bench)
+WIN = (-0.015, 0.015)     # first window about (K - 8) x 50 mV: slice 12's levels lay at +0.2 to +9 mV there before the latch's
+                          # CLK coupling was made symmetric (its offset 6 to 9 mV lower since)
 RUNS = 4                  # 30 mV over 3 intervals (first run, window edges included), then / 5 three times: 0.08 mV
 RES = 0.1e-3              # the bench refuses a bracket wider than this at the end
 T_READ_AFTER = 1.9e-9     # the test's Q is read this long after its rising edge begins (CLK falls at 2.0 ns)

@@ -213,7 +213,8 @@ T_REP_EDGE = 0.2e-9       # the bench clock's only rising edge (start of its 50 
 T_REP_READ = 1.25e-9      # Q read here (CLKI to Q at most 0.63 ns extracted at ss_cold, CLK to CLKI about 0.15 ns)
 T_REP_STOP = 1.3e-9
 REP_ITER = 5              # bisection steps: the 20 mV window below halves to 0.63 mV (level within 0.31 mV)
-REP_WIN = (-0.002, 0.018) # window about the core's preamp zero crossing (V of Vd): the latch's offset over the gain
+REP_WIN = (-0.010, 0.010) # window about the core's preamp zero crossing (V of Vd): the latch's offset over the gain (its
+                          # common part -0.1 to -0.8 mV once the CLK coupling is symmetric, sd about 1 mV a latch)
 TMAX_REP = 50e-12         # step ceiling of each clocked decision
 REP_SWEEP = (-0.003, 0.003, 0.5e-3)  # .dc of the common offset VSW: each copy's own zero crossing
 
