@@ -31,6 +31,11 @@ XCORE VDD 0 INP INN VREFP VREFN IREF CLK PD T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T
 * 2 mV steps over the full scale and 1 LSB beyond each end: every threshold lies at least 50 mV inside the sweep; each
 * preamp is linear within +-10 mV of its zero crossing, where its gain and common mode are read (1 mV steps gave the same
 * figures within 0.0002 V/V and 1 uV at ff_hot, 8 seeds: design notes, "CI cost").
+* A start for Newton at the bias mirror's input (its diode, about 0.6 V): at ss_cold sample 5 (the netlist without the
+* slice's shorted dummies, CI run at 9100943) the operating point at Vd = -0.42 V failed by Newton, gmin and source
+* stepping and its transient fall-back stopped with "timestep too small, trouble with node iref"; with this nodeset
+* it converges (gain_min 4.41319, the same as a sweep run from +0.42 V down), and the solution does not depend on it.
+.nodeset v(IREF)=0.6
 .dc VD -0.42 0.42 2m
 .control
 run

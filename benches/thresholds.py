@@ -52,11 +52,13 @@ RES = 0.5e-3            # a level is found when its proven bracket is at most th
 MAIN_PASSES = 3         # 3.75 mV / 2^3 = 0.47 mV
 # The model's levels sit under this bench's by a corner-dependent bias: T_k - predicted T_k over the 8 seeds and 15
 # comparators of the CI run of commit 78ec85c (design notes, "CI cost"): tt +1.05 mV (sd 0.49, +0.08 to +2.47),
-# ss_cold +2.22 mV (sd 0.67, -0.39 to +3.76), ff_hot +0.5 mV (sd 0.6, -1.0 to +1.6). The copies that give the model
+# ss_cold +2.22 mV (sd 0.67, -0.39 to +3.76), ff_hot +0.5 mV (sd 0.6, -1.0 to +1.6); with the latch's CLK coupling
+# mirrored (CI run at 9100943, predict_err_mean_mv over the 8 seeds) tt +0.77, ss_cold +2.22, ff_hot +0.58 mV, every
+# level inside its window and 3 passes in 23 of 24 runs. The copies that give the model
 # its latch offsets decide once from reset, while the staircase's cycles follow a cycle 1 LSB below (the comparator's
 # memory, largest at ss_cold). The window is centred on the predicted level plus this bias; a level outside it is
 # still found (short passes widen the window), at a cost of a few cycles.
-PREDICT_BIAS = {"tt": 1.05e-3, "ss_cold": 2.2e-3, "ff_hot": 0.5e-3}
+PREDICT_BIAS = {"tt": 0.8e-3, "ss_cold": 2.2e-3, "ff_hot": 0.55e-3}
 WIDEN = 2 * HALF_WINDOW  # a window edge beyond which the level is proven moves out by this
 IDEAL_HALF_WINDOW, IDEAL_MAIN_PASSES = 0.5 * LSB, 7   # --ideal-window: ideal T_k +- 25 mV, 50 mV / 2^7 = 0.39 mV
 MAX_PASSES = 24         # main passes plus the short passes of levels found at or beyond a window edge
