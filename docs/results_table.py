@@ -47,6 +47,7 @@ VIEWS = {
     "servo_loop": "schematic (gf_bias, gf_preamp as its load)",
     "model": "model (parameters from block simulations of the extracted core)",
     "model_ramp": "model against the extracted core's ramp",
+    "memory": "extracted slice: copies of slice 12 outside the core, each with its own string (bias lines at gf_bias's operating point)",
     "logic": "RTL (Icarus Verilog)",
     "flow": "routed back end (OpenROAD, slow and fast libraries)",
 }
@@ -197,8 +198,9 @@ def worst(row, vals):
 
 
 def typical(vals):
-    """The value at tt, or the mean over the tt mismatch samples; None when the row has no tt run."""
-    at_tt = [v for v, where in vals if where == "tt"]
+    """The value at tt, or the mean over the tt mismatch samples (a row judged on that mean: the tool's own "tt, mean
+    of N samples"); None when the row has no tt run."""
+    at_tt = [v for v, where in vals if where == "tt" or re.fullmatch(r"tt, mean of \d+ samples", where)]
     if at_tt:
         return at_tt[0]
     samples = [v for v, where in vals if re.fullmatch(r"tt sample \d+", where)]

@@ -141,8 +141,9 @@ are a designer's aid and judge no row.
   `signoff run signoff/gf_slice.toml --only drc,lvs,pex`: PASS, 38 devices and 13 ports match; the tool's reduced
   netgen netlist of the new file is byte for byte the one of Magic's (the ten are exactly what LVS drops: the 65
   kept MOS fall into its 34 parallel groups); pex 232.0 fF against Magic's 177.3 fF of wiring (the 54.75 fF counted
-  as wiring). `signoff run signoff/gf_slice.toml --only faults`: quad_dummy_via_missing caught by lvs (its build,
-  `make layout`, then writes no netlist: the layout does not match, and `signoff extract` writes none). Mismatch off,
+  as wiring). `signoff run signoff/gf_slice.toml --only faults`: quad_dummy_via_missing caught by lvs (its build is now
+  `make build/layout/gf_slice.gds`, the GDS alone: the netlist's rule stops on any extraction failure, and a
+  layout that does not match its schematic is one). Mismatch off,
   old netlist (a copy of signoff/gimlet_flash.toml without the key) against new: the core's op at tt (probe, PD low,
   CLK low, Vd = 0), 474 nodes equal to ngspice's printed digits except the fifteen latch tails, which float in reset
   on leakage (+13 to +14 uV at 1.0 V); `signoff sim signoff/gimlet_flash.toml sine --corner tt -j 1`, both at once:
@@ -167,6 +168,118 @@ are a designer's aid and judge no row.
   bench at tt, 8 seeds one after another, 2,005.3 s against 1,727.0 s (0.86; the same 4 passes and 64 cycles a run, no
   solver retries). On the CI run at 10d4d2b's 485 CPU-min, of which about 80 % whole-core transients, that is about
   50 CPU-min, some 6 minutes on eight cores; not yet checked by a CI run.
+
+- **The sign-off a fifth cheaper (RR1): the run before.** `.ci/run` on a clean clone of commit 78ec85c with an empty
+  HOME (this machine, 8 cores): green, `signoff/gimlet_flash.toml` SIGNOFF PASS (22 rows, 4 faults),
+  `signoff/gf_slice.toml` SIGNOFF OPEN on its two pending rows; 30,742 s of CPU time (512 CPU-min, user plus system
+  of `.ci/run` and all it started, /usr/bin/time) and 6,957 s of wall time, of which the spec check of
+  `signoff/gimlet_flash.toml` 5,799 s and its faults 912 s. The wall time is not that of a quiet machine: other
+  simulations of this work ran beside it for most of its length (load average 12 to 20 on 8 cores), so only its CPU
+  time is used below (the review's run of the same commit: 481 CPU-min, 4,098 s). Each ngspice process's CPU time
+  was read from /proc every 2 s while it ran, with its folder (a sampler outside the project); the processes that
+  ended in the first seven minutes were missed (16 of the slice bench's 24 runs, counted at the mean of the 8 seen,
+  and the first five threshold runs' start-window decks, about 4 CPU-min). Per bench and fault:
+
+  | bench or fault (configuration) | runs | cycles of the whole core a run (what else) | CPU-min | share |
+  |---|---|---|---|---|
+  | model_ramp | 6 | 225 (the ramp), after the model's block runs | 114.0 | 22.9 % |
+  | thresholds | 24 | 64 in 18 runs, 67 to 84 in 6 (short passes), 1,578 in all; the start window's op, .dc and slice copies | 110.8 | 22.3 % |
+  | ramp | 3 | 225 | 54.4 | 10.9 % |
+  | sine | 3 | 160 | 40.0 | 8.0 % |
+  | wake | 3 | 3 cold cases of 35 and a warm chain (3, a 10 us sleep, 35), four at once | 37.3 | 7.5 % |
+  | fault ready_held_low (wake) | 3 | as wake | 35.3 | 7.1 % |
+  | slice (gf_slice.toml) | 24 | 26, fifteen slices with the bias and clock buffer | 36.8 | 7.4 % |
+  | model | 24 | none clocked: the core's op, .dc, wake and ramps with the clock stopped, fifteen slice copies, noise | 27.7 | 5.6 % |
+  | fault reference_taps_swapped (model) | 24 | as model | 23.1 | 4.6 % |
+  | preamp | 24 | a .dc of 841 points | 7.3 | 1.5 % |
+  | bias_start, servo_loop | 3 each | bias alone | 6.2 | 1.2 % |
+  | pdcur, and its fault mirror_switch_bypassed | 3 + 3 | 5 and a sleep | 5.0 | 1.0 % |
+  | ngspice in all | | | 497.9 | 100 % |
+
+  The rest of the 512 CPU-min is the back end's build, its flow, the tests and the tool.
+- **The levers, each judged on the same machine** (the changed bench at one corner, the old and the new form run
+  side by side so that both see the same load; CPU time from /usr/bin/time of `signoff sim`; figures side by side):
+
+  | lever | run | CPU time old / new | ratio | figures |
+  |---|---|---|---|---|
+  | shorted dummies out of the simulated netlist (item above) | sine at tt; thresholds at tt, 8 seeds | 843 / 744 s; 2,005 / 1,727 s | 0.88; 0.86 | mismatch off: the same 128 codes and enob 3.8641; other draws with mismatch, statistics as above |
+  | threshold start window: the model's level plus its bias at the corner (PREDICT_BIAS, from the run before: +1.05 / +2.2 / +0.5 mV at tt / ss_cold / ff_hot; tt 0.8 and ff_hot 0.55 mV since, next item), +-1.875 mV, three main passes (was +-3.75 mV about the model's level, four) | thresholds at tt, samples 1 and 2 | 506 / 394 s | 0.78 | levels within 0.36 mV (the bracket is 0.47 mV), dnl 0.1488 / 0.1488 and 0.2178 / 0.2273 LSB, inl within 0.0095 LSB; at ss_cold samples 1 to 3 (against the run before) 3, 3 and 7 passes and 48, 48 and 64 cycles against 5, 5 and 4 passes and 67, 69 and 64 cycles, levels within 0.33 mV |
+  | wake: a run whose READY has missed edge 25 stops there | the fault ready_held_low's wake at tt | 811 / 594 s | 0.73 | the same: tap_error_lsb 0.0061, code_errors 32 |
+  | slice bench: judged edges 6 to 21 (22 cycles) instead of 10 to 25 (26) | slice at ss_cold, samples 1 and 2 | 175 / 149 s | 0.85 | 0 errors; gain_sampled_min 4.5786 / 4.5807 and 4.3715 / 4.3791, tcq equal, pa_out within 0.17 mV |
+  | preamp bench: its .dc in 2 mV steps (was 1 mV) | preamp at ff_hot, 8 seeds | 146 / 97 s | 0.67 | gain within 0.0002 V/V, common mode within 1 uV |
+
+  Weighed by the table of the run before (the dummies' 0.87 on every bench that simulates the extracted slices,
+  times each bench's own lever): thresholds 110.8 x 0.78 x 0.86, the wake fault 35.3 x 0.73 x 0.87, the slice bench
+  36.8 x 0.85 x 0.87, the preamp 7.3 x 0.67 x 0.87, the sine 40.0 x 0.88, model_ramp, ramp, wake, model, its fault
+  and pdcur x 0.87, bias_start and servo_loop (no slice) x 1: 397 of 498 CPU-min, 20.2 % less for the same work.
+  Added work: the memory bench (three runs of copies of one slice, about 6.5 CPU-min) and the row offset_systematic
+  (the threshold runs' own figure, no run of its own).
+  Dropped, with their figures: ngspice's reltol 2e-3 in place of 1e-3 (a threshold pass at tt: 0.92 of the CPU
+  time) and trtol 14 in place of 7 (0.94): each loosens every bench's accuracy for little, where the threshold
+  bench resolves 0.5 mV; the model bench's transients kept as they are (its wake time constant is fitted over the
+  run's last half, so a shorter run moves the figure); the threshold search in two passes (+-0.94 mV): the model's
+  error spreads 2.4 to 4.1 mV within a corner (the run before), so most runs would need short passes.
+- **The first run after: a preamp operating point that did not converge.** `.ci/run` on a clean clone of commit
+  9100943 (every lever, the mirrored latch and the memory bench): 3,254 s (54.2 min) and 380.5 CPU-min (22,713 s
+  user, 117 s system; the machine quiet but for a fresh-clone `make` in its last 10 minutes), and SIGNOFF FAIL:
+  the preamp bench at ss_cold sample 5 gave no value ("Transient op failed, timestep too small ... vd = -0.42:
+  trouble with node iref"). Cause: the netlist without the dummies draws other mismatch samples, and at this one
+  the operating point at the sweep's first point (Vd = -0.42 V) failed by Newton, gmin and source stepping, and
+  ngspice's transient fall-back stopped on the bias mirror's input IREF, whose source is an exponential of
+  v(IRS) - v(IREF). Fix: `.nodeset v(IREF)=0.6` (the mirror diode's voltage) in the preamp bench: that run then
+  converges (gain_min 4.41319, the same as the sweep run from +0.42 V down, a check deck), and the other 23 runs
+  give the same figures within 42 uV and 0.00001 V/V (`signoff sim signoff/gimlet_flash.toml preamp --samples 8`
+  against the CI run). Every other row of that run was met: offset_systematic +0.42 to +1.23 mV (mean over 8
+  seeds), dnl 0.3506 and inl 0.3089 LSB at worst, enob 3.929 to 4.009 bits, enob_tran 3.836 to 3.926 bits, power
+  5.557 mW; all five faults caught. Its start window's bias at tt was +0.77 mV over the 8 seeds (+1.05 in the run
+  before, with the latch's old coupling), so PREDICT_BIAS at tt is now 0.8 mV (ff_hot 0.55 mV).
+- **The run after, green.** `.ci/run` on a clean clone of commit 77acf9b with an empty HOME: green, 3,625 s (60.4
+  min) and 415.1 CPU-min (24,775 s user, 130 s system); `signoff/gimlet_flash.toml` SIGNOFF PASS (23 rows, the
+  spec check 2,611 s; 4 of 4 faults, 779 s), `signoff/gf_slice.toml` SIGNOFF OPEN on its two pending rows (spec
+  373 s). A fresh-clone `make` (the ramp at tt, one ngspice run) ran beside its first 10 minutes. The same sampler
+  read every ngspice process; before (78ec85c) and after (77acf9b), CPU-min:
+
+  | bench or fault | before | after | after / before |
+  |---|---|---|---|
+  | model_ramp | 114.0 | 91.0 | 0.80 |
+  | thresholds | 110.8 | 72.6 | 0.66 |
+  | ramp | 54.4 | 47.5 | 0.87 |
+  | sine | 40.0 | 32.9 | 0.82 |
+  | wake | 37.3 | 36.7 | 0.98 |
+  | fault ready_held_low (wake) | 35.3 | 24.3 | 0.69 |
+  | slice (gf_slice.toml) | 36.8 | 28.9 | 0.79 |
+  | model | 27.7 | 23.3 | 0.84 |
+  | fault reference_taps_swapped (model) | 23.1 | 22.9 | 0.99 |
+  | preamp | 7.3 | 3.4 | 0.47 |
+  | bias_start, servo_loop | 6.2 | 6.1 | 0.98 |
+  | pdcur, and its fault | 5.0 | 5.1 | 1.02 |
+  | memory (new) | | 5.7 | |
+  | ngspice in all | 497.9 | 400.3 | 0.80 (0.79 without the memory bench) |
+  | `.ci/run` in all (CPU-min; wall time) | 512.4; 6,957 s | 415.1; 3,625 s | 0.81 |
+
+  The two whole runs are not on one day's machine: the run at 9100943 did the same benches (but for the preamp's
+  one failed run) in 380.5 CPU-min and 3,254 s, 8 % less CPU time than the run at 77acf9b an hour later, and the
+  run before had other simulations beside it. So the figure of this issue is the same-machine one above: 20.2 %
+  less for the same work, the two whole runs 0.74 and 0.81 of the run before. Figures, the CI run at 77acf9b
+  against the run before (other mismatch samples, since the netlist without dummies draws in another order): dnl
+  0.1865 to 0.3506 LSB (was 0.1375 to 0.3218), inl 0.1397 to 0.3089 (0.0761 to 0.2808), enob 3.929 to 4.009 bits
+  (3.880 to 3.982), model_match 0.0027 to 0.0808 LSB, preamp_gain 3.093 at worst (3.032), power 5.557 mW (5.587),
+  wake_taps 0.0093 LSB and pd_current 0.646 uA (the same), offset_systematic +0.40 / +1.00 / +1.23 mV at ff_hot /
+  tt / ss_cold (the mean of the fifteen errors was about +7 mV), the ramp's offset -0.002 LSB at tt (+0.118), the
+  transistor sine 3.893 / 3.836 / 3.926 bits at tt / ss_cold / ff_hot (3.864 / 3.837 / 3.904) with 9 / 8 / 7 of its
+  128 codes one off the ideal quantiser's (17 / 15 / 22), 9 / 7 / 5 of them toward the previous conversion's code
+  (the memory, next section).
+- **The 60-minute bound and the budget left.** The bound of benches.md is not met with a fifth to spare: the runs
+  after took 54.2 and 60.4 min, so `ci:wall_time` stays on `signoff/pending`. CI's own limit is 120 minutes. What the
+  next two issues add, an estimate from the costs above: the drawn gf_bias, gf_clkbuf and gf_ladder_end in the
+  benches in place of their 91 schematic devices (their extraction, finger by finger, perhaps 150 to 200 MOS and
+  rppd against the slices' 975 MOS a step: 8 to 12 % more a step), and the core's top-level wiring (capacitors in
+  the converter's configuration, resistance only in gf_core's own): whole-core benches about 10 to 15 % longer: on the two runs
+  after (380 and 415 CPU-min), about 430 to 500 CPU-min with the three leaves' and the core's own configurations (a
+  short bench each at three corners, about 10 to 20 CPU-min), 60 to 72 minutes on eight cores on this machine: inside CI's 120, past the 60 of
+  benches.md. The budget per issue: the leaves at most +15 % of the run after's CPU time, the top level at most +10 %
+  more, so that CI stays under 80 minutes; past that, the cost is paid first (fingers only where matching needs
+  them in the new blocks, the model bench's block runs, the wake's cold cases' length).
 
 ## First landing: failures and fixes
 
@@ -240,9 +353,9 @@ Each comparator's threshold error e_k = T_k - (k - 8) x 50 mV (the bench's e1_mv
 The architecture budgets 4.5 mV of offset sigma at the latch's own input and 4.2 mV at the preamp's input; the
 spread of the whole comparator with its ladder taps, 3.8 mV on average (8 seeds give each sigma to about +-25 %), sits
 inside them. The means show a common offset of about +7 mV (tt) and a gain error of about -1.3 % (comparator 1 at
-+11.4 mV, comparator 15 at +2.1 mV): the ladder's end losses (first landing, note 5) and a common offset that the
-drawn latch's uneven CLK coupling (1.60 fF to xn, 0.84 fF to xp) is the first suspect for; neither moves DNL or INL,
-which are terminal-based.
++11.4 mV, comparator 15 at +2.1 mV): the ladder's end losses (first landing, note 5) and a common offset that came
+from the drawn latch's uneven CLK coupling (1.60 fF to xn, 0.84 fF to xp; mirrored since, "The drawn slice", item 6,
+and the row offset_systematic holds its mean within +-2 mV); neither moves DNL or INL, which are terminal-based.
 
 **A level that depends on the previous cycle** (CI run at e9e00a8, ss_cold seeds 4 and 6: "T12 low at Vd 202.064
 mV against the proven bracket [199.453, 199.828] mV: the output is not a single DC threshold"). The reading that
@@ -338,7 +451,12 @@ string; both are linear in the step. No node is left unreset, and no part follow
 change:** the load resistance is set by the gain (3.03 at the worst seed against the limit of 3, "Corners and
 mismatch"), the latch's input pair by its offset. Neither the specification nor the architecture has a row or a
 budget line for it: at 1 LSB it is 0.018 to 0.026 LSB, after a 4 LSB jump 0.075 LSB at ss_cold, and the transistor
-sine, which carries it, gives 3.84 to 3.90 bits (CI run at a50daa8, limit 3.5); the model does not carry it. The
+sine, which carries it, gives 3.84 to 3.90 bits (CI run at a50daa8, limit 3.5); the model does not carry it. CI run
+at 77acf9b (the latch's CLK coupling mirrored, the netlist without dummies; the bench's first window +-15 mV about the
+ideal level, since the slice's offset fell by 6 to 9 mV): memory_mv -1.28 / -1.28 / -0.88 mV at tt / ss_cold / ff_hot
+(memory_stretch, goal 0.5 mV, missed and printed); of the transistor sine's 9 / 8 / 7 codes off by one, 9 / 7 / 5 lie
+toward the previous conversion's code. The way to a smaller memory is less wiring on the preamplifier's outputs
+(item 5: 0.16 mV with none on the schematic's devices), a layout change for a later issue. The
 threshold bench keeps its lead cycle unjudged, so that its levels are the staircase's.
 
 **What the layout can do** (layout/gf_slice.py; not changed here): five sixths of the slice's share at tt (0.72 of
@@ -398,8 +516,8 @@ this bench saw single decisions out of order by up to 0.5 mV at ff_hot (its reso
    8 seeds (work runs): pa_step 208 to 235 mV at ss_cold (schematic 218 to 231), 196 to 205 mV at tt; CLKI to Q 576 to
    623 ps at ss_cold and 364 to 396 ps at tt, still about 1.5 times the schematic's (385 to 403, 245 to 256 ps), inside
    the slice's 1.2 ns budget. The rest sits in the cross-coupled pairs' wiring (one Metal4 track a net with Metal3 drops
-   from every pin); a hand-wired latch core and SR would close it. CLK couples 1.60 fF to xn and 0.84 fF to xp (drops
-   placed unevenly about the axis); its share of the latch offset is not measured yet.
+   from every pin); a hand-wired latch core and SR would close it. CLK coupled 1.60 fF to xn and 0.84 fF to xp (drops
+   placed unevenly about the axis): the latch's common offset of +5.6 mV, mirrored since (item 6).
 5. **t_c on the extracted core**: the ramp bench at tt took 20.5 min for its 225 cycles with the first drawn slice
    (work run), about 5.5 s a cycle against about 2 s with schematic slices: each slice's extraction has 79 devices
    (10 of them shorted dummies) against 36 in the schematic, and about 200 wiring capacitors.
@@ -445,7 +563,9 @@ this bench saw single decisions out of order by up to 0.5 mV at ff_hot (its reso
    [2.81, 22.81] mV"): model/decks.py's REP_WIN (-2, +18) mV about each zero crossing was sized for the old +5.7 mV
    and now leaves slices with an offset under -2 mV outside. A probe (the model bench outside signoff, on that
    run's header and cells, in a scratch copy with REP_WIN (-10, +10) mV) gave -0.646 mV (sd 1.53 mV), ENOB 3.973
-   bits. The window must be re-centred before this layout can sign off (open; model/ is not this change's).
+   bits. Fixed with the layout (commit 9100943): REP_WIN is (-10, +10) mV, the same 20 mV and five steps; `signoff
+   sim signoff/gimlet_flash.toml model --corner ff_hot --samples 2 -j 2` then gave latch offsets -0.65 and -0.94 mV,
+   enob 3.973 and 3.992 bits.
    Slice bench (`signoff sim signoff/gf_slice.toml slice --corner tt --samples 2 -j 1`, before and after): 0
    decision errors in both; tcq 368.8 to 381.5 ps before, 364.3 to 376.5 ps after; pa_step 198.0 to 205.2 mV
    before, 197.8 to 205.0 mV after; gain_sampled_min 3.960 / 4.033 and 3.957 / 4.029. Sine at tt (`signoff sim
@@ -460,7 +580,9 @@ this bench saw single decisions out of order by up to 0.5 mV at ff_hot (its reso
    XP-ON2 0.400 fF (both output inverters right of the latch: OP2's track to the SR passes XP's inverter drop);
    XNS-T 1.463 against XPS-T 1.323 and XNS-VSS 1.202 against XPS-VSS 1.306 fF (in the input pair's row XNS's
    track lies next to T's, XPS's next to the gate tracks); OUTN 18.81 against OUTP 17.84 fF in all (the
-   preamplifier's drawn wiring: PD 3.17 / 3.84, VSS 3.66 / 3.06 fF). Their weights, from probes (the model
+   preamplifier's drawn wiring: PD 3.17 / 3.84, VSS 3.66 / 3.06 fF; and its pair B's common source SB couples 3.37
+   fF to OUTN against 1.92 fF to OUTP, where pair A's SA couples 2.00 / 1.96 fF: Magic's netlist at commit 9100943,
+   build/layout/magic/gf_slice.spice, open). Their weights, from probes (the model
    bench outside signoff on an intermediate layout's cells with one capacitor added, tt sample 1, base +0.771
    mV; a mean over fifteen five-step bisections, about 0.1 mV resolution): CLK-XP +0.05 fF -0.25 mV; CLK-OUTP
    +0.05 fF -0.21 mV; XP-VSS +0.34 fF -0.54 mV; XN-ON2 +0.41 fF +0.83 mV; XNS-VSS +0.11 fF +0.25 mV; OUTP-VSS
@@ -482,8 +604,9 @@ run's header and cells at tt sample 1 (commit 8589e5a's extracted slice), unless
    k. Each copy's threshold, found by five bisection steps of single clocked decisions, minus its zero crossing is
    the latch's offset referred to Vd: +5.66 mV mean, 1.00 mV sd over the fifteen at tt (ff_hot, `signoff sim ...
    model --corner ff_hot`, 8 seeds: +8.19 to +9.02 mV mean). The common offset that the threshold bench shows
-   (about +7 mV at tt, LR3's table) is the slice's own: the copies see it with ideal taps and bias. The drawn latch's
-   uneven CLK coupling (1.60 fF to xn, 0.84 fF to xp) is still the first suspect; it moves no DNL or INL.
+   (about +7 mV at tt, LR3's table) is the slice's own: the copies see it with ideal taps and bias. It was the drawn latch's
+   uneven CLK coupling (1.60 fF to xn, 0.84 fF to xp): mirrored, the common part is -0.1 to -0.9 mV ("The drawn
+   slice", item 6); it moves no DNL or INL.
 2. **The model against the clocked core** (tt sample 1, the copies' thresholds against the CI run's threshold bench):
    the core's levels lie 0.27 to 1.84 mV above the model's (mean 0.9 mV): what the core adds (the neighbours' kickback
    on the shared inputs and taps, the previous cycle's decision) and the copies do not see.
