@@ -15,7 +15,7 @@ from a copy of its slice outside the core), moved by the prediction's measured b
 so three passes of 16 cycles halve 3.75 mV to 0.47 mV. A window
 edge is a guess, not a bound: a comparator whose proven bracket is not yet 0.5 mV wide after that (its level
 at or beyond an edge) gets short further passes, which test the edge and, once the level is proven outside,
-widen the window by 7.5 mV at a time. T_k is the middle of its final bracket, within 0.25 mV: the prediction only
+widen the window by twice the start window's half width (3.75 mV) at a time. T_k is the middle of its final bracket, within 0.25 mV: the prediction only
 places the search, every level is proven by readings on both sides of it. With --ideal-window the search
 starts as it did before the model existed, at ideal T_k +- 25 mV with seven main passes (a check of the
 prediction's effect: the same levels within the 0.5 mV resolution).

@@ -265,7 +265,7 @@ def judge(d, vf, vdd, t_e1, code_exp):
     rdy = crossings(d.t, d["v(ready)"], vdd / 2, "rise")
     rdy = rdy[rdy > pdf[0]]
     if not rdy.size and d.t[-1] < t_e1 + (N_CYCLES - 1) * T_CLK:
-        print(f"wake: READY still low {T_MISS * 1e9 - 96:.1f} ns after edge 25: the run stopped at "
+        print(f"wake: READY still low {(T_MISS - 24 * T_CLK) * 1e9:.1f} ns after edge 25: the run stopped at "
               f"{d.t[-1] * 1e9:.2f} ns, the case scores 8 conversions missing", file=sys.stderr)
     if rdy.size:
         t_r = rdy[0]

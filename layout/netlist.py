@@ -4,14 +4,15 @@ import re
 
 
 # ----------------------------------------------------------------------------------------------------------
-def _num(s):
-    s = s.strip().lower()
-    m = re.match(r"^([-+0-9.e]+)([a-z]*)$", s)
+SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+
+
+def spice_number(text):
+    """A SPICE number with its scale suffix ('0.5u' -> 5e-07); ValueError on anything else."""
+    m = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkg])?", text.strip().lower())
     if not m:
-        raise ValueError(f"not a number: {s}")
-    v = float(m.group(1))
-    scale = {"": 1, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
-    return v * scale[m.group(2)]
+        raise ValueError(f"not a number: {text!r}")
+    return float(m.group(1)) * SUFFIX.get(m.group(2) or "", 1.0)
 
 
 def read_subckts(path):
@@ -39,6 +40,6 @@ def read_subckts(path):
             for a in t[1:]:
                 if "=" in a:
                     k, v = a.split("=", 1)
-                    p[k.lower()] = _num(v)
+                    p[k.lower()] = spice_number(v)
             cur["x"][t[0].upper()] = {"nets": nets[:-1], "model": nets[-1], "p": p}
     return out

@@ -40,6 +40,10 @@ import subprocess
 import sys
 import tempfile
 
+sys.dont_write_bytecode = True     # no __pycache__ in layout/
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from netlist import spice_number  # noqa: E402  (the layout scripts' reader of SPICE numbers)
+
 MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos")
 OTHER_MODELS = ("rppd", "rhigh", "rsil", "cap_cmim", "cap_rfcmim")
 
@@ -145,7 +149,7 @@ def read(lines):
             if len(words) != 4 or "=" in text:
                 fail(f"line {n}: {words[0]} is not 'NAME NET NET VALUE'")
             try:
-                value(words[3])
+                spice_number(words[3])
             except ValueError:
                 fail(f"line {n}: {words[0]} has the value {words[3]!r}")
         else:
@@ -153,17 +157,6 @@ def read(lines):
     if state != "after":
         fail(f"no complete .subckt {cell} ... .ends")
     return logical, cell, dummies
-
-
-SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
-
-
-def value(text):
-    """A SPICE number with its scale suffix."""
-    m = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkg])?", text.strip().lower())
-    if not m:
-        raise ValueError(f"not a number: {text!r}")
-    return float(m.group(1)) * SUFFIX.get(m.group(2) or "", 1.0)
 
 
 def charge_deck(cases, corner):

@@ -89,12 +89,12 @@ def test_garbled_input_fails(what):
 
 
 def test_values():
-    assert pt.value("0.95p") == pytest.approx(0.95e-12)
-    assert pt.value("0.20856m") == pytest.approx(0.20856e-3)
-    assert pt.value("3.4e-16") == pytest.approx(3.4e-16)
-    assert pt.value("1e15") == pytest.approx(1e15)
+    assert pt.spice_number("0.95p") == pytest.approx(0.95e-12)
+    assert pt.spice_number("0.20856m") == pytest.approx(0.20856e-3)
+    assert pt.spice_number("3.4e-16") == pytest.approx(3.4e-16)
+    assert pt.spice_number("1e15") == pytest.approx(1e15)
     with pytest.raises(ValueError):
-        pt.value("3.4x-16")
+        pt.spice_number("3.4x-16")
 
 
 KIT = os.path.join(os.environ.get("PDK_ROOT", "/nonexistent"), "ihp-sg13g2", "libs.tech", "ngspice")
