@@ -28,7 +28,7 @@ vpdb  pdb  0 pwl(0 0 {tpd1} 0 {tpd1+50p} {vdd} {tpu1} {vdd} {tpu1+50p} 0 {tpd2} 
 biref irs iref i = {iref}*(1-exp(-max(v(irs)-v(iref),0)/0.05))
 
 * --- device under test and gf_core's wires on the bias lines
-xb vdd 0 iref pd pdb vbn vbp gf_bias
+xb vdd 0 iref pd pdb vbn vbp vbp gf_bias
 xcwn vbn 0 cparasitic c=60f
 xcwp vbp 0 cparasitic c=60f
 

@@ -114,7 +114,7 @@ def bias_deck(header, netlist):
         "BIREF IRS IREF I = {iref} * (1 - exp(-max(v(IRS) - v(IREF), 0) / 0.05))",
         "VPD PD 0 0",
         "VPDB PDB 0 {vdd}",
-        "XBI VDD 0 IREF PD PDB VBN VBP gf_bias",
+        "XBI VDD 0 IREF PD PDB VBN VBP VBP gf_bias",
         "XCWVBN VBN 0 cparasitic c=60f",
         "XCWVBP VBP 0 cparasitic c=60f",
         ".control",

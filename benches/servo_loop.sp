@@ -1,11 +1,11 @@
-* servo_loop: stability of gf_bias's VBP servo (loop gain through the 0 V source VLB) and its step response
+* servo_loop: stability of gf_bias's VBP servo (loop gain through the bench's 0 V source VLB) and its step response
 * Models, temperature, vdd and cells come from signoff; the deck loads none itself and sets no seed.
 * Loads as gf_core puts them on the bias lines: fifteen gf_preamp (30 tails on VBN, 30 PMOS load gates on VBP, whose
 * drains swing with VBP), outputs loaded as in gf_slice (latch about 30 fF and a 3 fF wire), gf_core's 60 fF wires.
 * IREF = 50 uA from a source that cannot rise above VDD, as in every bench. PD low.
-* Loop gain: voltage injection (Middlebrook) in VLB, which sits between VBP (the OTA's output with the 30 load gates,
-*   about 1.9 pF with their Miller part: the low-impedance side) and the replica load's gate VBPR (one 8/0.5 gate, about 40 fF with its Miller
-*   part: the high-impedance side); T = -v(vbp)/v(xb.vbpr) at the closed loop's operating point. The impedance ratio
+* Loop gain: voltage injection (Middlebrook) in VLB, the bench's source between VBP (the OTA's output with the 30 load gates,
+*   about 1.9 pF with their Miller part: the low-impedance side) and gf_bias's port VBPR, the replica load's gate (16/0.5, about 40 fF with its Miller
+*   part: the high-impedance side); T = -v(vbp)/v(vbpr) at the closed loop's operating point. The impedance ratio
 *   (about 2 %) is the method's error on |T| near the crossover. PM = 180 + phase(T) where |T| falls through 1;
 *   gain margin = -|T| in dB at the first point past -180 degrees of phase (none below 10 GHz: printed as 99).
 *   Two load states: (a) every preamp at its own threshold (the most Miller capacitance on VBP), (b) the shared input
@@ -29,7 +29,9 @@ vsel sel 0 1
 istp vbp 0 pulse(0 {istep} {tstep} 100p 100p {tlen} 1)
 
 * --- device under test and gf_core's wires on the bias lines
-xb vdd 0 iref pd pdb vbn vbp gf_bias
+xb vdd 0 iref pd pdb vbn vbp vbpr gf_bias
+* the loop-break source: gf_core joins gf_bias's VBPR (its replica load's gate) to VBP; here a 0 V source joins them
+vlb vbpr vbp 0
 xcwn vbn 0 cparasitic c=60f
 xcwp vbp 0 cparasitic c=60f
 vddp vddp 0 {vdd}
@@ -123,7 +125,7 @@ vs15 s15 0 {tap0+9*du}
 xl15 vddp vbn vbp pd pdb i15 j15 r15 s15 pload
 
 * --- saved nodes
-.save v(vbp) v(xb.vbpr) v(xb.rout) v(xb.ref) v(vbn)
+.save v(vbp) v(vbpr) v(xb.rout) v(xb.ref) v(vbn)
 .options method=gear reltol=1e-4
 
 .control
@@ -135,9 +137,9 @@ let srva = (v(xb.rout) - v(xb.ref)) * 1000
 set vbpa = "$&vbpa"
 set srva = "$&srva"
 * ---- loop gain, state (a)
-alter @v.xb.vlb[acmag] = 1
+alter @vlb[acmag] = 1
 ac dec 50 1k 10g
-let tl = -v(vbp)/v(xb.vbpr)
+let tl = -v(vbp)/v(vbpr)
 let tmag = db(tl)
 let tph = 180/pi*cph(tl)
 let dca = tmag[0]
@@ -162,7 +164,7 @@ set gma = "$&gma"
 * ---- loop gain, state (b): shared input at Vd = 0
 alter vsel dc = 0
 ac dec 50 1k 10g
-let tl = -v(vbp)/v(xb.vbpr)
+let tl = -v(vbp)/v(vbpr)
 let tmag = db(tl)
 let tph = 180/pi*cph(tl)
 let dcb = tmag[0]
@@ -186,7 +188,7 @@ set pmb = "$&pmb"
 set gmb = "$&gmb"
 * ---- step response, state (a): 5 uA out of VBP from 200 to 500 ns (tstep, tlen); TMAX 50 ps
 alter vsel dc = 1
-alter @v.xb.vlb[acmag] = 0
+alter @vlb[acmag] = 0
 tran 10p 800n 0 50p
 meas tran v0 avg v(vbp) from=150n to=200n
 meas tran vlo min v(vbp) from=200n to=500n

@@ -46,7 +46,7 @@ VT24   TAP24  0 {vrefn + 24 * 0.025}
 * ---- clock, power-down, bias and clock buffer as in gf_core
 VCLK CLK 0 PULSE(0 {vdd} 1n 50p 50p 1.95n 4n)
 VPD  PD  0 PWL(0 {vdd} {tpdf - 25p} {vdd} {tpdf + 25p} 0)
-XBI  VDD 0 IREF PDI PDB VBN VBP gf_bias
+XBI  VDD 0 IREF PDI PDB VBN VBP VBP gf_bias
 XCB  VDD 0 CLK PD CLKI PDI PDB gf_clkbuf
 * the core's wire loads on the shared lines (ip/gf_core.spice)
 XCWCLKI CLKI 0 cparasitic c=60f

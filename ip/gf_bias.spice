@@ -1,17 +1,18 @@
-* gf_bias: VBN from a x4 mirror of IREF (200 uA diode at the preamp tails' L and density); VBP from a servo that holds a replica half-preamp's output ROUT at REF = 0.80 V.
-* Budget (architecture, section 3): <= 0.45 mW at tt; VBN and VBP within 1 % 20 ns after PD falls (cold start, every corner); servo loop PM >= 60 degrees;
-*         PD leakage well under 100 nA at ff_hot with IREF on. Assumes: IREF = 50 uA into the pin from a source that cannot rise above vdd and stays on in PD;
+* gf_bias: VBN from a 1 : 3.25 mirror of IREF (162.5 uA diode, ten of the preamp tail's fingers); VBP from a servo that holds a replica half-preamp's output ROUT at REF = 0.80 V.
+* Budget (architecture, section 3, item 5 of section 6): <= 0.6 mW at tt; VBN and VBP within 1 % 20 ns after PD falls (cold start, every corner);
+*         servo loop PM >= 60 degrees; ROUT - REF within 5 mV at every corner (typical die); PD leakage well under 100 nA at ff_hot with IREF on.
+*         Assumes: IREF = 50 uA into the pin from a source that cannot rise above vdd and stays on in PD;
 *         VBN loads 30 tail gates (about 1.8 pF) and VBP 30 load gates (about 1.9 pF with their Miller part) plus gf_core's 60 fF wires; PD/PDB full swing.
-* Measured (signoff sim signoff/gimlet_flash.toml bias_start servo_loop, tt / ss_cold / ff_hot, loads = the fifteen gf_preamp):
-*   PM 75.8 / 76.7 / 74.7 degrees at 45 / 40 / 46 MHz; VBN settled to 1 % in 6.4 / 6.4 / 7.1 ns, VBP in 12.5 / 14.9 / 11.8 ns
-*   (worse of a cold and a warm wake); REF 0.801 / 0.797 / 0.797 V, ROUT - REF +0.5 / -1.3 / +3.1 mV, comparator 8's output
-*   common mode - REF +1.1 / -2.8 / +3.3 mV; VBP 0.586 / 0.412 / 0.783 V; 821 / 734 / 908 uA with IREF (0.99 mW at tt: over the
-*   0.45 mW first-cut budget, see below); in PD 6.2 / 4.5 / 42 nA with IREF.
-* Current at tt: IREF 50 + M1 200 + MB 200 + replica 4 x 65 + servo OTA 74 + wake pull-down 3 + divider 7 uA. The x4 stage spends 200 uA
-*   in M1/MP1 where 50 uA into MP1 with MP2 = 4 x MP1 would do (150 uA less; VBN then settles more slowly).
+* Measured on the schematic (signoff sim signoff/gimlet_flash.toml bias_start / servo_loop, tt / ss_cold / ff_hot, loads = the fifteen
+*   gf_preamp; work tree at 661ffd9 with these sizes): PM 67.3 / 69.2 / 65.4 degrees at 53 / 45 / 58 MHz; VBN settled to 1 % in
+*   9.0 / 9.1 / 10.0 ns, VBP in 12.5 / 14.1 / 12.6 ns (worse of a cold and a warm wake); REF 0.801 / 0.797 / 0.797 V,
+*   ROUT - REF +0.4 / -1.4 / +2.9 mV, comparator 8's output common mode - REF +1.0 / -3.3 / +3.0 mV; VBP 0.563 / 0.398 / 0.746 V;
+*   490 / 434 / 545 uA with IREF (0.588 / 0.468 / 0.720 mW); in PD 4.3 / 3.1 / 33 nA with IREF.
+* Current at tt: IREF 50 + M1 50 + MB 162.5 + replica 2 x 65 + servo OTA 80 + wake pull-down 3 + divider 7 uA (the first cut's
+*   x4 stage spent 200 uA in M1/MP1 and its replica four units: 821 uA, 0.99 mW).
 *
 * Tables: sizing/tables/{nmos,pmos}_<corner>_vds0.3.csv and _vds0.6.csv (W = 5 um, ng = 2 sweeps); a row is named by its (L, VGS).
-* Loop: VBP -> replica load XRL (inverting, gain gm(XRL) x R(ROUT) = 2.7) -> ROUT -> OTA (+ input, DC gain about 140) -> VBP.
+* Loop: VBP -> replica load XRL (inverting, gain gm(XRL) x R(ROUT), about 3.5) -> ROUT -> OTA (+ input, DC gain about 140) -> VBP.
 *   Dominant pole: VBP's 1.9 pF over the OTA's cascoded output. Next poles: ROUT (replica resistor with the replica's own
 *   capacitance, about 300 MHz), then the OTA's PMOS mirror poles (DA, DB, above 500 MHz) and its NMOS mirror (NA/NB).
 *   The OTA's input pair is degenerated (XRGA/XRGB): its transconductance (0.2 mS) sets the crossover, while its linear range
@@ -20,50 +21,53 @@
 *   The first 0.3 to 0.4 V (VDD down to where the loads start to conduct) is done by XHD, a PMOS pull-down that XK switches off
 *   once VBP is 0.16 to 0.18 V above its final value; the OTA does the rest.
 
-.subckt gf_bias VDD VSS IREF PD PDB VBN VBP
+.subckt gf_bias VDD VSS IREF PD PDB VBN VBP VBPR
 
-* ---- x4 mirror: IREF -> M0 -> M1 (200 uA) -> MP1/MP2 (1:1) -> MB (VBN diode) ----
+* ---- mirror: IREF -> M0 -> M1 (1 : 1, 50 uA) -> MP1/MP2 (4 : 13, 162.5 uA) -> MB (VBN diode) ----
+* The gain of 3.25 is taken in the PMOS mirror at 50 uA, not in the NMOS one at 200 uA (the first cut spent 150 uA
+* more in M1/MP1 for the same VBN). 162.5 uA is what ten of the preamp tail's 4 um fingers carry (16.25 uA each), so
+* that MB is drawn with the tails' own fingers.
 * M0 input diode, 50 uA in 4 um: 12.5 uA/um, VGS 0.47 / 0.53 / 0.37 V (nmos_{tt,ss_cold,ff_hot}_vds0.6.csv, L=0.5,
 * VGS 0.48 / 0.52 / 0.40); L=0.5 for matching and output resistance. In PD the pin floats to vdd (the stack below is open).
 XM0   IREF IREF S0   VSS sg13_lv_nmos w=4u  l=0.5u ng=1
-* M1 = 4 x M0 (same density), drain at vdd - VSG(MP1) = 0.38 V at ss_cold > vdsat 0.17 V (nmos_ss_cold_vds0.6.csv L=0.5 VGS 0.52).
-* In the wake the pin starts at vdd, so M1 first sinks well over 200 uA and pulls the MP1 gate down fast.
-XM1   GP   IREF S1   VSS sg13_lv_nmos w=16u l=0.5u ng=4
-* MP1 diode / MP2 copy, 200 uA in 32 um: 6.25 uA/um, VSG 0.64 / 0.68 / 0.59 V, gm/ID 6.7 / 7.5 / 6.0 (operating point;
-* pmos_{tt,ss_cold,ff_hot}_vds0.3.csv, L=0.5, VGS 0.64 / 0.68 / 0.58). MP2's drain sits at VBN (0.39 to 0.52 V). GP also biases
-* the OTA's PMOS cascodes XPAC/XPBC.
-XMP1  GP   GP   VDD  VDD sg13_lv_pmos w=32u l=0.5u ng=8
-XMP2  VBN  GP   VDD  VDD sg13_lv_pmos w=32u l=0.5u ng=8
-* MB VBN diode: 200 uA, same L and density as the preamp tails (16 um / 65 uA there, 49.2 um / 200 uA here: 4.06 uA/um),
-* VGS 0.38 / 0.46 / 0.30 V, gm/ID 14.0 / 15.1 / 12.2 (nmos_*_vds0.3.csv L=0.5, id_w 4.06e-6); gm 2.8 mS against about 2.3 pF
-* of tail gates (30 x 16 um x 3.7 fF/um, same rows), the replica's and the OTA's: VBN small-signal tau 0.8 ns.
-XMB   VBN  VBN  SB   VSS sg13_lv_nmos w=49.2u l=0.5u ng=12
+* M1 = M0 (same device), drain at vdd - VSG(MP1) = 0.38 V at ss_cold > vdsat 0.17 V (nmos_ss_cold_vds0.6.csv L=0.5 VGS 0.52).
+* In the wake the pin starts at vdd, so M1 first sinks well over 50 uA and pulls the MP1 gate down fast.
+XM1   GP   IREF S1   VSS sg13_lv_nmos w=4u  l=0.5u ng=1
+* MP1 diode (4 fingers of 2 um, 50 uA) / MP2 copy (13 fingers, 162.5 uA): 6.25 uA/um, VSG 0.64 / 0.68 / 0.59 V, gm/ID
+* 6.7 / 7.5 / 6.0 (pmos_{tt,ss_cold,ff_hot}_vds0.3.csv, L=0.5, VGS 0.64 / 0.68 / 0.58), the same density as the first
+* cut's, so GP (which also biases the OTA's PMOS cascodes XPAC/XPBC) sits where it did. MP2's drain sits at VBN (0.39 to
+* 0.52 V). W L = 4 um^2 for MP1: about 1 % of mirror error sigma.
+XMP1  GP   GP   VDD  VDD sg13_lv_pmos w=8u  l=0.5u ng=4
+XMP2  VBN  GP   VDD  VDD sg13_lv_pmos w=26u l=0.5u ng=13
+* MB VBN diode: 162.5 uA in ten fingers of the preamp tail's 4/0.5 (the tail is four: 65 uA), 4.06 uA/um,
+* VGS 0.38 / 0.46 / 0.30 V, gm/ID 14.0 / 15.1 / 12.2 (nmos_*_vds0.3.csv L=0.5, id_w 4.06e-6); gm 2.3 mS against about 2.2 pF
+* of tail gates (30 x 16 um x 3.7 fF/um, same rows), the replica's and the OTA's: VBN small-signal tau 1.0 ns.
+XMB   VBN  VBN  SB   VSS sg13_lv_nmos w=40u l=0.5u ng=10
 
-* ---- replica half-preamp, four units in parallel: each unit is one load carrying one tail's current, as at the preamp's balance ----
-* A unit: XRL || XRLR = one preamp output's load (gf_preamp XMLP || XRLP: PMOS 8/0.5 with gate VBP, rppd 0.5 x 29 um to VDD);
+* ---- replica half-preamp, two units in parallel: each unit is one load carrying one tail's current, as at the preamp's balance ----
+* A unit: XRL || XRLR = one preamp output's load (gf_preamp XMLP || XRLP: PMOS 8/0.5 with gate VBP, rppd 0.5 x 41 um to VDD);
 * XRI = the two input devices that share one load at balance (2 x 20/0.2 at 1.6 uA/um); XRT = a preamp tail (16/0.5 on VBN)
-* with the preamp's 4/0.13 stack (XSRa/XSRb). Each tail carries 65 uA at tt, each load 38 uA of it (4.8 uA/um, VSG 0.61 /
-* 0.66 / 0.53 V, pmos_*_vds0.3.csv L=0.5, VGS 0.60 / 0.66 / 0.54: vdsat 0.23 / 0.21 / 0.26 V against a VSD of 0.40 / 0.28 /
-* 0.52 V) and the resistor the rest.
-* Why four units (260 uA): the replica's own mismatch shifts the output common mode of all fifteen preamps together, by the
+* with the preamp's 4/0.13 stack (XSRa/XSRb). Every device is drawn with the preamp's own fingers (XRL 4 um, XRI 5 um,
+* XRT 4 um at L 0.5), so that the replica tracks the preamp. Each tail carries 65 uA at tt, each load the share of it
+* that the resistor leaves (the resistor carries 0.4 / 0.28 / 0.52 V over 21 / 24 / 19 kOhm, 19 / 12 / 27 uA).
+* Why two units (130 uA): the replica's own mismatch shifts the output common mode of all fifteen preamps together, by the
 * replica tail's current error times the load resistance. With one unit (8/0.3 tail) the preamp bench's per-seed mean common
-* mode spread over 0.716 to 0.788 V at ss_cold (8 seeds); four units in parallel average four tails, four loads and four
-* resistors and halve that spread (XRT, XRL and XRI are drawn as 4x wider devices, XRLR as four resistors).
+* mode spread over 0.716 to 0.788 V at ss_cold (8 seeds); four units (260 uA) halved that spread, and two (the tails at
+* 8 um^2 each) keep the common-mode rows with their margin at half the current (XRT, XRL and XRI are 2x wider devices,
+* XRLR two resistors).
 * XRI's gate is on ROUT: at balance a preamp input device has gate = pair common mode and drain = output common mode, both
 * near 0.8 V, so VDS = VGS as in this diode; on the divider tap its 60 fF gate kicked REF by 0.25 V in the wake (first cut).
 * Its source RS (ROUT - VGS = 0.40 / 0.33 / 0.47 V) is the tail's drain, as a preamp tail's at a pair common mode of 0.8 V
 * when ROUT = REF = 0.8 V: the replica tail then carries what the preamps' tails carry (see REF).
 * In series with the tail, XRI is still a current source: ROUT's impedance is the load's (resistor || XRL || tail).
-XRL   ROUT VBPR VDD  VDD sg13_lv_pmos w=32u l=0.5u ng=8
-XRLR1 ROUT VDD  VSS rppd w=0.5u l=29u b=0
-XRLR2 ROUT VDD  VSS rppd w=0.5u l=29u b=0
-XRLR3 ROUT VDD  VSS rppd w=0.5u l=29u b=0
-XRLR4 ROUT VDD  VSS rppd w=0.5u l=29u b=0
-XRI   ROUT ROUT RS   VSS sg13_lv_nmos w=160u l=0.2u ng=32
-XRT   RS   VBN  RT   VSS sg13_lv_nmos w=64u l=0.5u ng=16
-* Loop-break point for benches/servo_loop.sp (Middlebrook voltage injection, 0 V, carries no DC current): between the
-* low-impedance side (VBP with its 1.9 pF) and the high-impedance side (XRL's gate, about 40 fF with its Miller part).
-VLB   VBPR VBP  0
+XRL   ROUT VBPR VDD  VDD sg13_lv_pmos w=16u l=0.5u ng=4
+XRLR1 ROUT VDD  VSS rppd w=0.5u l=41u b=0
+XRLR2 ROUT VDD  VSS rppd w=0.5u l=41u b=0
+XRI   ROUT ROUT RS   VSS sg13_lv_nmos w=80u l=0.2u ng=16
+XRT   RS   VBN  RT   VSS sg13_lv_nmos w=32u l=0.5u ng=8
+* VBPR (the replica load's gate) is a port: gf_core joins it to VBP; benches/servo_loop.sp puts its own 0 V source
+* between the two (Middlebrook voltage injection): VBP, with its 1.9 pF, is the low-impedance side, VBPR (about 20 fF
+* with its Miller part) the high-impedance side. An ideal source inside the block would not pass LVS.
 
 * ---- reference REF for ROUT: rppd divider from VDD to a PMOS diode foot, cut in PD ----
 * REF = VSG(XRD) + (VDD - VSG(XRD)) x R2 / (R1 + R2), R2 / (R1 + R2) = 0.31 by length. REF must sit at the preamps' input
@@ -133,17 +137,17 @@ XHD   BD   K    VBP  VDD sg13_lv_pmos w=4u  l=0.13u ng=1
 
 * ---- power-down only (DR5): stacked minimum-length NMOS switches (gate PDB) in every current path; VBN to VSS,
 * VBP and the MP1 gate to VDD. Stacks sized to the preamp's 4 um per 65 uA (18 mV at 65 uA), scaled to each branch. ----
-* M0 (50 uA) 3 um, M1 (200 uA) 4 x 3 um: the same drop under both, so the x4 ratio holds.
+* M0 and M1 (50 uA each) 3 um: the same drop under both, so the 1 : 1 ratio holds.
 XS0a  S0   PDB  S0m  VSS sg13_lv_nmos w=3u  l=0.13u ng=1
 XS0b  S0m  PDB  VSS  VSS sg13_lv_nmos w=3u  l=0.13u ng=1
-XS1a  S1   PDB  S1m  VSS sg13_lv_nmos w=12u l=0.13u ng=2
-XS1b  S1m  PDB  VSS  VSS sg13_lv_nmos w=12u l=0.13u ng=2
-* MB: the preamp's 4 um x 200/65 = 12.3 um, so VBN carries the same stack drop as each preamp tail.
-XSBa  SB   PDB  SBm  VSS sg13_lv_nmos w=12.3u l=0.13u ng=3
-XSBb  SBm  PDB  VSS  VSS sg13_lv_nmos w=12.3u l=0.13u ng=3
-* replica tails (four units): four times the preamp's own stack.
-XSRa  RT   PDB  RTm  VSS sg13_lv_nmos w=16u l=0.13u ng=4
-XSRb  RTm  PDB  VSS  VSS sg13_lv_nmos w=16u l=0.13u ng=4
+XS1a  S1   PDB  S1m  VSS sg13_lv_nmos w=3u  l=0.13u ng=1
+XS1b  S1m  PDB  VSS  VSS sg13_lv_nmos w=3u  l=0.13u ng=1
+* MB: the preamp's 4 um x 162.5/65 = 10 um, so VBN carries the same stack drop as each preamp tail.
+XSBa  SB   PDB  SBm  VSS sg13_lv_nmos w=10u l=0.13u ng=2
+XSBb  SBm  PDB  VSS  VSS sg13_lv_nmos w=10u l=0.13u ng=2
+* replica tails (two units): twice the preamp's own stack.
+XSRa  RT   PDB  RTm  VSS sg13_lv_nmos w=8u  l=0.13u ng=2
+XSRb  RTm  PDB  VSS  VSS sg13_lv_nmos w=8u  l=0.13u ng=2
 * divider (5 to 11 uA).
 XSDa  RD2  PDB  RDm  VSS sg13_lv_nmos w=4u  l=0.13u ng=1
 XSDb  RDm  PDB  VSS  VSS sg13_lv_nmos w=4u  l=0.13u ng=1

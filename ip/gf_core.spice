@@ -10,7 +10,7 @@
 * the other three as schematics.
 
 .subckt gf_core VDD VSS INP INN VREFP VREFN IREF CLK PD T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15
-XBI  VDD VSS IREF PDI PDB VBN VBP gf_bias
+XBI  VDD VSS IREF PDI PDB VBN VBP VBP gf_bias
 XCB  VDD VSS CLK PD CLKI PDI PDB gf_clkbuf
 XLE  VREFP VREFN PDI PDB TAP9 TAP24 VSS gf_ladder_end
 *    slice k: INP INN LO=tap(8+k) HI=tap(9+k) RN=tap(24-k)
