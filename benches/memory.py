@@ -24,7 +24,7 @@ clock load as capacitance.
 Variants, so that the cause is isolated:
   ideal   taps from ideal sources (tap j = vrefn + j x 25 mV); ideal VBN and VBP (gf_bias's operating point, from a
           run of gf_bias alone); the inputs driven by ideal sources at the pins;
-  taps    as ideal, with the core's kind of taps: each copy has its own string (gf_ladder_end, the fifteen units
+  taps    as ideal, with the core's kind of taps: each copy has its own string (gf_ladder_lo, gf_ladder_hi, the fifteen units
           with their cap_cmim, the copy's own unit being the one in its slice, the core's 5 fF of wiring on each tap);
   legs    as taps, with the inputs behind the core's 100 ohm legs and its 60 fF of input wiring a leg: the core's
           circumstances, less the other fourteen slices (whose pairs also kick each tap).
@@ -134,10 +134,11 @@ def copy_lines(c, variant, taps, g):
     if variant == "ideal":
         tap = {j: f"T{j}" for j in taps}
     else:
-        # its own string, as in gf_core: gf_ladder_end and the units 9..23 (the copy's own unit LO -> LO+1 is the one
-        # in its slice, with its cap_cmim), and the core's 5 fF of wiring on every tap
+        # its own string, as in gf_core: gf_ladder_lo, gf_ladder_hi and the units 9..23 (the copy's own unit
+        # LO -> LO+1 is the one in its slice, with its cap_cmim), and the core's 5 fF of wiring on every tap
         tap = {j: f"L{c}_{j}" for j in range(9, 25)}
-        lines.append(f"XLE{c} VREFP VREFN PDI{g} PDB{g} L{c}_9 L{c}_24 0 gf_ladder_end")
+        lines.append(f"XLL{c} VREFN PDB{g} L{c}_9 0 gf_ladder_lo")
+        lines.append(f"XLH{c} VREFP PDI{g} L{c}_24 0 gf_ladder_hi")
         lines += [f"XU{c}_{j} L{c}_{j} L{c}_{j + 1} 0 gf_tap" for j in range(9, 24) if j != lo]
         lines += [f"XCWT{c}_{j} L{c}_{j} 0 cparasitic c=5f" for j in range(9, 25)]
     if variant == "legs":

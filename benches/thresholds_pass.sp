@@ -7,7 +7,7 @@
 * the next rising edge begins: Tk high means Vd > T_k. Rising edge j begins at 1 ns + j x 4 ns (j = 0: warm-up).
 
 * ---- includes: corner header (models, .temp, seed, vdd vrefp vrefn vcm), the cells (the extracted gf_slice, gf_bias,
-* gf_clkbuf, gf_ladder_end) from the sign-off tool, and the core ----
+* gf_clkbuf, gf_ladder_lo, gf_ladder_hi) from the sign-off tool, and the core ----
 .include @HEADER@
 .include @NETLIST@
 .include @ROOT@/ip/gf_core.spice

@@ -5,14 +5,16 @@
 * Ladder: tap j = VREFN + j x 25 mV; slice k takes LO = tap 8+k (positive reference, with its gf_tap up to tap 9+k) and RN = tap 24-k.
 * Wire loads (cparasitic) stand in for the routing between blocks until the core is drawn: about 0.1 fF/um of metal 2 or 3;
 * the slices sit in a column about 15 x 40 um = 600 um tall, and the shared lines run its length.
-* Subcircuits used: gf_slice, gf_ladder_end, gf_bias, gf_clkbuf; a deck includes this file, and the cells come from the
-* sign-off tool's cell list (signoff/gimlet_flash.toml): gf_slice as the extracted netlist of its layout (layout/gf_slice.py),
-* the other three as schematics.
+* Subcircuits used: gf_slice, gf_ladder_lo, gf_ladder_hi, gf_bias, gf_clkbuf; a deck includes this file, and the cells come
+* from the sign-off tool's cell list (signoff/gimlet_flash.toml): gf_slice, gf_ladder_lo and gf_ladder_hi as the
+* extracted netlists of their layouts (layout/gf_slice.py, layout/gf_ladder_lo.py, layout/gf_ladder_hi.py), the other
+* two as schematics.
 
 .subckt gf_core VDD VSS INP INN VREFP VREFN IREF CLK PD T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15
 XBI  VDD VSS IREF PDI PDB VBN VBP gf_bias
 XCB  VDD VSS CLK PD CLKI PDI PDB gf_clkbuf
-XLE  VREFP VREFN PDI PDB TAP9 TAP24 VSS gf_ladder_end
+XLL  VREFN PDB TAP9 VSS gf_ladder_lo
+XLH  VREFP PDI TAP24 VSS gf_ladder_hi
 *    slice k: INP INN LO=tap(8+k) HI=tap(9+k) RN=tap(24-k)
 XS1   VDD VSS INP INN TAP9  TAP10 TAP23 VBN VBP CLKI PDI PDB T1  gf_slice
 XS2   VDD VSS INP INN TAP10 TAP11 TAP22 VBN VBP CLKI PDI PDB T2  gf_slice
