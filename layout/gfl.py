@@ -254,3 +254,131 @@ def tap(d, x1, y1, x2, y2, kind, net):
         d.rect(M[1], x1 + C_ACT - 0.05, (y1 + y2) / 2 - 0.13, x2 - C_ACT + 0.05, (y1 + y2) / 2 + 0.13, net)
     else:
         d.rect(M[1], (x1 + x2) / 2 - 0.13, y1 + C_ACT - 0.05, (x1 + x2) / 2 + 0.13, y2 - C_ACT + 0.05, net)
+
+
+# ----------------------------------------------------------------------------------------------------------
+# the reference string's units and switches (gf_ladder_lo, gf_ladder_hi), which continue the slices' tap column
+# ----------------------------------------------------------------------------------------------------------
+def edge_frame(gds, name, pcell_prefix="rppd_"):
+    """What a block that abuts the drawn cell `name` must line up with, read from its GDS (not typed again): its
+    outline (width, height), the x range of each Metal3 pin on its bottom edge (by label) and the origins of its
+    references to kit PCells whose name starts with pcell_prefix."""
+    lib = gdstk.read_gds(gds)
+    top = [c for c in lib.top_level() if c.name == name][0]
+    (x0, y0), (x1, y1) = [p for p in top.get_polygons(layer=BOUNDARY[0], datatype=BOUNDARY[1], depth=0)][0].bounding_box()
+    pins = {}
+    boxes = [p.bounding_box() for p in top.get_polygons(layer=PIN[3][0], datatype=PIN[3][1], depth=0)]
+    for lb in top.get_labels(depth=0):
+        if (lb.layer, lb.texttype) != TEXT[3]:
+            continue
+        lx, ly = lb.origin
+        for (a, b), (c, e) in boxes:
+            if a - 1e-6 <= lx <= c + 1e-6 and b - 1e-6 <= ly <= e + 1e-6 and b < 1e-6:
+                pins[lb.text] = (round(a, 4), round(c, 4))
+    refs = [(round(r.origin[0], 4), round(r.origin[1], 4)) for r in top.references
+            if r.cell.name.startswith(pcell_prefix) and r.rotation == 0 and not r.x_reflection]
+    return dict(w=round(x1 - x0, 4), h=round(y1 - y0, 4), pins=pins, refs=refs)
+
+
+def string_order(x, start, end):
+    """The rppd units of a subcircuit (read_subckts' X lines) from net start to net end in order, as (name, low net,
+    high net); stops on a unit off that string."""
+    units = {n: e for n, e in x.items() if e["model"] == "rppd"}
+    out, net = [], start
+    while net != end:
+        nxt = [n for n, e in units.items() if e["nets"][0] == net]
+        assert len(nxt) == 1, f"the string does not run from {start} to {end} at {net}"
+        e = units.pop(nxt[0])
+        out.append((nxt[0], e["nets"][0], e["nets"][1]))
+        net = e["nets"][1]
+    assert not units, f"units off the string: {sorted(units)}"
+    return out
+
+
+def string_unit(d, ref, x, y, w, l, lo=None, hi=None):
+    """One rppd unit of the string, as layout/gf_slice.py draws gf_tap's: the kit's PCell `ref` (w x l, the body along
+    y) with its origin at (x, y), heads at y - 0.28 and y + l + 0.28. A head given a net gets a row of Via1 and Via2 to
+    a Metal2 bar (the caller's Metal3 lands on it); a head given None keeps the PCell's Metal1 alone (a dummy's, tied
+    by the caller). Returns (y of the low head, y of the high head)."""
+    d.cell.add(gdstk.Reference(ref, (x, y)))
+    ylo, yhi = g(y - 0.28), g(y + l + 0.28)
+    nvia = int((w - 0.3) / 0.45)
+    for yh, net in ((ylo, lo), (yhi, hi)):
+        if net is None:
+            continue
+        d.via(1, x + w / 2, yh, nx=nvia, net=net)
+        d.via(2, x + w / 2, yh, nx=nvia, net=net)
+        d.rect(M[2], x + 0.02, yh - 0.2, x + w - 0.02, yh + 0.2, net)
+    return ylo, yhi
+
+
+def strapped_switch(d, x0, y0, kind, wf, ng, l, gate, src, drn, gside, strap_pitch=1.0):
+    """A switch of ng wide fingers (wf each, the channel's width along y) in one Activ row from (x0, y0): diffusions
+    src, drn, src, ... (ng even: src at both ends). Metal2 straps cross the row every strap_pitch um, src and drn in
+    turn, each with a Via1 on every strip of its net, so that no strip carries its finger's current far on Metal1
+    (a 20 um strip is about 16 ohm end to end on Metal1). The gates' contacts on side gside ('t' or 'b') are joined
+    by one Metal2 track. Returns (row, {net: [strap y]}, gate track y); the straps span the row's Activ plus VE."""
+    assert ng % 2 == 0, "an even number of fingers puts the source strips at both ends"
+    fingers = [dict(g=gate, l=l, side=gside) for _ in range(ng)]
+    diffs = [src if i % 2 == 0 else drn for i in range(ng + 1)]
+    r = MosRow(d, x0, y0, kind, wf, fingers, diffs, nwell=False)
+    yg = r.gate_y_top(0) if gside == "t" else r.gate_y_bot(0)
+    for i in range(ng):
+        r.gate_via(i, yg)
+    ve = 0.145
+    d.rect(M[2], r.x0 - ve, yg - 0.12, r.x1 + ve, yg + 0.12, gate)
+    straps = {src: [], drn: []}
+    n = int((wf - 0.6) / strap_pitch + 1e-9) + 1
+    y = r.y0 + 0.3 + ((wf - 0.6) - (n - 1) * strap_pitch) / 2
+    for k in range(n):
+        net = src if k % 2 == 0 else drn
+        yk = g(y + k * strap_pitch)
+        for i, m in enumerate(diffs):
+            if m == net:
+                r.strip_via(i, yk)
+        d.rect(M[2], r.x0 - ve, yk - 0.12, r.x1 + ve, yk + 0.12, net)
+        straps[net].append(yk)
+    return r, straps, yg
+
+
+def plot_cell(gds, name, path, title, sideways=False):
+    """A small PNG of a drawn cell read back from its GDS (as layout/gf_slice.py plots the slice). sideways: a tall
+    cell drawn on its side, its y to the right, so that a column of units stays legible."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    from matplotlib.collections import PolyCollection
+    lib = gdstk.read_gds(gds)
+    top = [c for c in lib.top_level() if c.name == name][0]
+    (bx0, by0), (bx1, by1) = [p for p in top.get_polygons(layer=BOUNDARY[0], datatype=BOUNDARY[1])][0].bounding_box()
+    W, H = bx1 - bx0, by1 - by0
+    colours = [((31, 0), "#e8e0a0", 0.6, "NWell"), ((1, 0), "#3c9a3c", 0.8, "Activ"),
+               ((128, 0), "#b0b0ff", 0.7, "rppd"), ((5, 0), "#d03030", 0.8, "GatPoly"),
+               ((8, 0), "#4060d0", 0.45, "Metal1"), ((10, 0), "#a040c0", 0.45, "Metal2"),
+               ((30, 0), "#20a0a0", 0.45, "Metal3"), ((50, 0), "#d08020", 0.45, "Metal4")]
+
+    def xy(pts):
+        return [(p[1], W - p[0]) for p in pts] if sideways else pts
+    PW, PH = (H, W) if sideways else (W, H)
+    scale = max(PW, PH) / 14.0
+    fig, ax = plt.subplots(figsize=(PW / scale + 0.4, PH / scale + 1.0), dpi=100)
+    for (ly, dt), c, a, lname in colours:
+        polys = [xy(p.points) for p in top.get_polygons(layer=ly, datatype=dt)]
+        if polys:
+            ax.add_collection(PolyCollection(polys, facecolors=c, edgecolors="none", alpha=a, label=lname))
+    for lb in top.get_labels(depth=0):
+        if lb.texttype == 25:
+            (x, y), = xy([lb.origin])
+            ax.text(x, y, lb.text, fontsize=6, ha="center", va="center",
+                    bbox=dict(boxstyle="round,pad=0.1", fc="white", ec="none", alpha=0.7))
+    ax.set_xlim(0, PW)
+    ax.set_ylim(0, PH)
+    ax.set_aspect("equal")
+    ax.set_xlabel("um (the cell's y)" if sideways else "um", fontsize=7)
+    ax.set_title(title, fontsize=7)
+    ax.tick_params(labelsize=6)
+    ax.legend(loc="upper center", bbox_to_anchor=(0.5, -0.35 if sideways else -0.07), ncol=8, fontsize=6,
+              frameon=False)
+    fig.tight_layout()
+    fig.savefig(path, dpi=100)
+    plt.close(fig)

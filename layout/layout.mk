@@ -14,7 +14,7 @@ LAYOUT_PYTHON ?= $(shell python3 -c 'import gdstk, matplotlib' 2>/dev/null && ec
 LAYOUT_SPICE := ip/gf_preamp.spice ip/gf_latch.spice ip/gf_sr.spice ip/gf_tap.spice
 
 .PHONY: layout
-layout: build/layout/gf_slice.gds build/layout/gf_slice_pex.spice
+layout: build/layout/gf_slice.gds build/layout/gf_slice_pex.spice build/layout/gf_ladder_lo.gds build/layout/gf_ladder_hi.gds
 
 build/layout/gf_pcells.gds: layout/pcells.py layout/netlist.py ip/gf_preamp.spice ip/gf_tap.spice
 	@mkdir -p build/layout
@@ -36,3 +36,17 @@ build/layout/gf_slice_pex.spice: build/layout/gf_slice.gds layout/pex_trim.py si
 	    --to build/layout/magic > build/layout/gf_slice_magic.log 2>&1 || \
 	    { cat build/layout/gf_slice_magic.log; echo "pex: signoff extract failed: no $@" >&2; exit 1; }
 	$(LAYOUT_PYTHON) layout/pex_trim.py build/layout/magic/gf_slice.spice $@
+
+# ---- the reference string's two ends (signoff/gf_ladder.toml checks them; signoff/gimlet_flash.toml simulates Magic's
+# extraction of both, no netlist of the project's): gdstk scripts on the kit's rppd PCell, lined up with the drawn
+# slice's tap column, pitch and bus, which they read from its GDS (layout/gfl.py, edge_frame).
+#   build/layout/gf_ladder_lo.gds  VREFN, its PD switch and the 9 units up to tap 9 (layout/gf_ladder_lo.py)
+#   build/layout/gf_ladder_hi.gds  the 8 units from tap 24 and the PD switch at VREFP (layout/gf_ladder_hi.py)
+# The planted layout fault ladder_unit_head_open builds the GDS alone (`make build/layout/gf_ladder_lo.gds`).
+build/layout/gf_pcells.gds: ip/gf_ladder_lo.spice ip/gf_ladder_hi.spice
+
+build/layout/gf_ladder_lo.gds: layout/gf_ladder_lo.py layout/gfl.py layout/netlist.py build/layout/gf_pcells.gds build/layout/gf_slice.gds ip/gf_ladder_lo.spice
+	$(LAYOUT_PYTHON) layout/gf_ladder_lo.py
+
+build/layout/gf_ladder_hi.gds: layout/gf_ladder_hi.py layout/gfl.py layout/netlist.py build/layout/gf_pcells.gds build/layout/gf_slice.gds ip/gf_ladder_hi.spice
+	$(LAYOUT_PYTHON) layout/gf_ladder_hi.py
