@@ -1,4 +1,5 @@
-* ladder_switch: on-resistance of the string's two PD switches in the drawn, extracted ends (row switch_r; signoff/gf_ladder.toml)
+* ladder_switch: on-resistance of the string's two PD switches in the drawn, extracted ends (row switch_r,
+* signoff/gf_ladder.toml).
 * DC, PD low (PD at 0, PDB at vdd, as gf_clkbuf gives them while converting); VREFP and VREFN from the corner's params;
 * the rest of the string (taps 9 to 24: fifteen units of 100 ohm, one in each slice) as one 1.5 kOhm resistor between
 * TAP9 and TAP24, so that both switches carry the string's current (about 250 uA). The string current is the drop

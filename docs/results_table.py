@@ -3,13 +3,14 @@
     python3 docs/results_table.py COMMIT [--run DIR] [FILE ...]
     make results COMMIT=abc1234 [RUN=DIR]
 
-DIR is the gimlet_flash configuration's run folder (default $RUN, else build/signoff/gimlet_flash); the gf_slice
-configuration's is its sibling (DIR/../gf_slice). FILE defaults to README.md and docs/datasheet.md.
+DIR is the gimlet_flash configuration's run folder (default $RUN, else build/signoff/gimlet_flash); the gf_slice and
+gf_ladder configurations' are its siblings (DIR/../gf_slice, DIR/../gf_ladder). FILE defaults to README.md and
+docs/datasheet.md.
 
-Reads the rows and limits of signoff/gimlet_flash.toml and signoff/gf_slice.toml (with their included limits files),
-and each configuration's spec/values.csv left by `signoff run`; replaces the text between the "results table"
-markers of every FILE (each must have them) with the same table. For each row: its limit, its typical value (the
-value at tt, or the mean over the tt mismatch samples), its worst value with corner and seed, the margin of that
+Reads the rows and limits of signoff/gimlet_flash.toml, signoff/gf_slice.toml and signoff/gf_ladder.toml (with their
+included limits files), and each configuration's spec/values.csv left by `signoff run`; replaces the text between the
+"results table" markers of every FILE (each must have them) with the same table. For each row: its limit, its typical
+value (the value at tt, or the mean over the tt mismatch samples), its worst value with corner and seed, the margin of that
 worst run to the limit, the range over all runs, and the view it was simulated on. Rows with no value are written as
 "not measured", with the reason: the run's report.json (next to its spec/ folder) naming the row an error (e.g. runs
 that gave no value: the tool then writes none of the row's values), the row on `signoff/pending` (its
@@ -33,12 +34,12 @@ import sys
 import tomllib
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-CONFIGS = ["gimlet_flash", "gf_slice"]
+CONFIGS = ["gimlet_flash", "gf_slice", "gf_ladder"]
 FILES = [ROOT / "README.md", ROOT / "docs" / "datasheet.md"]
 PENDING = ROOT / "signoff" / "pending"
 
 # Benches whose decks include gf_core (every slice extracted) or the drawn slice itself.
-VIEW_CORE = "extracted slice (bias, clock buffer and ladder ends schematic)"
+VIEW_CORE = "extracted slice and ladder ends (bias and clock buffer schematic)"
 VIEW_SLICE = "extracted slice (bias and clock buffer schematic)"
 VIEWS = {
     "ramp": VIEW_CORE, "thresholds": VIEW_CORE, "wake": VIEW_CORE, "pdcur": VIEW_CORE,
@@ -50,6 +51,7 @@ VIEWS = {
     "memory": "extracted slice: copies of slice 12 outside the core, each with its own string (bias lines at gf_bias's operating point)",
     "logic": "RTL (Icarus Verilog)",
     "flow": "routed back end (OpenROAD, slow and fast libraries)",
+    "ladder_switch": "extracted ladder ends alone (DC; the rest of the string as one resistor)",
 }
 # Rows whose figure adds a second source to its bench's view.
 ROW_VIEWS = {

@@ -265,7 +265,8 @@ def edge_frame(gds, name, pcell_prefix="rppd_"):
     references to kit PCells whose name starts with pcell_prefix."""
     lib = gdstk.read_gds(gds)
     top = [c for c in lib.top_level() if c.name == name][0]
-    (x0, y0), (x1, y1) = [p for p in top.get_polygons(layer=BOUNDARY[0], datatype=BOUNDARY[1], depth=0)][0].bounding_box()
+    outline = top.get_polygons(layer=BOUNDARY[0], datatype=BOUNDARY[1], depth=0)
+    (x0, y0), (x1, y1) = outline[0].bounding_box()
     pins = {}
     boxes = [p.bounding_box() for p in top.get_polygons(layer=PIN[3][0], datatype=PIN[3][1], depth=0)]
     for lb in top.get_labels(depth=0):

@@ -9,7 +9,7 @@ READY 24 clocks after PD falls. The requirement is the project's specification; 
 
 ```
  INP,INN (200 ohm diff.) --------------------------+---------- ... ---------+
- VREFN o--[switch, 9 units]--tap9--u--tap10-- ... --tap23--u--tap24--[8 units, switch]--o VREFP   (gf_ladder_end, gf_tap)
+ VREFN o--[switch, 9 units]--tap9--u--tap10-- ... --tap23--u--tap24--[8 units, switch]--o VREFP   (gf_ladder_lo, gf_tap, gf_ladder_hi)
                                |          |             |    (cap_cmim on every used tap)
  IREF --[gf_bias]-- VBN, VBP ---> [gf_slice 1] [gf_slice 2] ... [gf_slice 15]   preamp > latch > SR
  CLK, PD --[gf_clkbuf]-- CLKI, PDI, PDB --->  T1 ... T15
@@ -23,8 +23,9 @@ Figures from the CI run (`.ci/run` on a clean clone with an empty HOME, at the c
 `signoff/gimlet_flash.toml` and of `signoff/gf_slice.toml`). The table is written by `make results COMMIT=...`
 (`docs/results_table.py`) from that run's `build/signoff/*/spec/values.csv`. Margin is the distance of the worst run
 to its limit. View: "extracted slice" means the drawn gf_slice's extracted netlist (capacitance) in all fifteen
-positions, with gf_bias, gf_clkbuf and gf_ladder_end still schematics (they are not drawn); the sign-off tool labels
-those rows "on the schematic" for that reason. The simulated netlist is Magic's extraction with its ten shorted
+positions, with gf_bias, gf_clkbuf and the ladder's two ends still schematics in that run (the ends, gf_ladder_lo and
+gf_ladder_hi, are drawn since and simulated as Magic's extraction); the sign-off tool labels those rows "on the
+schematic" for that reason. The simulated netlist is Magic's extraction with its ten shorted
 dummies dropped (`layout/pex_trim.py`, the configurations' `extracted` key; the eight on signal nets kept as
 capacitors), which the sign-off matches to the schematic again. Unmet or unbuilt rows are on `signoff/pending` with their reasons.
 
@@ -85,7 +86,8 @@ everything that failed is on `signoff/pending`.
                   # slice, converts the 200-cycle ramp at tt and writes build/ramp_tt.png (about 20 min)
     make test     # the measurement, model and back-end tests (pytest), with the same set-up: the README's test command
     make layout   # draws the comparator slice: build/layout/gf_slice.gds (layout/gf_slice.py, gdstk and the kit's PCells)
-                  # and its simulated netlist build/layout/gf_slice_pex.spice (layout/pex_trim.py)
+                  # and its simulated netlist build/layout/gf_slice_pex.spice (layout/pex_trim.py); the ladder's two
+                  # ends build/layout/gf_ladder_lo.gds and gf_ladder_hi.gds (layout/gf_ladder_lo.py, gf_ladder_hi.py)
     make flow     # the back end through the kit's stock OpenROAD flow: routed layout, slow/fast STA, typical power
     make signoff  # the back end, the slice's layout, the flow, then signoff run signoff/gimlet_flash.toml
     make results COMMIT=... RUN=...  # the results table (here and in the datasheet) from a run's spec/values.csv
@@ -116,10 +118,13 @@ on the plot.
 
 ## Layout of the repository
 
-`ip/` one block a file (gf_preamp, gf_latch, gf_sr, gf_tap, gf_ladder_end, gf_bias, gf_clkbuf, gf_slice, gf_core);
-`layout/` the gdstk script of the drawn slice, its KLayout PCell step and the generator of its simulated netlist (`pex_trim.py`);
+`ip/` one block a file (gf_preamp, gf_latch, gf_sr, gf_tap, gf_ladder_lo, gf_ladder_hi, gf_bias, gf_clkbuf, gf_slice, gf_core);
+`layout/` the gdstk scripts of the drawn slice and of the ladder's two ends (`gf_ladder_lo.py` below slice 1, `gf_ladder_hi.py`
+above slice 15: the slice's string units continued at its pitch, a dummy unit at each far end, the PD switch), their
+shared drawing functions (`gfl.py`), the KLayout PCell step and the generator of the slice's simulated netlist (`pex_trim.py`);
 `rtl/` the back end and its cosim wrapper; `flow/` the back end's OpenROAD configuration, SDC and STA/power scripts;
 `model/` the behavioural model and its block extraction; `benches/` the decks and command benches; `measure/` ramp DNL/INL, FFT
 SNDR, wake time and conversions; `sizing/` gm/ID and latch-delay tables; `signoff/` the configurations
-(`gimlet_flash.toml`, the whole converter; `gf_slice.toml`, the drawn slice), the locked limits and `pending`; `tests/` pytest, `cases/`, `faults/`; `docs/` the datasheet (`datasheet.md`), its plots and their generators, design notes (`design-notes.md`) and the review
+(`gimlet_flash.toml`, the whole converter; `gf_slice.toml`, the drawn slice; `gf_ladder.toml`, the ladder's two drawn ends,
+with its own limits file `gf_ladder.limits.toml`), the locked limits and `pending`; `tests/` pytest, `cases/`, `faults/`; `docs/` the datasheet (`datasheet.md`), its plots and their generators, design notes (`design-notes.md`) and the review
 table (`review.md`).

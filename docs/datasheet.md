@@ -19,9 +19,12 @@ end. Values in the prose below are design values, bench conditions or budgets, a
 - Drawn: the comparator slice gf_slice (`layout/gf_slice.py`), which `signoff run signoff/gf_slice.toml` checks for
   zero DRC errors and an LVS match in every run (its report, `build/signoff/gf_slice/report.json`); its extracted
   netlist (Magic's, with its ten shorted dummies dropped and the eight on signal nets kept as capacitors:
-  `layout/pex_trim.py`) runs in all fifteen positions of every whole-converter bench. Not drawn: gf_bias, gf_clkbuf,
-  gf_ladder_end and the core's top level (estimated wire loads stand in for its routing), so a bench that includes
-  them is judged by the sign-off tool "on the schematic"; the results table names the view.
+  `layout/pex_trim.py`) runs in all fifteen positions of every whole-converter bench. Drawn too: the ladder's two
+  ends gf_ladder_lo and gf_ladder_hi (`layout/gf_ladder_lo.py`, `layout/gf_ladder_hi.py`; `signoff run
+  signoff/gf_ladder.toml` checks DRC, LVS and the switches' on-resistance), simulated as Magic's extraction. Not
+  drawn: gf_bias, gf_clkbuf and the core's top level (estimated wire loads stand in for its routing), so a bench that
+  includes them is judged by the sign-off tool "on the schematic"; the results table names the view (its run at
+  77acf9b still had the ladder's ends as one schematic block).
 - The back end (`rtl/gf_backend.sv`) is placed and routed on its own by the kit's stock OpenROAD flow (`make flow`);
   the macro's top level (core beside back end) is not assembled.
 - The sign-off verdict of a run is the last line of `signoff run`: SIGNOFF PASS, SIGNOFF OPEN (everything that
@@ -78,7 +81,7 @@ resistor mismatch) at each corner (the model_match row 2 seeds).
 
 ```
  INP,INN (200 ohm diff.) --------------------------+---------- ... ---------+
- VREFN o--[switch, 9 units]--tap9--u--tap10-- ... --tap23--u--tap24--[8 units, switch]--o VREFP   (gf_ladder_end, gf_tap)
+ VREFN o--[switch, 9 units]--tap9--u--tap10-- ... --tap23--u--tap24--[8 units, switch]--o VREFP   (gf_ladder_lo, gf_tap, gf_ladder_hi)
                                |          |             |    (cap_cmim on every used tap)
  IREF --[gf_bias]-- VBN, VBP ---> [gf_slice 1] [gf_slice 2] ... [gf_slice 15]   preamp > latch > SR
  CLK, PD --[gf_clkbuf]-- CLKI, PDI, PDB --->  T1 ... T15
@@ -89,7 +92,8 @@ resistor mismatch) at each corner (the model_match row 2 seeds).
 gf_slice (one comparator: NMOS differential-difference preamplifier, regenerative latch, SR output stage, PD
 switches and its ladder unit with its tap capacitor) is the drawn block. gf_bias makes VBN from a x4 mirror of IREF and
 VBP from a servo on a replica half-preamplifier; gf_clkbuf buffers CLK to the fifteen latches and PD to every switch;
-gf_ladder_end holds the unused units and the switches that open the string in PD. The back end corrects single
+gf_ladder_lo (VREFN, its switch and the 9 units up to tap 9) and gf_ladder_hi (the 8 units from tap 24 and the switch
+at VREFP) hold the unused units and the switches that open the string in PD. The back end corrects single
 bubbles (3-input majority), encodes the corrected thermometer as its number of ones, and counts the wake.
 
 ## 5. Timing

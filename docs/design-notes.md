@@ -386,8 +386,8 @@ history Vd, decides twice there (a warm-up and the history cycle), then decides 
 after a history 1 LSB above minus the level after a history 1 LSB below; a lag gives a negative figure. The levels
 come from four runs of clocked decisions in parallel (four copies a history a run; brackets of 0.08 mV). Variants:
 `ideal` (ideal taps, VBN and VBP from gf_bias's operating point, ideal sources at the pins), `taps` (each copy its
-own string: gf_ladder_end, the fifteen units with their cap_cmim, the core's 5 fF a tap), `legs` (as taps, behind
-the 100 ohm legs with 60 fF a leg: memory_mv). Probes, each at the test edge's CLKI crossing, history above minus
+own string: the ladder's two ends, now gf_ladder_lo and gf_ladder_hi, the fifteen units with their cap_cmim, the
+core's 5 fF a tap), `legs` (as taps, behind the 100 ohm legs with 60 fF a leg: memory_mv). Probes, each at the test edge's CLKI crossing, history above minus
 below, referred to the input: the preamplifier's output over its gain (preamp_lag), the reference v(LO) - v(RN)
 (tap_lag), the pins' Vd (pin_lag), the same preamplifier with the clock stopped (step_lag, and preamp_tau_ps, the
 single-pole time constant that leaves that residue), the latch's nodes 50 ps before the test edge.
@@ -590,6 +590,49 @@ this bench saw single decisions out of order by up to 0.5 mV at ff_hot (its reso
    largest drawn asymmetry left. Its fix is mirrored inverters (M11 | M12 left of M9, OP2 across the latch to
    the SR), which the floorplan has no room for left of M9 (preamp tail B and loads) without widening the slice:
    not done.
+
+## The ladder's two ends (gf_ladder_lo, gf_ladder_hi; BR6)
+
+Runs named here: "row" is `signoff run signoff/gf_ladder.toml` (bench ladder_switch, DC, the drawn ends' extraction,
+capacitance only), "probe" a plain ngspice deck of the switches alone at the corners' MOS sections with 3.2 kOhm of
+string, work tree at 661ffd9 + changes.
+
+1. **The split.** gf_ladder_end held both ends; the core's floorplan puts them at the two ends of the slice column,
+   so each is its own block: `ip/gf_ladder_lo.spice` (VREFN, XSN, units 1 to 9 up to tap 9) and
+   `ip/gf_ladder_hi.spice` (tap 24, units 1 to 8, XSP at VREFP), XLL and XLH in gf_core, two copies a string in the
+   memory bench. Same devices, same nets; only the switches' fingers changed (items 2 and 3).
+2. **XSN met its 32 ohm with no margin.** Probe: 160 um in 32 fingers of 5 um gave 32.8 ohm at ss_cold (its comment
+   said 32 ohm), over the budget (1 % of R_string). Cause: at VGS 0.68 V with 0.4 V of body bias the switch is near
+   its threshold at ss_cold, and the narrow 5 um finger has the higher threshold in the kit's model: the same 160
+   um gives 24.0 ohm in 10 fingers of 16 um and 22.7 ohm in 8 of 20 um. Fix: 8 fingers of 20 um (a quarter of the
+   devices a simulated step). Row: 22.65 / 8.81 / 6.15 ohm at ss_cold / tt / ff_hot.
+3. **XSP goes the other way.** Probe at ss_cold: 100 um gives 22.4 ohm in 10 fingers of 10 um and 26.0 ohm in 5 of
+   20 um (72 um in 12 of 6 um, as it was, 30.9 ohm): the PMOS's threshold rises with the finger's width. Fix: 120 um
+   in 6 fingers of 20 um, fewer devices than the 12 before. Row: 21.62 / 19.53 / 16.43 ohm. Its leakage in PD stays
+   small: I(VREFP) 4.95 nA at ff_hot (`signoff sim signoff/gimlet_flash.toml pdcur --corner ff_hot -j 1`).
+4. **The row does not see the wiring's resistance** (capacitance-only extraction). Probe of it: a copy of
+   signoff/gf_ladder.toml with `parasitics = "rc"` on both cells (not committed), `signoff sim ... ladder_switch`:
+   XSN 27.5 ohm at ss_cold (22.6 without) and 13.7 at tt, XSP 23.2 (21.6) and 21.1 at tt. Magic's network feeds
+   each finger's source and drain at one point of its 20 um strip, the pessimistic side of what the Metal2 straps
+   (every 1 um across the row, VREFN or VREFP and the drain in turn) leave; the worse switch is still 4.5 ohm under
+   the limit at ss_cold.
+5. **The dummy units.** Each far end has a dummy unit (the same PCell, both heads and the body on VSS through Metal1
+   to the substrate tie), so that units 1 of the low end and 8 of the high end are not the array's edge. LVS drops
+   it as a shorted device (both ends match their schematics, which have no dummy); Magic's netlist keeps it (`rppd` with all three terminals on VSS), which the benches simulate: no current, one
+   resistor's evaluation a step.
+6. **Abutment.** The ends read the slice's pitch, its unit's origin and its Metal3 pins (LO, VSS, PDB, PD) from the
+   slice's GDS (`layout/gfl.py`, edge_frame), so TAP9 and TAP24 continue the slice's tap column and VSS, PDB and PD
+   its bus lines. Check (a scratch test cell, not committed: gf_ladder_lo, one slice above it, gf_ladder_hi above
+   that, with the slice's LO on TAP9 and HI on TAP24): DRC clean and LVS matched by `signoff run ... --only
+   drc,lvs`, the string continuous across both boundaries and PDB, PD and VSS joined by abutment alone.
+7. **Area.** 14.0 x 272.0 um (gf_ladder_lo, 3,808 um2) and 14.0 x 244.8 um (gf_ladder_hi, 3,427 um2): the units keep
+   the slice's 27.2 um pitch, so that the string is one array, and each end is as tall as ten and nine slices; the
+   column of slices and ends is 925 um tall, with 39.7 um beside each end free for the core's other blocks.
+8. **Cost in the whole-core benches.** Magic's extraction puts 14 MOS (8 + 6 fingers, against 2 schematic
+   instances) and 19 rppd (17 and the two dummies) into every whole-core bench, with about 100 wiring capacitors:
+   about 1.4 % more MOS than the fifteen slices' 975. pdcur at ff_hot ran in 57 s (`signoff sim
+   signoff/gimlet_flash.toml pdcur --corner ff_hot -j 1`): 0.641 uA (CI run at 77acf9b: 0.646 uA). The memory bench at
+   tt (`signoff sim signoff/gimlet_flash.toml memory --corner tt -j 2`): memory_mv -1.28 (the same as the CI run).
 
 ## The behavioural model (model/, benches model and model_ramp; DR8, DR9)
 

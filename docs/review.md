@@ -33,7 +33,7 @@ cost"); "the run before" is the same at commit 78ec85c.
 | BR3 | a skew row between the end latches reads zero | open | open |
 | BR4 | circuit faults that patch only schematics stop reaching the benches once a block is drawn | open | open |
 | BR5 | the cost target must be same-machine ratios, figures within their resolution | each lever judged as a ratio of the changed bench at one corner, old and new side by side, figures compared within their resolution; the budget left for the drawn blocks written down (design notes, "CI cost") | done: the ratios, the per-bench tables before and after and the budget are in the design notes, "CI cost" |
-| BR6 | gf_ladder_end must be split into a low and a high end | open | open |
+| BR6 | the ladder's end block must be split into a low and a high end | `ip/gf_ladder_lo.spice` and `ip/gf_ladder_hi.spice`, one end a file, each drawn (`layout/gf_ladder_lo.py`, `layout/gf_ladder_hi.py`) to abut the slice column's ends; gf_core instantiates both (XLL, XLH); `signoff/gf_ladder.toml` checks them (row switch_r) | done: drc and lvs clean for both, switch_r 22.6 ohm at worst (ss_cold) against 32 ohm, the planted fault ladder_unit_head_open caught by lvs (`signoff run signoff/gf_ladder.toml`, work tree at 661ffd9 + changes) |
 
 ## Review of the first landing (LR1 to LR7)
 
@@ -55,7 +55,7 @@ cost"); "the run before" is the same at commit 78ec85c.
 | NR2 | goals never run a bench | the stability, start-up and preamp figures are `[[spec]]` rows of `signoff/gimlet_flash.toml` | see LR2 |
 | NR3 | CI time never added up | budget of cycles and runs per bench and fault, and t_c on the extracted core, in `docs/design-notes.md` ("CI cost"); the threshold bench starts from the model's predicted levels (+-3.75 mV, four main passes instead of seven); `signoff/gf_slice.toml` runs beside the flow and the tests | CI run at a50daa8: 3,388 s (56.5 min; 401 CPU-min) against the 60-minute bound: set-up, build, flow and tests about 3.5 min, the spec check of `signoff/gimlet_flash.toml` 2,492 s, its four faults 724 s, `signoff/gf_slice.toml` inside that time. Open (`signoff/pending`, ci:wall_time): the CI runs at 12564bc and 10d4d2b (the same benches and figures) took 4,075 s (67.9 min; 476 CPU-min) and 4,160 s (69.3 min; 485 CPU-min): the same work ran 19 to 21 % slower, so the bound holds only on faster days. Merging the slices' fingers (CI run at 2c9a69b: 2,579 s) was dropped: the kit draws w and l once an m-instance, which raised the threshold spread from 3.8 to 4.9 mV. Earlier runs and the budget in "CI cost" |
 | NR4 | a slice bench printing only decision_errors shows no mismatch | `benches/slice.sp` also prints, per judged slice, the preamp's differential output at the sampling edge (pa_out_k_mv, which mismatch moves), its step for a 1 LSB input step (pa_step_k_mv) and CLKI-to-Q (tcq_k_ps); no seed in the deck | the 24 runs print different figures: comparator 8's pa_out_8_mv -27.8 to +27.4 mV, pa_step_8_mv 218 to 235 mV at ss_cold and 169 to 175 mV at ff_hot, tcq_8_ps 593 to 617 ps at ss_cold; 0 decision errors in all 24 (CI run, `signoff/gf_slice.toml`) |
-| NR5 | the report cannot say "extracted" while undrawn cells are in a bench | the view is named "extracted slice (bias, clock buffer and ladder ends schematic)"; the report's note lists only gf_bias, gf_clkbuf and gf_ladder_end as schematics | the report's notes name only gf_bias, gf_clkbuf and gf_ladder_end as simulated from the SPICE netlist (CI run); the tool still labels the rows "on the schematic", so the README's table names the view |
+| NR5 | the report cannot say "extracted" while undrawn cells are in a bench | the view is named "extracted slice (bias, clock buffer and ladder ends schematic)"; the report's note lists only gf_bias, gf_clkbuf and the ladder's ends (then one block) as schematics | the report's notes name only gf_bias, gf_clkbuf and the ladder's ends (then one block) as simulated from the SPICE netlist (CI run); the tool still labels the rows "on the schematic", so the README's table names the view |
 
 ## Design review of the plan (DR1 to DR11)
 
