@@ -10,14 +10,14 @@ docs/datasheet.md.
 Reads the rows and limits of signoff/gimlet_flash.toml, signoff/gf_slice.toml and signoff/gf_ladder.toml (with their
 included limits files), and each configuration's spec/values.csv left by `signoff run`; replaces the text between the
 "results table" markers of every FILE (each must have them) with the same table. For each row: its limit, its typical
-value (the value at tt, or the mean over the tt mismatch samples), its worst value with corner and seed, the margin of that
-worst run to the limit, the range over all runs, and the view it was simulated on. Rows with no value are written as
-"not measured", with the reason: the run's report.json (next to its spec/ folder) naming the row an error (e.g. runs
-that gave no value: the tool then writes none of the row's values), the row on `signoff/pending` (its
+value (the value at tt, or the mean over the tt mismatch samples), its worst value with corner and seed, the margin
+of that worst run to the limit, the range over all runs, and the view it was simulated on. Rows with no value are
+written as "not measured", with the reason: the run's report.json (next to its spec/ folder) naming the row an error
+(e.g. runs that gave no value: the tool then writes none of the row's values), the row on `signoff/pending` (its
 `CONFIG:spec:NAME` entry there), or not in this run's values. The view is the project's name for what the bench
 simulates: the sign-off tool labels every row "schematic" while any block of its bench is undrawn, so the view comes
-from the tables VIEWS (by bench) and ROW_VIEWS (by row, where a row adds a second source) below, written by hand
-from what each bench includes; a bench added to a configuration needs its entry there (else "schematic").
+from the tables VIEWS (by bench) and ROW_VIEWS (by row, where a row adds a second source) below, written by hand from
+what each bench includes; a bench added to a configuration needs its entry there (else "schematic").
 
 A FILE that also has the "run figures" markers (docs/datasheet.md) gets, between them, the run's figures that are
 not rows: RUN_FIGURES below, each the last `name = number` line of one bench log in DIR/spec/BENCH/FOLDER/; a log or
