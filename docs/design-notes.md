@@ -492,6 +492,39 @@ this bench saw single decisions out of order by up to 0.5 mV at ff_hot (its reso
 6. In PD the IREF pin is high impedance (the mirror's input stack is open): in the wake bench's sleep it floated to
    1.47 to 1.49 V at tt, above VDD, fed by nothing but charge; on silicon the pad's protection clamps it.
 
+## gf_bias at its final power and the preamp's gain (RR4, RR5)
+
+Work runs on the tree at 661ffd9 with these changes (commit e92acde), gf_bias and its load as schematics, the slice
+extracted: `signoff sim signoff/gimlet_flash.toml bias_start|servo_loop --corner C`, `... preamp --corner C
+--samples 8`, `signoff sim signoff/gf_slice.toml slice --corner ff_hot --samples 8`.
+
+1. **Power, step 1: the x4 in the PMOS mirror.** The first cut's M1 sank 200 uA (4 x M0) into a 1 : 1 PMOS mirror.
+   Now M1 = M0 (50 uA) and MP1 : MP2 = 4 : 13 in 2 um fingers (the same 6.25 uA/um, so GP, which also biases the OTA's
+   cascodes, does not move); MB is ten of the preamp tail's 4/0.5 fingers, 162.5 uA (a 4 : 16 mirror would give 200 uA,
+   12.3 tail fingers, which no drawing with the tail's own fingers can hold). 187.5 uA less.
+2. **Power, step 2: the replica two units (was four).** 130 uA less. Its loop gain gm(XRL) x R(ROUT) does not change
+   with the number of units (half the gm, twice the resistance), so neither does the servo's crossover.
+3. **Result:** 490 / 434 / 545 uA with IREF (0.588 / 0.468 / 0.720 mW) at tt / ss_cold / ff_hot, against 821 / 734 /
+   908 uA; VBN within 1 % in 9.0 / 9.1 / 10.0 ns (was 6.4 / 6.4 / 7.1: MB's diode is 19 % weaker), VBP in 12.5 / 14.1 /
+   12.6 ns; ROUT - REF +0.4 / -1.4 / +2.9 mV; PM 67.3 / 69.2 / 65.4 degrees (was 75.8 / 76.7 / 74.7: the longer load
+   resistors of item 4 raise the replica's gain, so the crossover moved from 40 to 46 MHz to 45 to 58 MHz).
+4. **The preamp's gain, attempt 1 (kept): longer rppd loads.** At the worst seed (ff_hot sample 6) the gain was 3.09.
+   The gain is gm x (R || ro/2): the input devices' own output resistance (gm/gds 12.4 at ff_hot, L = 0.2) takes more
+   of it than the 13.5 kOhm load. Loads of 0.5 x 41 um (were 29; 19 kOhm at ff_hot) give a least gain of 3.33 at
+   ff_hot (sample 1, comparator 15) and 4.48 at ss_cold; at the sampling instant on the extracted slice 3.42 at ff_hot
+   (was 3.24), with 0 wrong decisions in 8 seeds. The slice grew from 53.8 to 58.5 um wide.
+5. **Attempt 2 (dropped): input devices at L = 0.25 um (W 20 um, W L 5 um^2, about 35 fF a leg).** The middle
+   comparators gained (3.58 to 3.82 at ff_hot sample 1) but the end ones lost (comparator 1: 3.38 to 3.20): their high
+   pair sits at 0.975 V, so with the output common mode near 0.75 V its input devices are left with 50 to 60 mV of VDS
+   at ff_hot, and the longer device's higher VGS takes it into triode. The least gain is set there, by the output
+   common mode and the high pair's headroom, not by ro.
+6. **What limits the margin now: the common-mode spread.** Per seed, the fifteen preamps' mean common mode follows the
+   servo's own offset (ROUT - REF from -25.6 to +14.6 mV over 8 seeds at ss_cold) and the replica's mismatch: 0.741 to
+   0.842 V mean at ss_cold. With two replica units and the longer loads the rows' extremes are 0.721 V (ss_cold
+   sample 1) and 0.867 V (ff_hot sample 7), against 0.740 and 0.831 V before, inside 0.7 to 0.9 V. The servo's offset
+   is mostly its mirrors' mismatch divided by the degenerated pair's Gm (0.1 mS a side): a smaller offset needs larger
+   mirrors, whose poles then approach the crossover; not done.
+
 ## The drawn slice
 
 1. **Three slices alone were not enough load for gf_bias.** The first slice bench (three extracted slices with gf_bias
