@@ -14,7 +14,7 @@ LAYOUT_PYTHON ?= $(shell python3 -c 'import gdstk, matplotlib' 2>/dev/null && ec
 LAYOUT_SPICE := ip/gf_preamp.spice ip/gf_latch.spice ip/gf_sr.spice ip/gf_tap.spice
 
 .PHONY: layout
-layout: build/layout/gf_slice.gds build/layout/gf_slice_pex.spice
+layout: build/layout/gf_slice.gds build/layout/gf_slice_pex.spice build/layout/gf_clkbuf.gds
 
 build/layout/gf_pcells.gds: layout/pcells.py layout/netlist.py ip/gf_preamp.spice ip/gf_tap.spice
 	@mkdir -p build/layout
@@ -36,3 +36,9 @@ build/layout/gf_slice_pex.spice: build/layout/gf_slice.gds layout/pex_trim.py si
 	    --to build/layout/magic > build/layout/gf_slice_magic.log 2>&1 || \
 	    { cat build/layout/gf_slice_magic.log; echo "pex: signoff extract failed: no $@" >&2; exit 1; }
 	$(LAYOUT_PYTHON) layout/pex_trim.py build/layout/magic/gf_slice.spice $@
+
+# gf_clkbuf, the clock and power-down buffer (layout/gf_clkbuf.py, gdstk only; no kit PCells), checked by
+# signoff/gf_clkbuf.toml; its plot is build/layout/gf_clkbuf.png. The benches that simulate it take Magic's extraction
+# from the sign-off tool itself (no `extracted` key: the buffer has no shorted dummies to drop).
+build/layout/gf_clkbuf.gds: layout/gf_clkbuf.py layout/gfl.py layout/netlist.py ip/gf_clkbuf.spice
+	$(LAYOUT_PYTHON) layout/gf_clkbuf.py
