@@ -19,7 +19,9 @@ end. Values in the prose below are design values, bench conditions or budgets, a
 - Drawn: the comparator slice gf_slice (`layout/gf_slice.py`), which `signoff run signoff/gf_slice.toml` checks for
   zero DRC errors and an LVS match in every run (its report, `build/signoff/gf_slice/report.json`); its extracted
   netlist (Magic's, with its ten shorted dummies dropped and the eight on signal nets kept as capacitors:
-  `layout/pex_trim.py`) runs in all fifteen positions of every whole-converter bench. Not drawn: gf_bias, gf_clkbuf,
+  `layout/pex_trim.py`) runs in all fifteen positions of every whole-converter bench; and the clock buffer gf_clkbuf
+  (`layout/gf_clkbuf.py`, checked by `signoff run signoff/gf_clkbuf.toml`), whose extraction the benches run since
+  commit 458d77c (the results table below is from an earlier run, with the buffer's schematic). Not drawn: gf_bias,
   gf_ladder_end and the core's top level (estimated wire loads stand in for its routing), so a bench that includes
   them is judged by the sign-off tool "on the schematic"; the results table names the view.
 - The back end (`rtl/gf_backend.sv`) is placed and routed on its own by the kit's stock OpenROAD flow (`make flow`);
@@ -95,6 +97,11 @@ bubbles (3-input majority), encodes the corrected thermometer as its number of o
 ## 5. Timing
 
 Rising edge n of CLK is sampling edge n: the fifteen latches decide on it (through gf_clkbuf).
+Their clock CLKI follows CLK at the pin by 0.093 ns at tt, 0.139 ns at ss_cold and 0.072 ns at ff_hot, the rising
+and falling edges within 6 ps of each other (row clkbuf_delay, at most 0.2 ns: the drawn buffer's extraction into the
+core's clock load, `benches/clkbuf.sp`); in PD it is held low. PDB rises through 90 % of VDD 0.42, 0.62 and 0.31 ns
+after PD falls, into about 1 pF (the same runs: `signoff run signoff/gf_clkbuf.toml`, work tree at 458d77c). The CLK pin
+sees about 30 fF of gate in the buffer, besides the back end's clock pins.
 
 | step | when | source |
 |---|---|---|

@@ -689,3 +689,37 @@ run's header and cells at tt sample 1 (commit 8589e5a's extracted slice), unless
    bound is the pin-to-reset delay plus recovery, at most 1.0 ns. `sta::max_fanout_violation_count` crashed a fresh
    openroad session until a check report had run. `benches/flow.py` accepted `INF` as a slack: it now refuses any
    value that is not finite.
+
+## gf_clkbuf: the drawn clock and power-down buffer
+
+Row clkbuf_delay (signoff/gf_clkbuf.toml, CLK to CLKI <= 0.2 ns, the worse edge, into the core's clock load: fifteen
+gf_latch, the drawn slice's CLK wiring of 9.49 fF a slice and the 60 fF spine; benches/clkbuf.sp).
+
+1. **The first cut missed its budget by nearly two.** `signoff sim signoff/gf_clkbuf.toml clkbuf --corner C
+   --schematic` (work tree at 661ffd9 + the bench): 0.248 ns at tt, 0.378 ns at ss_cold, 0.181 ns at ff_hot (rising
+   366, falling 379 ps at ss_cold); the header's "about 100 ps" was an estimate of the last stage alone. Stage by
+   stage at ss_cold: 61 ps (input inverter, 0.5 um NMOS into the NOR's 5 um), 89 ps (the NOR's two series 4 um PMOS
+   into 9 um), 92 and 124 ps (the two inverters). Cause: four stages carrying an effort of about 180 from a 2 fF
+   input, one of them a NOR with series PMOS. Fix (ip/gf_clkbuf.spice): CLKI = NOT NAND(CLK, PB0) with PB0 = NOT PD,
+   already made by the PD chain; the CLK pin now sees about 30 fF (12 um PMOS, 10 um NMOS; the datasheet's CLK row
+   names no input capacitance, and the benches drive CLK from an ideal source); NAND 12 / 2 um PMOS, two 10 um NMOS
+   in series; last stage 48 / 30 um. Schematic 0.098 / 0.145 / 0.077 ns (tt, ss_cold, ff_hot), rising and falling
+   within 5 ps. XP2 went from 1 / 0.5 um to 4 / 2 um: PD falling to PDB at 90 % took 1.07 ns at ss_cold (a 0.5 um
+   NMOS into XP3's 48 um of gate), 0.64 ns after.
+2. **One wide PMOS finger is not its width in this kit's model.** A trial with the last stage's PMOS as one 36 um
+   finger gave 279 ps rising at ss_cold, against 148 ps with the same width in 6 um fingers. Probe (ngspice on the
+   kit's models, VGS = VDS = -1.2 V, tt, one finger): 0.67 mA at 4 um, 1.98 mA at 12 um, then 2.52 mA at 16 um,
+   2.66 mA at 20 um and 2.89 mA at 36 um; at ss_cold (VGS -1.08 V, VDS -0.6 V) 1.24 mA at 12 um, 1.55 mA at 16 and
+   20 um, 1.38 mA at 36 um, and 3.78 mA for 36 um in 12 fingers. sg13_lv_nmos stays linear to 36 um (tt: 1.59 mA at
+   4 um, 16.8 mA at 36 um). So a PMOS finger of this kit stays at 12 um or less; the buffer's are at most 8 um.
+3. **First DRC pass**: pSD.b between XA1 and XA2 (two pSD islands 0.14 um apart); one pSD covers both.
+4. **Power-down current rises by 74 nA at ff_hot.** In PD the last stage's PMOS is off with the whole supply across
+   it, 48 um against the first cut's 24 um. `signoff sim signoff/gimlet_flash.toml pdcur --corner ff_hot -j 1`:
+   0.646 uA on the unchanged tree (661ffd9, schematic buffer), 0.720 uA with the drawn buffer (work tree at 458d77c);
+   at tt 0.0557 against 0.0575 uA. Limit 5 uA, stretch 1 uA. A PMOS header would not help (DR5): CLKI must be
+   driven low in PD.
+5. **Extracted against schematic**: 0.093 / 0.139 / 0.072 ns extracted against 0.098 / 0.145 / 0.077 ns on the
+   schematic (`signoff run signoff/gf_clkbuf.toml`, work tree at 458d77c); the drawn fingers share their diffusions,
+   which the schematic's junction areas (the kit's wrapper, from w and ng) do not, and the cell's wiring is 48.6 fF in
+   all, about 10 fF of it on CLKI. CI cost: Magic gives the buffer 29 MOS (one a finger) against 18 schematic
+   instances, so the whole core goes from 1040 to 1051 MOS evaluations a step (about 1 %).
