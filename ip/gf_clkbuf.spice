@@ -11,22 +11,23 @@
 * input) measured 0.378 ns at ss_cold into this load (stage by stage 61 / 89 / 92 / 124 ps: the NOR's series PMOS and
 * an effort of about 180 from CLK); with the pin allowed about 30 fF the effort is about 20, which two stages carry best
 * (design notes, "gf_clkbuf").
-* Sizes from sizing/tables/{nmos,pmos}_ss_cold_vds0.6.csv, L=0.13, VGS=1.08: NMOS 220 uA/um, PMOS 105 uA/um; cgg
-* about 1.4 fF/um. PMOS fingers stay at or under 8 um: the kit's sg13_lv_pmos carries less than its width once a finger
-* passes about 12 um (tt, VGS = VDS = -1.2 V: 1.98 mA at 12 um, 2.52 mA at 16 um, 2.89 mA at 36 um in one finger).
+* Sizes from sizing/tables/{nmos,pmos}_ss_cold_vds0.6.csv, L=0.13, VGS=1.08: NMOS 234 uA/um, PMOS 105 uA/um; cgg
+* 1.4 to 1.6 fF/um (5 um, ng 2 rows: 6.9 fF PMOS, 8.1 fF NMOS). PMOS fingers stay at or under 8 um: the kit's
+* sg13_lv_pmos carries less than its width once a finger passes about 12 um (tt, VGS = VDS = -1.2 V: 1.98 mA at
+* 12 um, 2.52 mA at 16 um, 2.89 mA at 36 um in one finger).
 * Each row's finger width is one of 2, 4, 5, 6, 7.5, 8 um so that the cell stays one NMOS and one PMOS band.
 
 .subckt gf_clkbuf VDD VSS CLK PD CLKI PDI PDB
 
 * NAND(CLK, PB0) -> G1. CLK's PMOS 12 um (1.26 mA at ss_cold) charges G1 (the last stage's 78 um of gate, about 0.11 pF)
-* as fast as the series NMOS (two 10 um, about 1.1 mA) discharge it: rise and fall within 10 ps of each other. The CLK
+* as fast as the series NMOS (two 10 um, about 1.2 mA) discharge it: rise and fall within 10 ps of each other. The CLK
 * NMOS sits next to G1, PB0's at VSS (on whenever the converter runs). PB0's PMOS only holds G1 high in PD: 2 um.
 XA1  G1   CLK  VDD  VDD  sg13_lv_pmos w=12u l=0.13u ng=2
 XA2  G1   PB0  VDD  VDD  sg13_lv_pmos w=2u  l=0.13u ng=1
 XA3  G1   CLK  NA   VSS  sg13_lv_nmos w=10u l=0.13u ng=2
 XA4  NA   PB0  VSS  VSS  sg13_lv_nmos w=10u l=0.13u ng=2
-* last stage: fanout about 4.5 from G1; 48 um PMOS (5 mA at ss_cold) and 30 um NMOS (6.6 mA, but it starts later, from
-* the slower PMOS-driven G1 rise): 139 ps rising and 148 ps falling at ss_cold on the schematic.
+* last stage: fanout about 4.5 from G1; 48 um PMOS (5 mA at ss_cold) and 30 um NMOS (7 mA, but it starts later, from
+* the slower PMOS-driven G1 rise): 145 ps rising and falling at ss_cold on the schematic, 139 and 137 ps extracted.
 XI3P CLKI G1   VDD  VDD  sg13_lv_pmos w=48u l=0.13u ng=6
 XI3N CLKI G1   VSS  VSS  sg13_lv_nmos w=30u l=0.13u ng=4
 
