@@ -87,7 +87,8 @@ everything that failed is on `signoff/pending`.
     make test     # the measurement, model and back-end tests (pytest), with the same set-up: the README's test command
     make layout   # draws the comparator slice: build/layout/gf_slice.gds (layout/gf_slice.py, gdstk and the kit's PCells)
                   # and its simulated netlist build/layout/gf_slice_pex.spice (layout/pex_trim.py); the ladder's two
-                  # ends build/layout/gf_ladder_lo.gds and gf_ladder_hi.gds (layout/gf_ladder_lo.py, gf_ladder_hi.py)
+                  # ends build/layout/gf_ladder_lo.gds and gf_ladder_hi.gds (layout/gf_ladder_lo.py, gf_ladder_hi.py); and the clock
+                  # buffer build/layout/gf_clkbuf.gds (layout/gf_clkbuf.py; checked by signoff/gf_clkbuf.toml)
     make flow     # the back end through the kit's stock OpenROAD flow: routed layout, slow/fast STA, typical power
     make signoff  # the back end, the slice's layout, the flow, then signoff run signoff/gimlet_flash.toml
     make results COMMIT=... RUN=...  # the results table (here and in the datasheet) from a run's spec/values.csv
@@ -119,12 +120,12 @@ on the plot.
 ## Layout of the repository
 
 `ip/` one block a file (gf_preamp, gf_latch, gf_sr, gf_tap, gf_ladder_lo, gf_ladder_hi, gf_bias, gf_clkbuf, gf_slice, gf_core);
-`layout/` the gdstk scripts of the drawn slice and of the ladder's two ends (`gf_ladder_lo.py` below slice 1, `gf_ladder_hi.py`
+`layout/` the gdstk scripts of the drawn slice, of the clock buffer (`gf_clkbuf.py`, a band across the slice column at its middle) and of the ladder's two ends (`gf_ladder_lo.py` below slice 1, `gf_ladder_hi.py`
 above slice 15: the slice's string units continued at its pitch, a dummy unit at each far end, the PD switch), their
 shared drawing functions (`gfl.py`), the KLayout PCell step and the generator of the slice's simulated netlist (`pex_trim.py`);
 `rtl/` the back end and its cosim wrapper; `flow/` the back end's OpenROAD configuration, SDC and STA/power scripts;
 `model/` the behavioural model and its block extraction; `benches/` the decks and command benches; `measure/` ramp DNL/INL, FFT
 SNDR, wake time and conversions; `sizing/` gm/ID and latch-delay tables; `signoff/` the configurations
 (`gimlet_flash.toml`, the whole converter; `gf_slice.toml`, the drawn slice; `gf_ladder.toml`, the ladder's two drawn ends,
-with its own limits file `gf_ladder.limits.toml`), the locked limits and `pending`; `tests/` pytest, `cases/`, `faults/`; `docs/` the datasheet (`datasheet.md`), its plots and their generators, design notes (`design-notes.md`) and the review
+with its own limits file `gf_ladder.limits.toml`; `gf_clkbuf.toml`, the drawn clock buffer, with its own limits file), the locked limits and `pending`; `tests/` pytest, `cases/`, `faults/`; `docs/` the datasheet (`datasheet.md`), its plots and their generators, design notes (`design-notes.md`) and the review
 table (`review.md`).
