@@ -342,42 +342,60 @@ def strapped_switch(d, x0, y0, kind, wf, ng, l, gate, src, drn, gside, strap_pit
     return r, straps, yg
 
 
+PLOT_LAYERS = [((31, 0), "#e8e0a0", 0.6, "NWell"), ((1, 0), "#3c9a3c", 0.8, "Activ"),
+               ((128, 0), "#b0b0ff", 0.7, "rppd"), ((5, 0), "#d03030", 0.8, "GatPoly"),
+               ((8, 0), "#4060d0", 0.45, "Metal1"), ((10, 0), "#a040c0", 0.45, "Metal2"),
+               ((30, 0), "#20a0a0", 0.45, "Metal3"), ((50, 0), "#d08020", 0.45, "Metal4")]
+
+
+def cell_size(gds, name):
+    """Width and height (um) of a drawn cell's prBoundary, read back from its GDS."""
+    lib = gdstk.read_gds(gds)
+    top = [c for c in lib.top_level() if c.name == name][0]
+    (bx0, by0), (bx1, by1) = [p for p in top.get_polygons(layer=BOUNDARY[0], datatype=BOUNDARY[1])][0].bounding_box()
+    return bx1 - bx0, by1 - by0
+
+
+def draw_cell(ax, gds, name, title, sideways=False, labels=True):
+    """Draw a cell read back from its GDS into a matplotlib axis (its layers as in PLOT_LAYERS, its port labels)."""
+    from matplotlib.collections import PolyCollection
+    lib = gdstk.read_gds(gds)
+    top = [c for c in lib.top_level() if c.name == name][0]
+    W, H = cell_size(gds, name)
+
+    def xy(pts):
+        return [(p[1], W - p[0]) for p in pts] if sideways else pts
+    for (ly, dt), c, a, lname in PLOT_LAYERS:
+        polys = [xy(p.points) for p in top.get_polygons(layer=ly, datatype=dt)]
+        if polys:
+            ax.add_collection(PolyCollection(polys, facecolors=c, edgecolors="none", alpha=a, label=lname))
+    if labels:
+        for lb in top.get_labels(depth=0):
+            if lb.texttype == 25:
+                (x, y), = xy([lb.origin])
+                ax.text(x, y, lb.text, fontsize=6, ha="center", va="center",
+                        bbox=dict(boxstyle="round,pad=0.1", fc="white", ec="none", alpha=0.7))
+    PW, PH = (H, W) if sideways else (W, H)
+    ax.set_xlim(0, PW)
+    ax.set_ylim(0, PH)
+    ax.set_aspect("equal")
+    ax.set_title(title, fontsize=7)
+    ax.tick_params(labelsize=6)
+    return PW, PH
+
+
 def plot_cell(gds, name, path, title, sideways=False):
     """A small PNG of a drawn cell read back from its GDS (as layout/gf_slice.py plots the slice). sideways: a tall
     cell drawn on its side, its y to the right, so that a column of units stays legible."""
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
-    from matplotlib.collections import PolyCollection
-    lib = gdstk.read_gds(gds)
-    top = [c for c in lib.top_level() if c.name == name][0]
-    (bx0, by0), (bx1, by1) = [p for p in top.get_polygons(layer=BOUNDARY[0], datatype=BOUNDARY[1])][0].bounding_box()
-    W, H = bx1 - bx0, by1 - by0
-    colours = [((31, 0), "#e8e0a0", 0.6, "NWell"), ((1, 0), "#3c9a3c", 0.8, "Activ"),
-               ((128, 0), "#b0b0ff", 0.7, "rppd"), ((5, 0), "#d03030", 0.8, "GatPoly"),
-               ((8, 0), "#4060d0", 0.45, "Metal1"), ((10, 0), "#a040c0", 0.45, "Metal2"),
-               ((30, 0), "#20a0a0", 0.45, "Metal3"), ((50, 0), "#d08020", 0.45, "Metal4")]
-
-    def xy(pts):
-        return [(p[1], W - p[0]) for p in pts] if sideways else pts
+    W, H = cell_size(gds, name)
     PW, PH = (H, W) if sideways else (W, H)
     scale = max(PW, PH) / 14.0
     fig, ax = plt.subplots(figsize=(PW / scale + 0.4, PH / scale + 1.0), dpi=100)
-    for (ly, dt), c, a, lname in colours:
-        polys = [xy(p.points) for p in top.get_polygons(layer=ly, datatype=dt)]
-        if polys:
-            ax.add_collection(PolyCollection(polys, facecolors=c, edgecolors="none", alpha=a, label=lname))
-    for lb in top.get_labels(depth=0):
-        if lb.texttype == 25:
-            (x, y), = xy([lb.origin])
-            ax.text(x, y, lb.text, fontsize=6, ha="center", va="center",
-                    bbox=dict(boxstyle="round,pad=0.1", fc="white", ec="none", alpha=0.7))
-    ax.set_xlim(0, PW)
-    ax.set_ylim(0, PH)
-    ax.set_aspect("equal")
+    draw_cell(ax, gds, name, title, sideways)
     ax.set_xlabel("um (the cell's y)" if sideways else "um", fontsize=7)
-    ax.set_title(title, fontsize=7)
-    ax.tick_params(labelsize=6)
     ax.legend(loc="upper center", bbox_to_anchor=(0.5, -0.35 if sideways else -0.07), ncol=8, fontsize=6,
               frameon=False)
     fig.tight_layout()

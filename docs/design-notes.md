@@ -524,6 +524,12 @@ extracted: `signoff sim signoff/gimlet_flash.toml bias_start|servo_loop --corner
    sample 1) and 0.867 V (ff_hot sample 7), against 0.740 and 0.831 V before, inside 0.7 to 0.9 V. The servo's offset
    is mostly its mirrors' mismatch divided by the degenerated pair's Gm (0.1 mS a side): a smaller offset needs larger
    mirrors, whose poles then approach the crossover; not done.
+7. **What the longer loads cost: the comparator's memory.** The memory bench at tt (work run on the tree at e0e4283,
+   with the drawn clock buffer, whose CLKI now comes 147 ps earlier) gives memory_mv -2.24 mV against -1.28 in the CI
+   run at 77acf9b, preamp_tau_ps 428 against 381: the preamplifier's output resistance rose by about the gain's 12 %,
+   with the loads' own longer bodies on OUTP and OUTN. The stretch row memory_stretch (0.5 mV) was missed before and
+   is missed by more; the gain row was the margin that the review asked for. The way back is the one the memory's trace
+   names: less wiring capacitance on the preamplifier's outputs (section "The comparator's memory").
 
 ## The drawn slice
 
