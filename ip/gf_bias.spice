@@ -77,8 +77,24 @@ XRT   RS   VBN  RT   VSS sg13_lv_nmos w=32u l=0.5u ng=8
 * a minimum-length PMOS diode (body on its source) at 15 uA/um, VSG 0.62 / 0.67 / 0.56 V (pmos_*_vds0.6.csv, L=0.13,
 * VGS 0.62 / 0.70 / 0.52), whose short-channel threshold moves more with process and temperature than the NMOS's.
 * REF 0.801 / 0.797 / 0.797 V; the divider carries 7.3 / 4.8 / 10.5 uA (about 160 kOhm); both resistors are rppd.
-XR1   VDD  REF  VSS rppd w=0.5u l=107u b=0
-XR2   REF  RD1  VSS rppd w=0.5u l=47u b=0
+* Drawn as thirteen identical rppd units of 0.5 x 11.85 um in series, XR1 nine (106.65 um) over XR2 four (47.4 um): the
+* ratio 4/13 = 0.3077 is fixed by the count of units, heads included (first cut: one 107 um and one 47 um resistor,
+* whose ratio the head resistance and the end effects set as much as their lengths). The same 154 um in all, so REF
+* moves by -0.2 / -0.2 / -0.3 mV against the two-resistor divider (probe: the divider, XRD and its stack alone, op at
+* tt / ss_cold / ff_hot, 0.8007 / 0.7969 / 0.7971 V against 0.8009 / 0.7971 / 0.7974 V).
+XR1a  VDD  R1a  VSS rppd w=0.5u l=11.85u b=0
+XR1b  R1a  R1b  VSS rppd w=0.5u l=11.85u b=0
+XR1c  R1b  R1c  VSS rppd w=0.5u l=11.85u b=0
+XR1d  R1c  R1d  VSS rppd w=0.5u l=11.85u b=0
+XR1e  R1d  R1e  VSS rppd w=0.5u l=11.85u b=0
+XR1f  R1e  R1f  VSS rppd w=0.5u l=11.85u b=0
+XR1g  R1f  R1g  VSS rppd w=0.5u l=11.85u b=0
+XR1h  R1g  R1h  VSS rppd w=0.5u l=11.85u b=0
+XR1i  R1h  REF  VSS rppd w=0.5u l=11.85u b=0
+XR2a  REF  R2a  VSS rppd w=0.5u l=11.85u b=0
+XR2b  R2a  R2b  VSS rppd w=0.5u l=11.85u b=0
+XR2c  R2b  R2c  VSS rppd w=0.5u l=11.85u b=0
+XR2d  R2c  RD1  VSS rppd w=0.5u l=11.85u b=0
 XRD   RD2  RD2  RD1  RD1 sg13_lv_pmos w=0.5u l=0.13u ng=1
 
 * ---- servo OTA: current-mirror OTA, degenerated NMOS pair, output mirrors B = 2, cascoded outputs ----
@@ -99,17 +115,20 @@ XOB   DB   REF  OTB  VSS sg13_lv_nmos w=8u l=0.5u ng=2
 * PMOS mirrors, 16 uA in 12 um (1.3 uA/um): VSG 0.45 / 0.51 / 0.38 V, gm/ID 15 / 17 / 14 (pmos_*_vds0.3.csv L=0.3,
 * VGS 0.46 / 0.52 / 0.36); L=0.3 and 3.6 um^2 for 1.2 mV of threshold sigma (together with the NMOS mirror, 8 mV sigma
 * of servo offset at ROUT over 12 mismatch seeds at tt). XPAO = 2 x XPA sources into VBP, XPBO = XPB feeds the NMOS mirror.
-XPA   DA   DA   VDD  VDD sg13_lv_pmos w=12u l=0.3u ng=3
-XPAO  AX   DA   VDD  VDD sg13_lv_pmos w=24u l=0.3u ng=6
-XPB   DB   DB   VDD  VDD sg13_lv_pmos w=12u l=0.3u ng=3
-XPBO  BX   DB   VDD  VDD sg13_lv_pmos w=12u l=0.3u ng=3
+* Drawn in 6 um fingers (the first cut's 4 um gave 3 : 6 and 3 : 3, which no row with shared sources interdigitates
+* symmetrically): each mirror is one row with its diode's two fingers at the ends, XPA AO AO AO AO XPA and XPB BO BO XPB.
+XPA   DA   DA   VDD  VDD sg13_lv_pmos w=12u l=0.3u ng=2
+XPAO  AX   DA   VDD  VDD sg13_lv_pmos w=24u l=0.3u ng=4
+XPB   DB   DB   VDD  VDD sg13_lv_pmos w=12u l=0.3u ng=2
+XPBO  BX   DB   VDD  VDD sg13_lv_pmos w=12u l=0.3u ng=2
 * PMOS cascodes with their gates on GP (VDD - 0.64 / 0.68 / 0.59 V): at 0.9 uA/um their VSG is 0.46 / 0.52 / 0.38 V with body
 * effect (pmos_*_vds0.3.csv L=0.2, VGS 0.42 / 0.50 / 0.34), so XPAO and XPBO both sit at VSD = 0.19 / 0.16 / 0.21 V whatever
 * VBP does: the two output mirrors see the same VDS and the OTA's output resistance is the cascodes'. In the first cut the
 * uncascoded L=0.3 NMOS output mirror's VDS followed VBP (0.53 V above its diode's at ff_hot, 10 uA of error) and the slew
 * assist leaked 4.4 uA: ROUT sat 48 mV above REF at ff_hot.
-XPAC  VBP  GP   AX   VDD sg13_lv_pmos w=32u l=0.2u ng=8
-XPBC  NA   GP   BX   VDD sg13_lv_pmos w=16u l=0.2u ng=4
+* Drawn in 8 um fingers (4 and 2; were 4 um): the two have no net in common but GP, so they stand side by side.
+XPAC  VBP  GP   AX   VDD sg13_lv_pmos w=32u l=0.2u ng=4
+XPBC  NA   GP   BX   VDD sg13_lv_pmos w=16u l=0.2u ng=2
 * NMOS output mirror, 1 : 2, as a self-biased (Sooch) cascode: the input current through XRSO (rppd 0.5 x 30 um, about 15 kOhm,
 * 0.2 V at 14 uA) sets the cascodes' gate NA above the mirror gate NB, so the input cascode stays saturated
 * (VDS 0.19 / 0.26 / 0.12 V) and both bottom devices sit at VDS 0.22 to 0.29 V, 3 to 25 mV apart: 1 to 3 mV of systematic
@@ -118,9 +137,10 @@ XPBC  NA   GP   BX   VDD sg13_lv_pmos w=16u l=0.2u ng=4
 * these paths (DR5).
 XRSO  NA   NB   VSS rppd w=0.5u l=30u b=0
 XNBC  NB   NA   NBM  VSS sg13_lv_nmos w=4u l=0.5u ng=1
-XNB   NBM  NB   NS   VSS sg13_lv_nmos w=2u l=0.5u ng=1
+* XNB and XNO in 1 um fingers (2 and 4; were 2 um and 2 x 2 um), one row NO NO NB NB NO NO on shared NS sources.
+XNB   NBM  NB   NS   VSS sg13_lv_nmos w=2u l=0.5u ng=2
 XNOC  VBP  NA   NOM  VSS sg13_lv_nmos w=8u l=0.5u ng=2
-XNO   NOM  NB   NS   VSS sg13_lv_nmos w=4u l=0.5u ng=2
+XNO   NOM  NB   NS   VSS sg13_lv_nmos w=4u l=0.5u ng=4
 
 * ---- wake pull-down: pulls VBP down from VDD until the loads start to conduct; off near balance ----
 * XK senses VBP like a load (PMOS L=0.5, source VDD) against XKS's 2.4 uA from VBN (0.6 um at the tails' 4.06 uA/um): once XK carries 0.75 uA/um, VSG

@@ -14,7 +14,7 @@ LAYOUT_PYTHON ?= $(shell python3 -c 'import gdstk, matplotlib' 2>/dev/null && ec
 LAYOUT_SPICE := ip/gf_preamp.spice ip/gf_latch.spice ip/gf_sr.spice ip/gf_tap.spice
 
 .PHONY: layout
-layout: build/layout/gf_slice.gds build/layout/gf_slice_pex.spice
+layout: build/layout/gf_slice.gds build/layout/gf_slice_pex.spice build/layout/gf_bias.gds
 
 build/layout/gf_pcells.gds: layout/pcells.py layout/netlist.py ip/gf_preamp.spice ip/gf_tap.spice
 	@mkdir -p build/layout
@@ -36,3 +36,12 @@ build/layout/gf_slice_pex.spice: build/layout/gf_slice.gds layout/pex_trim.py si
 	    --to build/layout/magic > build/layout/gf_slice_magic.log 2>&1 || \
 	    { cat build/layout/gf_slice_magic.log; echo "pex: signoff extract failed: no $@" >&2; exit 1; }
 	$(LAYOUT_PYTHON) layout/pex_trim.py build/layout/magic/gf_slice.spice $@
+
+# ---- gf_bias, the drawn bias block (checked by signoff/gf_bias.toml) ----
+#   build/layout/gf_bias.gds   the bias block (gdstk, layout/gf_bias.py, on the slice's router in layout/gf_slice.py)
+#   build/layout/gf_bias.png   its plot
+# The planted layout fault of signoff/gf_bias.toml builds this GDS alone (`make build/layout/gf_bias.gds`).
+build/layout/gf_pcells.gds: ip/gf_bias.spice
+
+build/layout/gf_bias.gds: layout/gf_bias.py layout/gf_slice.py layout/gfl.py layout/netlist.py build/layout/gf_pcells.gds ip/gf_bias.spice
+	$(LAYOUT_PYTHON) layout/gf_bias.py

@@ -23,7 +23,7 @@ def cell_name(model, w, l):
 
 
 variants = {}
-for f in ("ip/gf_preamp.spice", "ip/gf_tap.spice"):
+for f in ("ip/gf_preamp.spice", "ip/gf_tap.spice", "ip/gf_bias.spice"):
     for sub in read_subckts(f).values():
         for x in sub["x"].values():
             if x["model"] == "rppd":
