@@ -159,6 +159,19 @@ class Row:
             for i, m in enumerate(diffs):
                 if m == rail:
                     r.strip_extend(i, rail_y)
+        # a diode (a net on both a gate track and a source/drain track) is joined across its row by a Metal3 jumper at
+        # the row's left end: the router then brings one drop to the gate track, not two (the first cut's two drops of
+        # ROUT from XRI ran 14 um side by side)
+        self.jumpers = []
+        for n in self.gate_y:
+            if n in self.sd_y:
+                xj = g(r.x0 + 0.2)
+                ya, yb = sorted((self.gate_y[n], self.sd_y[n]))
+                d.rect(M[3], xj - TW / 2, ya - VE, xj + TW / 2, yb + VE, n)
+                d.via(2, xj, ya, net=n)
+                d.via(2, xj, yb, net=n)
+                self.jumpers.append((xj, ya - VE, yb + VE, n))
+                self.pins = [p for p in self.pins if not (p["net"] == n and p["y"] == self.sd_y[n])]
         self.x0, self.x1 = r.x0, r.x1
         self.ylo, self.yhi = ylo, yhi
 
@@ -194,15 +207,15 @@ def build():
     tap(d, 0.3, 0.5, 44.7, 1.0, "p", "VSS")
     YA = 2.5
     st = [
-        ("st_S0", ["XS0B", "XS0A"], ["VSS", "S0m", "S0"], ("S0m",), None),
-        ("st_S1", ["XS1A", "XS1B"], ["S1", "S1m", "VSS"], ("S1m",), None),
-        ("st_SB", ["XSBB", "XSBA", "XSBA", "XSBB"], ["VSS", "SBm", "SB", "SBm", "VSS"], ("SBm",), ["SB", "SBm"]),
         ("st_SR", ["XSRB", "XSRA", "XSRA", "XSRB"], ["VSS", "RTm", "RT", "RTm", "VSS"], ("RTm",), ["RT", "RTm"]),
-        ("st_SD", ["XSDB", "XSDA"], ["VSS", "RDm", "RD2"], ("RDm",), None),
         ("st_SO", ["XSOB", "XSOA"], ["VSS", "OTm", "OTS"], ("OTm",), None),
         ("st_SN", ["XSNB", "XSNA"], ["VSS", "NSm", "NS"], ("NSm",), None),
-        ("st_SH", ["XSHB", "XSHA"], ["VSS", "BDm", "BD"], ("BDm",), None),
+        ("st_SB", ["XSBB", "XSBA", "XSBA", "XSBB"], ["VSS", "SBm", "SB", "SBm", "VSS"], ("SBm",), ["SB", "SBm"]),
         ("XPDN", ["XPDN"], ["VBN", "VSS"], (), None),
+        ("st_S0", ["XS0B", "XS0A"], ["VSS", "S0m", "S0"], ("S0m",), None),
+        ("st_S1", ["XS1A", "XS1B"], ["S1", "S1m", "VSS"], ("S1m",), None),
+        ("st_SD", ["XSDB", "XSDA"], ["VSS", "RDm", "RD2"], ("RDm",), None),
+        ("st_SH", ["XSHB", "XSHA"], ["VSS", "BDm", "BD"], ("BDm",), None),
         ("XKR", ["XKR"], ["K", "VSS"], (), None),
     ]
     rows.update(place(d, st, 2.0, YA, "n", "t", rail="VSS", rail_y=RAIL_N))
@@ -214,18 +227,79 @@ def build():
     YB1 = g(TIE1 + 1.75)
     mp_nf = 17
     b1 = [
+        ("XRI", ["d"] + ["XRI"] * 16 + ["d"], ["RS", "RS"] + ["ROUT", "RS"] * 8 + ["RS"], (), ["RS", "ROUT"]),
+        ("XRT", ["d"] + ["XRT"] * 8 + ["d"], ["RT", "RT"] + ["RS", "RT"] * 4 + ["RT"], (), ["RT", "RS"]),
+        ("MB", ["d"] + ["XMB"] * 10 + ["d"], ["SB", "SB"] + ["VBN", "SB"] * 5 + ["SB"], (), ["SB", "VBN"]),
         ("M0", ["d", "XM0"], ["S0", "S0", "IREF"], (), ["S0", "IREF"]),
         ("M1", ["XM1", "d"], ["GP", "S1", "S1"], (), ["S1", "GP"], -0.3),
-        ("MB", ["d"] + ["XMB"] * 10 + ["d"], ["SB", "SB"] + ["VBN", "SB"] * 5 + ["SB"], (), ["SB", "VBN"]),
-        ("XRT", ["d"] + ["XRT"] * 8 + ["d"], ["RT", "RT"] + ["RS", "RT"] * 4 + ["RT"], (), ["RT", "RS"]),
-        ("XRI", ["d"] + ["XRI"] * 16 + ["d"], ["RS", "RS"] + ["ROUT", "RS"] * 8 + ["RS"], (), ["RS", "ROUT"]),
     ]
     rows.update(place(d, b1, 2.0, YB1, "n", "t"))
     topB1 = max(rows[s[0]].yhi for s in b1)
 
-    # ================= band B2: the OTA's NMOS, its output mirror, XKS (gates on top) ==========================
-    TIE2 = g(topB1 + 0.7)
-    tap(d, 0.3, TIE2 - 0.25, 44.7, TIE2 + 0.25, "p", "VSS")
+    # ================= band C1: PMOS hanging from the VDD rail (gates below) ==================================
+    # MP row: VDD d VDD f D f VDD ... (17 fingers), drains 1, 3, ..., 15 shared by two fingers, 17 alone
+    mp_devs, mp_diffs = ["d"], ["VDD", "VDD"]
+    gp_drains = (5, 13)
+    for i in range(mp_nf):
+        dev = "XMP1" if (i + 1 if i % 2 == 0 else i) in gp_drains else "XMP2"
+        mp_devs.append(dev)
+        mp_diffs.append(("GP" if dev == "XMP1" else "VBN") if i % 2 == 0 else "VDD")
+    mp_devs.append("d")
+    mp_diffs.append("VBN")
+    YC1 = g(topB1 + 0.9 + 4.0 + 1.0)
+    c1 = [
+        ("XRL", ["d"] + ["XRL"] * 4 + ["d"], ["VDD", "VDD", "ROUT", "VDD", "ROUT", "VDD", "VDD"], (), None),
+        ("MP", mp_devs, mp_diffs, (), ["GP", "VBN"]),
+        ("XK", ["XK"], ["K", "VDD"], (), None),
+        ("XHD", ["XHD"], ["BD", "VBP"], (), ["VBP", "BD"]),
+        ("XPUP", ["XPUP"], ["VBP", "VDD"], (), None),
+        ("XPUG", ["XPUG"], ["GP", "VDD"], (), None),
+    ]
+    RAIL_P = g(YC1 + 1.75)
+    rows.update(place(d, c1, 2.0, YC1, "p", "b", rail="VDD", rail_y=RAIL_P))
+    botC1 = min(rows[s[0]].ylo for s in c1)
+    assert botC1 > topB1 + 0.4, (botC1, topB1)
+
+    # ================= band C2: the OTA's PMOS standing on the VDD rail (gates on top) ========================
+    YC2 = g(RAIL_P + 1.75)
+    c2 = [
+        ("XPAM", ["d", "XPA", "XPAO", "XPAO", "XPAO", "XPAO", "XPA", "d"],
+         ["DA", "DA", "VDD", "AX", "VDD", "AX", "VDD", "DA", "DA"], (), ["DA", "AX"]),
+        ("XPBM", ["d", "XPB", "XPBO", "XPBO", "XPB", "d"],
+         ["DB", "DB", "VDD", "BX", "VDD", "DB", "DB"], (), ["DB", "BX"]),
+        ("XPAC", ["XPAC"] * 4, ["AX", "VBP", "AX", "VBP", "AX"], (), ["AX", "VBP"]),
+        ("XPBC", ["XPBC"] * 2, ["BX", "NA", "BX"], (), ["BX", "NA"]),
+    ]
+    rows.update(place(d, c2, 2.0, YC2, "p", "t", rail="VDD", rail_y=RAIL_P))
+    c2_x1 = max(rows[s[0]].x1 for s in c2)
+    # XRD in a well of its own (body on RD1), right of the OTA's PMOS, under the divider's last unit's RD1 head
+    # (the right slot of the divider's bottom row, see below)
+    xrd_x = g(max(c2_x1 + 3.0, 2.11 + 2 * (um(BI["XR1A"]["p"]["l"]) + 1.62) - 0.28 - 1.6))
+    rows.update(place(d, [("XRD", ["XRD"], ["RD2", "RD1"], (), ["RD1", "RD2"])], xrd_x, YC2, "p", "t"))
+    rd = rows["XRD"]
+    tx = g(rd.x1 + 0.6)
+    tap(d, tx, YC2, tx + 0.5, YC2 + 1.0, "n", "RD1")
+    d.rect(M[1], rd.row.xd[1] - 0.08, YC2 - 0.05, tx + 0.3, YC2 + 0.15, "RD1")
+    d.rect(NWELL, rd.x0 - 0.31, min(rd.row.ybot, YC2) - 0.31, tx + 0.5 + 0.31, max(rd.row.ytop, YC2 + 1.0) + 0.31)
+    topC2 = max(rows[s[0]].yhi for s in c2 + [("XRD",)])
+
+    # wells and the VDD rail
+    pc_rows = [rows[s[0]] for s in c1 + c2]
+    px0 = min(r.x0 for r in pc_rows) - 0.31
+    px1 = max(r.x1 for r in pc_rows) + 0.31
+    c1_ybot = min(rows[s[0]].row.ybot for s in c1)
+    c2_ytop = max(rows[s[0]].row.ytop for s in c2)
+    d.rect(NWELL, px0, c1_ybot - 0.31, px1, RAIL_P + 0.25 + 0.31)
+    d.rect(NWELL, px0, RAIL_P, max(rows[s[0]].x1 for s in c2) + 0.31, c2_ytop + 0.31)
+    tap(d, px0 + 0.35, RAIL_P - 0.25, px1 - 0.35, RAIL_P + 0.25, "n", "VDD")
+    W = 45.0
+    d.rect(M[1], 1.2, RAIL_P - 0.2, W - 0.3, RAIL_P + 0.2, "VDD")   # clear of the VSS strap at the left
+    d.rect(M[1], 0.3, RAIL_N - 0.2, W - 0.3, RAIL_N + 0.2, "VSS")
+    # the substrate ties of bands B1 and B2 joined to the VSS rail at the left edge
+
+    # ================= band B2: the OTA's NMOS, its output mirror, XKS, on a tie above the OTA's PMOS (gates on top) =
+    TIE2 = g(topC2 + 0.7)
+    tap(d, 0.3, TIE2 - 0.25, W - 1.6, TIE2 + 0.25, "p", "VSS")
     YB2 = g(TIE2 + 2.25)
     b2 = [
         ("XOT", ["XOT", "XOT"], ["OTS", "OT", "OTS"], (), ["OTS", "OT"]),
@@ -246,67 +320,6 @@ def build():
     dr = rows["XOA2"].x0 - xpair
     assert abs(dl - dr) < 0.011, (dl, dr)
 
-    # ================= band C1: PMOS hanging from the VDD rail (gates below) ==================================
-    # MP row: VDD d VDD f D f VDD ... (17 fingers), drains 1, 3, ..., 15 shared by two fingers, 17 alone
-    mp_devs, mp_diffs = ["d"], ["VDD", "VDD"]
-    gp_drains = (5, 13)
-    for i in range(mp_nf):
-        dev = "XMP1" if (i + 1 if i % 2 == 0 else i) in gp_drains else "XMP2"
-        mp_devs.append(dev)
-        mp_diffs.append(("GP" if dev == "XMP1" else "VBN") if i % 2 == 0 else "VDD")
-    mp_devs.append("d")
-    mp_diffs.append("VBN")
-    YC1 = g(topB2 + 0.9 + 4.0 + 1.0)
-    c1 = [
-        ("MP", mp_devs, mp_diffs, (), ["GP", "VBN"]),
-        ("XRL", ["d"] + ["XRL"] * 4 + ["d"], ["VDD", "VDD", "ROUT", "VDD", "ROUT", "VDD", "VDD"], (), None),
-        ("XK", ["XK"], ["K", "VDD"], (), None),
-        ("XHD", ["XHD"], ["BD", "VBP"], (), ["VBP", "BD"]),
-        ("XPUP", ["XPUP"], ["VBP", "VDD"], (), None),
-        ("XPUG", ["XPUG"], ["GP", "VDD"], (), None),
-    ]
-    RAIL_P = g(YC1 + 1.75)
-    rows.update(place(d, c1, 2.0, YC1, "p", "b", rail="VDD", rail_y=RAIL_P))
-    botC1 = min(rows[s[0]].ylo for s in c1)
-    assert botC1 > topB2 + 0.4, (botC1, topB2)
-
-    # ================= band C2: the OTA's PMOS standing on the VDD rail (gates on top) ========================
-    YC2 = g(RAIL_P + 1.75)
-    c2 = [
-        ("XPAM", ["d", "XPA", "XPAO", "XPAO", "XPAO", "XPAO", "XPA", "d"],
-         ["DA", "DA", "VDD", "AX", "VDD", "AX", "VDD", "DA", "DA"], (), ["DA", "AX"]),
-        ("XPBM", ["d", "XPB", "XPBO", "XPBO", "XPB", "d"],
-         ["DB", "DB", "VDD", "BX", "VDD", "DB", "DB"], (), ["DB", "BX"]),
-        ("XPAC", ["XPAC"] * 4, ["AX", "VBP", "AX", "VBP", "AX"], (), ["AX", "VBP"]),
-        ("XPBC", ["XPBC"] * 2, ["BX", "NA", "BX"], (), ["BX", "NA"]),
-    ]
-    rows.update(place(d, c2, 2.0, YC2, "p", "t", rail="VDD", rail_y=RAIL_P))
-    c2_x1 = max(rows[s[0]].x1 for s in c2)
-    # XRD in a well of its own (body on RD1), right of the OTA's PMOS
-    xrd_x = g(c2_x1 + 3.0)
-    rows.update(place(d, [("XRD", ["XRD"], ["RD2", "RD1"], (), ["RD1", "RD2"])], xrd_x, YC2, "p", "t"))
-    rd = rows["XRD"]
-    tx = g(rd.x1 + 0.6)
-    tap(d, tx, YC2, tx + 0.5, YC2 + 1.0, "n", "RD1")
-    d.rect(M[1], rd.row.xd[1] - 0.08, YC2 - 0.05, tx + 0.3, YC2 + 0.15, "RD1")
-    d.rect(NWELL, rd.x0 - 0.31, min(rd.row.ybot, YC2) - 0.31, tx + 0.5 + 0.31, max(rd.row.ytop, YC2 + 1.0) + 0.31)
-    topC2 = max(rows[s[0]].yhi for s in c2 + [("XRD",)])
-
-    # wells and the VDD rail
-    pc_rows = [rows[s[0]] for s in c1 + c2]
-    px0 = min(r.x0 for r in pc_rows) - 0.31
-    px1 = max(r.x1 for r in pc_rows) + 0.31
-    c1_ybot = min(rows[s[0]].row.ybot for s in c1)
-    c2_ytop = max(rows[s[0]].row.ytop for s in c2)
-    d.rect(NWELL, px0, c1_ybot - 0.31, px1, RAIL_P + 0.25 + 0.31)
-    d.rect(NWELL, px0, RAIL_P, max(rows[s[0]].x1 for s in c2) + 0.31, c2_ytop + 0.31)
-    tap(d, px0 + 0.35, RAIL_P - 0.25, px1 - 0.35, RAIL_P + 0.25, "n", "VDD")
-    W = 45.0
-    d.rect(M[1], 0.3, RAIL_P - 0.2, W - 0.3, RAIL_P + 0.2, "VDD")
-    d.rect(M[1], 0.3, RAIL_N - 0.2, W - 0.3, RAIL_N + 0.2, "VSS")
-    # the substrate ties of bands B1 and B2 joined to the VSS rail at the left edge
-    d.rect(M[1], 0.3, RAIL_N - 0.2, 0.7, TIE2 + 0.2, "VSS")
-
     # ================= resistors (horizontal rppd, rows 1.4 um apart) ==========================================
     def rppd(model_w, model_l, x, y):
         """Place an rppd PCell horizontally with its body from (x, y - w) to (x + l, y); returns its heads'
@@ -316,21 +329,25 @@ def build():
         yc = y - model_w / 2
         return (g(x - 0.28), g(yc)), (g(x + model_l + 0.28), g(yc))
 
+    # the substrate ties of bands B1 and B2 joined to the VSS rail at the left edge, past the VDD rail's end
+    d.rect(M[1], 0.3, RAIL_N - 0.2, 0.7, TIE2 + 0.2, "VSS")
+
     res_pins = []
     XR0 = 1.5 + 0.61
-    y = g(topC2 + 1.2)
+    y = g(topB2 + 1.2)
     heads = {}
-    # replica loads XRLR1, XRLR2: ROUT head left, VDD head right (as the slice's XRLP)
+    # XRSO (NA head left, NB head right) next to the NMOS output mirror below it, centred on it
+    sw, sl = um(BI["XRSO"]["p"]["w"]), um(BI["XRSO"]["p"]["l"])
+    y += sw
+    xso = max(XR0, g((rows["XNBO"].x0 + rows["XNOC"].x1) / 2 - sl / 2))
+    heads["XRSO"] = rppd(sw, sl, xso, y)
+    y += 1.4
+    # replica loads XRLR1, XRLR2: ROUT head left (over the OTA's pair), VDD head right (as the slice's XRLP)
     lrw, lrl = um(BI["XRLR1"]["p"]["w"]), um(BI["XRLR1"]["p"]["l"])
     assert (lrw, lrl) == (um(BI["XRLR2"]["p"]["w"]), um(BI["XRLR2"]["p"]["l"]))
-    y += lrw
     for nm in ("XRLR1", "XRLR2"):
         heads[nm] = rppd(lrw, lrl, XR0, y)
         y += 1.4
-    # XRSO: NA head left, NB head right
-    sw, sl = um(BI["XRSO"]["p"]["w"]), um(BI["XRSO"]["p"]["l"])
-    heads["XRSO"] = rppd(sw, sl, XR0, y)
-    y += 1.4
     # divider: 13 units, slots of 3 a row; row 0 at the top runs right to left from VDD
     uw, ul = um(BI["XR1A"]["p"]["w"]), um(BI["XR1A"]["p"]["l"])
     units = ["XR1" + c for c in "ABCDEFGHI"] + ["XR2" + c for c in "ABCD"]
@@ -364,10 +381,12 @@ def build():
         (x1, y1), (x2, y2) = p, q
         d.rect(M[1], min(x1, x2) - 0.15, min(y1, y2) - 0.23, max(x1, x2) + 0.15, max(y1, y2) + 0.23, net)
 
-    def head_pin(p, net, nm):
+    def head_pin(p, net, nm, out):
+        """A head as a pin, its Metal1 run 0.5 um outwards (out = -1 left, +1 right): room for the router's drop."""
         (x, yh) = p
-        d.rect(M[1], x - 0.15, yh - 0.23, x + 0.15, yh + 0.23, net)
-        res_pins.append(dict(net=net, layer=1, x1=x - 0.16, x2=x + 0.16, y=yh, grp=nm, px=x))
+        xa, xb = sorted((x - out * 0.15, x + out * 0.65))
+        d.rect(M[1], xa, yh - 0.23, xb, yh + 0.23, net)
+        res_pins.append(dict(net=net, layer=1, x1=xa - 0.01, x2=xb + 0.01, y=yh, grp=nm, px=x + out * 0.25))
 
     # divider: terminal order along the chain (VDD first); each unit's heads in chain order
     chain = []
@@ -376,6 +395,7 @@ def build():
         chain.append((u, (rgt, lft) if rr % 2 == 0 else (lft, rgt)))
     for k, (u, (a, b)) in enumerate(chain):
         na, nb = BI[u]["nets"][0], BI[u]["nets"][1]
+        rr = slots[k][1]
         if k == 0:
             assert na == "VDD"
         if k + 1 < len(chain):
@@ -384,9 +404,9 @@ def build():
             link(b, nxt, nb)
         else:
             assert nb == "RD1"
-            head_pin(b, nb, u)
+            head_pin(b, nb, u, -1 if rr % 2 == 0 else 1)
         if nb == "REF":
-            head_pin(b, "REF", u)
+            head_pin(b, "REF", u, -1 if rr % 2 == 0 else 1)
     # VDD spine at the right edge: the divider's first head and the replica loads' right heads
     xsp = W - 0.7
     vdd_heads = [chain[0][1][0], heads["XRLR1"][1], heads["XRLR2"][1]]
@@ -395,15 +415,15 @@ def build():
     d.rect(M[1], xsp - 0.2, RAIL_P - 0.2, xsp + 0.2, max(yh for _, yh in vdd_heads) + 0.23, "VDD")
     # replica loads: ROUT heads (left) joined, one pin
     link(heads["XRLR1"][0], heads["XRLR2"][0], "ROUT")
-    head_pin(heads["XRLR1"][0], "ROUT", "XRLR")
+    head_pin(heads["XRLR1"][0], "ROUT", "XRLR", -1)
     # XRSO
-    head_pin(heads["XRSO"][0], BI["XRSO"]["nets"][0], "XRSO")
-    head_pin(heads["XRSO"][1], BI["XRSO"]["nets"][1], "XRSO")
+    head_pin(heads["XRSO"][0], BI["XRSO"]["nets"][0], "XRSO", -1)
+    head_pin(heads["XRSO"][1], BI["XRSO"]["nets"][1], "XRSO", 1)
     # XRGA (OTA left, OT right) | XRGB (OT left, OTB right): the OT heads joined
     assert BI["XRGA"]["nets"][:2] == ["OTA", "OT"] and BI["XRGB"]["nets"][:2] == ["OTB", "OT"]
     link(heads["XRGA"][1], heads["XRGB"][0], "OT")
-    head_pin(heads["XRGA"][0], "OTA", "XRGA")
-    head_pin(heads["XRGB"][1], "OTB", "XRGB")
+    head_pin(heads["XRGA"][0], "OTA", "XRGA", -1)
+    head_pin(heads["XRGB"][1], "OTB", "XRGB", 1)
     ot_mid = ((heads["XRGA"][1][0] + heads["XRGB"][0][0]) / 2, heads["XRGA"][1][1])
     res_pins.append(dict(net="OT", layer=1, x1=heads["XRGA"][1][0] - 0.16, x2=heads["XRGB"][0][0] + 0.16,
                          y=ot_mid[1], grp="XRG", px=ot_mid[0]))
@@ -429,6 +449,9 @@ def build():
 
     # ================= routing ===================================================================
     rt_ = Router(d, 0.0, W, 1.5, H - 0.5)
+    for r in rows.values():
+        for (xj, ya, yb, n) in r.jumpers:
+            rt_.add_m3_obstacle(xj, ya, yb, n)
     pins = {}
     for p in merged + res_pins:
         pins.setdefault(p["net"], []).append(p)
@@ -436,7 +459,12 @@ def build():
         for yt in (TIE1, TIE2):
             pins["VSS"].append(dict(net="VSS", layer=1, x1=1.0, x2=W - 1.0, y=yt, grp="tie"))
     edge = {"VBN": "r", "VBP": "r", "VBPR": "r", "IREF": "l", "PD": "l", "PDB": "l"}
-    order = sorted(pins, key=lambda n: (n not in edge, -len(pins[n]), n))
+    # the servo loop's high-impedance nodes first, each kept 0.68 um (1.5 drop pitches) from other nets' drops and 1 um
+    # from other Metal4 tracks: the first cut had ROUT's and DA's drops 0.21 um apart (3.8 fF), and the loop's phase
+    # margin at ff_hot fell from 65.2 to 60.0 degrees with the drawn wiring (design notes, "The drawn bias")
+    quiet = ("ROUT", "DA", "DB", "NA", "NB")
+    pair = ("OTA", "OTB")      # the input pair's sources: their tracks are short and sit under the quiet nets' drops
+    order = sorted(pins, key=lambda n: (n not in edge, n not in pair, n not in quiet, -len(pins[n]), n))
     for net in order:
         ps = pins[net]
         ypref = sum(p["y"] for p in ps) / len(ps)
@@ -446,7 +474,14 @@ def build():
         if len(ps) == 1 and net not in edge:
             print(f"gf_bias: net {net} has one row only (no route)")
             continue
+        n3 = len(rt_.m3)
         y4, x1, x2 = rt_.route(net, ps, ypref, x_span=span)
+        if net in quiet:
+            for (xq, a, b, _) in rt_.m3[n3:]:
+                for dx in (-Router.P3 / 2, Router.P3 / 2):
+                    rt_.add_m3_obstacle(g(xq + dx), a, b, "_keep_" + net)
+            for dy in (-Router.P4, Router.P4):
+                rt_.add_m4_obstacle(g(y4 + dy), x1, x2, "_keep_" + net)
         if net in edge:
             if edge[net] == "r":
                 d.rect(M[4], x2 - 0.1, y4 - TW / 2, W, y4 + TW / 2, net)
@@ -459,7 +494,7 @@ def build():
 
     # ================= labels and outline ==========================================================
     d.label(1, W / 2, RAIL_N, "VSS", (0.3, RAIL_N - 0.2, W - 0.3, RAIL_N + 0.2))
-    d.label(1, W / 2, RAIL_P, "VDD", (0.3, RAIL_P - 0.2, W - 0.3, RAIL_P + 0.2))
+    d.label(1, W / 2, RAIL_P, "VDD", (1.2, RAIL_P - 0.2, W - 0.3, RAIL_P + 0.2))
     d.cell.add(gdstk.rectangle((0, 0), (W, H), layer=BOUNDARY[0], datatype=BOUNDARY[1]))
     # every schematic device is drawn
     drawn = {}
