@@ -464,7 +464,7 @@ def build():
     # margin at ff_hot fell from 65.2 to 60.0 degrees with the drawn wiring (design notes, "The drawn bias")
     quiet = ("ROUT", "DA", "DB", "NA", "NB")
     pair = ("OTA", "OTB")      # the input pair's sources: their tracks are short and sit under the quiet nets' drops
-    order = sorted(pins, key=lambda n: (n not in edge, n not in pair, n not in quiet, -len(pins[n]), n))
+    order = sorted(pins, key=lambda n: (n == "VSS", n not in edge, n not in pair, n not in quiet, -len(pins[n]), n))
     for net in order:
         ps = pins[net]
         ypref = sum(p["y"] for p in ps) / len(ps)
