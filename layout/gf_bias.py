@@ -30,14 +30,21 @@ Matching, and why:
   * REF divider: thirteen identical rppd units (0.5 x 11.85 um) in series, XR1 nine over XR2 four, in a serpentine of
     horizontal rows: the ratio is a count of units (heads included), as the schematic says.
   * The switches, clamps, XHD, XK, XKS, XKR and XRD need no matching: single fingers (stacks as two fingers in one
-    diffusion, the middle node shared), no dummies.
+    diffusion, the middle node shared; XSBa/XSBb and XSRa/XSRb two of each, as the schematic has them), no dummies.
+Symmetric wiring: the pair's three diffusions, their tracks and XRGA | XRGB are mirror images about the pair's axis;
+the drops are the router's, not mirrored (a systematic offset from them lands on the servo's ROUT - REF, which the
+rows measure: +0.3 / -1.5 / +2.8 mV against the schematic's +0.4 / -1.4 / +2.9 mV).
 Dummies are shorted devices (all terminals on one net), which LVS drops; each still costs a device in the extraction.
 
-Floorplan (x to the right, y up): VSS rail along the bottom edge, the power-down stacks standing on it; two NMOS bands
-(the mirror and the replica; the OTA's NMOS) each on a substrate-tie strip joined to the rail at the left edge; the
-PMOS band hanging from the VDD rail (MP1/MP2, XRL, XK, XHD, the pull-ups) and the OTA's PMOS standing on it; the
-resistors on top (replica loads, XRSO, the divider with XRGA/XRGB), their VDD heads on a Metal1 spine at the right
-edge that runs down to the VDD rail. XRD (body on its source RD1) has a well of its own.
+Floorplan (x to the right, y up), 45.0 x 56.5 um: VSS rail along the bottom edge with the power-down stacks standing on
+it; the replica's XRI and XRT, MB and M0 | M1 on a substrate-tie strip; the PMOS band hanging from the VDD rail (XRL,
+MP1/MP2, XK, XHD, the pull-ups); the OTA's PMOS standing on that rail (XRD beside them in a well of its own, its body
+on its source RD1); the OTA's NMOS on a second tie strip above them; the resistors on top (XRSO beside the NMOS
+mirror, the replica loads, the divider with XRGA | XRGB). The tie strips reach the VSS rail by a Metal1 strap at the
+left edge; the resistors' VDD heads reach the VDD rail by a Metal1 spine at the right edge. The servo loop's nodes
+(ROUT, DA, DB, NA, NB) are kept short: the replica, the OTA's pair and XRL at the left, one above the other, the
+OTA's NMOS between its PMOS and its resistors, and these nets routed first with room about their drops and tracks
+(with the first floorplan's wiring the loop's phase margin fell by 5 degrees; design notes, "The drawn bias").
 Ports: the core puts this block left of the slice column, beside its middle: VBN, VBPR and VBP leave on Metal4 at the
 right edge (the column's side; gf_slice's VBN and VBP are Metal3 bus lines, which the core reaches on Metal4), VBPR
 next to VBP; IREF, PD and PDB enter on Metal4 at the left edge; VSS and VDD are the Metal1 rails, labelled.
@@ -465,6 +472,7 @@ def build():
     quiet = ("ROUT", "DA", "DB", "NA", "NB")
     pair = ("OTA", "OTB")      # the input pair's sources: their tracks are short and sit under the quiet nets' drops
     order = sorted(pins, key=lambda n: (n == "VSS", n not in edge, n not in pair, n not in quiet, -len(pins[n]), n))
+    ydone = {}
     for net in order:
         ps = pins[net]
         ypref = sum(p["y"] for p in ps) / len(ps)
@@ -474,8 +482,11 @@ def build():
         if len(ps) == 1 and net not in edge:
             print(f"gf_bias: net {net} has one row only (no route)")
             continue
+        if net == "VBPR":
+            ypref = ydone["VBP"] + Router.P4     # next to VBP, which the core joins to it
         n3 = len(rt_.m3)
         y4, x1, x2 = rt_.route(net, ps, ypref, x_span=span)
+        ydone[net] = y4
         if net in quiet:
             for (xq, a, b, _) in rt_.m3[n3:]:
                 for dx in (-Router.P3 / 2, Router.P3 / 2):
