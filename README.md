@@ -85,7 +85,8 @@ everything that failed is on `signoff/pending`.
                   # slice, converts the 200-cycle ramp at tt and writes build/ramp_tt.png (about 20 min)
     make test     # the measurement, model and back-end tests (pytest), with the same set-up: the README's test command
     make layout   # draws the comparator slice: build/layout/gf_slice.gds (layout/gf_slice.py, gdstk and the kit's PCells)
-                  # and its simulated netlist build/layout/gf_slice_pex.spice (layout/pex_trim.py)
+                  # and its simulated netlist build/layout/gf_slice_pex.spice (layout/pex_trim.py); the bias block:
+                  # build/layout/gf_bias.gds and its plot build/layout/gf_bias.png (layout/gf_bias.py)
     make flow     # the back end through the kit's stock OpenROAD flow: routed layout, slow/fast STA, typical power
     make signoff  # the back end, the slice's layout, the flow, then signoff run signoff/gimlet_flash.toml
     make results COMMIT=... RUN=...  # the results table (here and in the datasheet) from a run's spec/values.csv
@@ -117,9 +118,10 @@ on the plot.
 ## Layout of the repository
 
 `ip/` one block a file (gf_preamp, gf_latch, gf_sr, gf_tap, gf_ladder_end, gf_bias, gf_clkbuf, gf_slice, gf_core);
-`layout/` the gdstk script of the drawn slice, its KLayout PCell step and the generator of its simulated netlist (`pex_trim.py`);
+`layout/` the gdstk scripts of the drawn slice and of the drawn bias block (`gf_bias.py`, checked by `signoff/gf_bias.toml`: DRC,
+LVS, extraction, its row vbp_settle and its planted layout fault), their KLayout PCell step and the generator of the slice's simulated netlist (`pex_trim.py`);
 `rtl/` the back end and its cosim wrapper; `flow/` the back end's OpenROAD configuration, SDC and STA/power scripts;
 `model/` the behavioural model and its block extraction; `benches/` the decks and command benches; `measure/` ramp DNL/INL, FFT
 SNDR, wake time and conversions; `sizing/` gm/ID and latch-delay tables; `signoff/` the configurations
-(`gimlet_flash.toml`, the whole converter; `gf_slice.toml`, the drawn slice), the locked limits and `pending`; `tests/` pytest, `cases/`, `faults/`; `docs/` the datasheet (`datasheet.md`), its plots and their generators, design notes (`design-notes.md`) and the review
+(`gimlet_flash.toml`, the whole converter; `gf_slice.toml`, the drawn slice; `gf_bias.toml` with its own `gf_bias.limits.toml`, the drawn bias block), the locked limits and `pending`; `tests/` pytest, `cases/`, `faults/`; `docs/` the datasheet (`datasheet.md`), its plots and their generators, design notes (`design-notes.md`) and the review
 table (`review.md`).

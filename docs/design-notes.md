@@ -591,6 +591,49 @@ this bench saw single decisions out of order by up to 0.5 mV at ff_hot (its reso
    the SR), which the floorplan has no room for left of M9 (preamp tail B and loads) without widening the slice:
    not done.
 
+## The drawn bias
+
+gf_bias is drawn by `layout/gf_bias.py` (45.0 x 56.5 um, 2,542 um^2) and checked by `signoff/gf_bias.toml`. Its
+schematic changed with it: the REF divider is thirteen identical rppd units of 0.5 x 11.85 um (XR1 nine over XR2
+four; REF 0.8007 / 0.7969 / 0.7971 V against 0.8009 / 0.7971 / 0.7974 V with the two resistors, probe: the divider,
+XRD and its stack alone, op at tt / ss_cold / ff_hot); the OTA's PMOS mirrors in 6 um fingers (XPA 2, XPAO 4, XPB 2,
+XPBO 2) and its cascodes in 8 um fingers (XPAC 4, XPBC 2), XNB and XNO in 1 um fingers (2 and 4), so that each mirror
+is one interdigitated row. On the schematic that re-fingering moved servo_loop's phase margin at ff_hot from 65.4 to
+65.2 degrees (`signoff sim signoff/gimlet_flash.toml servo_loop --corner ff_hot --schematic -j 1`, work tree at
+aacc6df).
+
+1. **LVS, first pass: 35 NMOS in the layout against 31.** The four-finger stacks (XSBa/XSBb, XSRa/XSRb: VSS b m a S
+   a m b VSS) have their middle node in two diffusions, which nothing joined. Fix: a Metal2 track of the row's own
+   joins the two.
+2. **DRC, first pass**: pSD.b and EXTB.b between divider units drawn end to end (0.30 um against 0.31; their slot pitch
+   is now the unit's length + 1.62 um), M1.b at XRD's well tie, M2.b between two rows' track ends (the placement loop
+   of the stacks ignored the widened tracks of narrow rows). Each was fixed in the script.
+3. **The servo loop lost 5 degrees of phase margin to the drawn wiring.** With the first floorplan (the OTA's NMOS
+   between the mirror's band and the PMOS band, XRSO on top, 15 to 25 um from its mirror): servo_loop's pm_deg 62.5 /
+   64.8 / 60.3 degrees at tt / ss_cold / ff_hot against 67.3 / 69.2 / 65.4 with the schematic bias (`signoff sim
+   signoff/gimlet_flash.toml servo_loop --corner C -j 1`, work tree at 2099ad6 + the listing of gf_bias's layout).
+   Found by deleting the wiring capacitors of groups of nets from the run's netlist (probe: that run's deck at ff_hot
+   in plain ngspice): all of gf_bias's wiring gave 64.8 degrees back; ROUT's alone +1.7, DA and DB +1.5, NA and NB
+   +1.4, AX and BX +0.5, the pair's sources +0.2. ROUT's 11 fF to RS (XRI's two tracks along its row) weigh nothing
+   (RS follows ROUT: deleting that capacitor alone left 60.98 degrees as it was). Fix (commit aacc6df and 30712cb):
+   the OTA's NMOS between its PMOS and its resistors (XRSO beside the NMOS mirror), the replica's XRI and XRL at the
+   left under the pair; each diode's gate and drain tracks joined across its row by a Metal3 jumper (one drop, not
+   two); ROUT, DA, DB, NA and NB routed first, other nets' drops kept 0.68 um from theirs and other Metal4 tracks 1 um
+   from theirs. ROUT to DA coupling 3.8 to 1.5 fF, DA 16.1 to 11.5 fF, NA 11.4 to 9.0 fF, NB 9.3 to 5.2 fF. Phase
+   margin 63.1 / 65.3 / 60.9 degrees at 50.8 / 43.8 / 55.0 MHz (same commands, work tree at 30712cb). What is left
+   (ff_hot): ROUT's wiring (27 fF, 6 of it to VSS, the drops from the replica's three bands to the loads on top) about
+   2.7 degrees, DA and DB 2.2, NA, NB, AX and BX 1.5. Closing it needs the replica's devices, the pair and the loads
+   in one place, which the bands (NMOS, PMOS, resistors) keep apart: not done.
+
+Figures of the drawn block against the schematic bias (brackets; e92acde's header, work tree at 661ffd9 with these
+sizes), work tree at 30712cb: `signoff run signoff/gf_bias.toml` passes (DRC, LVS, extraction with 263 fF of wiring,
+the row, the fault); bias_start vbp_settle_ns 13.37 / 15.05 / 14.16 ns (12.5 / 14.1 / 12.6), vbn_settle_ns 9.52 / 9.90
+/ 11.06 ns (9.0 / 9.1 / 10.0), rout_ref_mv +0.30 / -1.51 / +2.82 mV (+0.4 / -1.4 / +2.9), idd_ua 489.9 / 433.4 / 544.9
+uA (490 / 434 / 545); pdcur at ff_hot 0.640 uA (`signoff sim signoff/gimlet_flash.toml pdcur --corner ff_hot -j 1`),
+50.64 uA with mirror_switch_bypassed applied (a copy of the tree with the patch and `make layout`); preamp at ff_hot
+over 8 seeds (`... preamp --corner ff_hot --samples 8 -j 2`): gain_min 3.52 (sample 5), common mode 0.769 to 0.870 V
+(the seeds draw other values once gf_bias is extracted: draws follow the netlist's order).
+
 ## The behavioural model (model/, benches model and model_ramp; DR8, DR9)
 
 Figures in this section are from work runs of `python3 benches/model.py` outside the sign-off tool with the CI
