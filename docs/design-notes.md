@@ -600,7 +600,7 @@ XRD and its stack alone, op at tt / ss_cold / ff_hot); the OTA's PMOS mirrors in
 XPBO 2) and its cascodes in 8 um fingers (XPAC 4, XPBC 2), XNB and XNO in 1 um fingers (2 and 4), so that each mirror
 is one interdigitated row. On the schematic that re-fingering moved servo_loop's phase margin at ff_hot from 65.4 to
 65.2 degrees (`signoff sim signoff/gimlet_flash.toml servo_loop --corner ff_hot --schematic -j 1`, work tree at
-aacc6df).
+be6418c).
 
 1. **LVS, first pass: 35 NMOS in the layout against 31.** The four-finger stacks (XSBa/XSBb, XSRa/XSRb: VSS b m a S
    a m b VSS) have their middle node in two diffusions, which nothing joined. Fix: a Metal2 track of the row's own
@@ -611,7 +611,7 @@ aacc6df).
 3. **The servo loop lost 5 degrees of phase margin to the drawn wiring.** With the first floorplan (the OTA's NMOS
    between the mirror's band and the PMOS band, XRSO on top, 15 to 25 um from its mirror): servo_loop's pm_deg 62.5 /
    64.8 / 60.3 degrees at tt / ss_cold / ff_hot against 67.3 / 69.2 / 65.4 with the schematic bias (`signoff sim
-   signoff/gimlet_flash.toml servo_loop --corner C -j 1`, work tree at 2099ad6 + the listing of gf_bias's layout).
+   signoff/gimlet_flash.toml servo_loop --corner C -j 1`, work tree at be6418c).
    Found by deleting the wiring capacitors of groups of nets from the run's netlist (probe: that run's deck at ff_hot
    in plain ngspice): all of gf_bias's wiring gave 64.8 degrees back; ROUT's alone +1.7, DA and DB +1.5, NA and NB
    +1.4, AX and BX +0.5, the pair's sources +0.2. ROUT's 11 fF to RS (XRI's two tracks along its row) weigh nothing
