@@ -3,12 +3,11 @@
 *         servo loop PM >= 60 degrees; ROUT - REF within 5 mV at every corner (typical die); PD leakage well under 100 nA at ff_hot with IREF on.
 *         Assumes: IREF = 50 uA into the pin from a source that cannot rise above vdd and stays on in PD;
 *         VBN loads 30 tail gates (about 1.8 pF) and VBP 30 load gates (about 1.9 pF with their Miller part) plus gf_core's 60 fF wires; PD/PDB full swing.
-* Measured on the schematic (signoff sim signoff/gimlet_flash.toml bias_start / servo_loop, tt / ss_cold / ff_hot, loads = the fifteen
-*   gf_preamp; work tree at 661ffd9 with these sizes): PM 67.3 / 69.2 / 65.4 degrees at 53 / 45 / 58 MHz; VBN settled to 1 % in
-*   9.0 / 9.1 / 10.0 ns, VBP in 12.5 / 14.1 / 12.6 ns (worse of a cold and a warm wake); REF 0.801 / 0.797 / 0.797 V,
-*   ROUT - REF +0.4 / -1.4 / +2.9 mV, comparator 8's output common mode - REF +1.0 / -3.3 / +3.0 mV; VBP 0.563 / 0.398 / 0.746 V;
-*   490 / 434 / 545 uA with IREF (0.588 / 0.468 / 0.720 mW); in PD 4.3 / 3.1 / 33 nA with IREF.
-* Current at tt: IREF 50 + M1 50 + MB 162.5 + replica 2 x 65 + servo OTA 80 + wake pull-down 3 + divider 7 uA (the first cut's
+* Measured on the drawn, extracted block (layout/gf_bias.py; signoff sim signoff/gimlet_flash.toml bias_start / servo_loop,
+*   tt / ss_cold / ff_hot, loads = the fifteen gf_preamp): PM 70.4 / 72.2 / 68.9 degrees at 39 / 34 / 43 MHz; VBN settled to
+*   1 % in 9.4 / 9.9 / 10.9 ns, VBP in 14.7 / 18.7 / 14.6 ns (worse of a cold and a warm wake); ROUT - REF -0.2 / -2.0 / +2.4 mV;
+*   483 / 427 / 536 uA with IREF (0.579 mW at tt).
+* Current at tt: IREF 50 + M1 50 + MB 162.5 + replica 2 x 65 + servo OTA 72 + wake pull-down 3 + divider 7 uA (the first cut's
 *   x4 stage spent 200 uA in M1/MP1 and its replica four units: 821 uA, 0.99 mW).
 *
 * Tables: sizing/tables/{nmos,pmos}_<corner>_vds0.3.csv and _vds0.6.csv (W = 5 um, ng = 2 sweeps); a row is named by its (L, VGS).
@@ -97,8 +96,8 @@ XR2c  R2b  R2c  VSS rppd w=0.5u l=11.85u b=0
 XR2d  R2c  RD1  VSS rppd w=0.5u l=11.85u b=0
 XRD   RD2  RD2  RD1  RD1 sg13_lv_pmos w=0.5u l=0.13u ng=1
 
-* ---- servo OTA: current-mirror OTA, degenerated NMOS pair, output mirrors B = 2, cascoded outputs ----
-* Output current = 2 (IA - IB) into VBP; ROUT on the + input (ROUT up -> VBP up -> load weaker -> ROUT down).
+* ---- servo OTA: current-mirror OTA, degenerated NMOS pair, output mirrors B = 1.5, cascoded outputs ----
+* Output current = 1.5 (IA - IB) into VBP; ROUT on the + input (ROUT up -> VBP up -> load weaker -> ROUT down).
 * XOT tail: 32.5 uA from VBN at the preamp-tail density (4.06 uA/um, nmos_*_vds0.3.csv L=0.5, id_w 4.06e-6: vdsat 0.15 / 0.13 /
 * 0.17 V against a VDS of about 0.3 V).
 XOT   OT   VBN  OTS  VSS sg13_lv_nmos w=8u  l=0.5u ng=2
@@ -114,11 +113,14 @@ XOA   DA   ROUT OTA  VSS sg13_lv_nmos w=8u l=0.5u ng=2
 XOB   DB   REF  OTB  VSS sg13_lv_nmos w=8u l=0.5u ng=2
 * PMOS mirrors, 16 uA in 12 um (1.3 uA/um): VSG 0.45 / 0.51 / 0.38 V, gm/ID 15 / 17 / 14 (pmos_*_vds0.3.csv L=0.3,
 * VGS 0.46 / 0.52 / 0.36); L=0.3 and 3.6 um^2 for 1.2 mV of threshold sigma (together with the NMOS mirror, 8 mV sigma
-* of servo offset at ROUT over 12 mismatch seeds at tt). XPAO = 2 x XPA sources into VBP, XPBO = XPB feeds the NMOS mirror.
-* Drawn in 6 um fingers (the first cut's 4 um gave 3 : 6 and 3 : 3, which no row with shared sources interdigitates
-* symmetrically): each mirror is one row with its diode's two fingers at the ends, XPA AO AO AO AO XPA and XPB BO BO XPB.
+* of servo offset at ROUT over 12 mismatch seeds at tt). XPAO = 1.5 x XPA sources into VBP, XPBO = XPB feeds the NMOS mirror.
+* Why B = 1.5 (was 2): with the drawn wiring on ROUT, DA/DB and NA/NB the loop's phase margin at ff_hot was 60.9 degrees at
+* a 55 MHz crossover; B = 1.5 puts the crossover at 34 to 43 MHz and the margin at 68.9 to 72.2 degrees, and the OTA's
+* +-49 uA of slew still settles VBP within 1 % by 18.7 ns at ss_cold (design notes, "The drawn bias").
+* Drawn in 6 um fingers: XPA | XPAO 2 : 3 as two diffusions A AO AO | AO A about the mirror's axis (an odd count cannot
+* share one diffusion symmetrically), XPB | XPBO as one row XPB BO BO XPB.
 XPA   DA   DA   VDD  VDD sg13_lv_pmos w=12u l=0.3u ng=2
-XPAO  AX   DA   VDD  VDD sg13_lv_pmos w=24u l=0.3u ng=4
+XPAO  AX   DA   VDD  VDD sg13_lv_pmos w=18u l=0.3u ng=3
 XPB   DB   DB   VDD  VDD sg13_lv_pmos w=12u l=0.3u ng=2
 XPBO  BX   DB   VDD  VDD sg13_lv_pmos w=12u l=0.3u ng=2
 * PMOS cascodes with their gates on GP (VDD - 0.64 / 0.68 / 0.59 V): at 0.9 uA/um their VSG is 0.46 / 0.52 / 0.38 V with body
@@ -126,10 +128,11 @@ XPBO  BX   DB   VDD  VDD sg13_lv_pmos w=12u l=0.3u ng=2
 * VBP does: the two output mirrors see the same VDS and the OTA's output resistance is the cascodes'. In the first cut the
 * uncascoded L=0.3 NMOS output mirror's VDS followed VBP (0.53 V above its diode's at ff_hot, 10 uA of error) and the slew
 * assist leaked 4.4 uA: ROUT sat 48 mV above REF at ff_hot.
-* Drawn in 8 um fingers (4 and 2; were 4 um): the two have no net in common but GP, so they stand side by side.
-XPAC  VBP  GP   AX   VDD sg13_lv_pmos w=32u l=0.2u ng=4
+* Drawn in 8 um fingers (3 and 2): the two have no net in common but GP, so they stand side by side. XPAC carries 1.5 x
+* XPBC's current in 1.5 x its width, so both sit at the same density and VSG.
+XPAC  VBP  GP   AX   VDD sg13_lv_pmos w=24u l=0.2u ng=3
 XPBC  NA   GP   BX   VDD sg13_lv_pmos w=16u l=0.2u ng=2
-* NMOS output mirror, 1 : 2, as a self-biased (Sooch) cascode: the input current through XRSO (rppd 0.5 x 30 um, about 15 kOhm,
+* NMOS output mirror, 1 : 1.5, as a self-biased (Sooch) cascode: the input current through XRSO (rppd 0.5 x 30 um, about 15 kOhm,
 * 0.2 V at 14 uA) sets the cascodes' gate NA above the mirror gate NB, so the input cascode stays saturated
 * (VDS 0.19 / 0.26 / 0.12 V) and both bottom devices sit at VDS 0.22 to 0.29 V, 3 to 25 mV apart: 1 to 3 mV of systematic
 * servo error (nmos_*_vds0.3.csv L=0.5: bottoms at 7 uA/um, VGS 0.42 / 0.50 / 0.36, vdsat 0.17 / 0.16 / 0.20 V; cascodes at
@@ -137,10 +140,11 @@ XPBC  NA   GP   BX   VDD sg13_lv_pmos w=16u l=0.2u ng=2
 * these paths (DR5).
 XRSO  NA   NB   VSS rppd w=0.5u l=30u b=0
 XNBC  NB   NA   NBM  VSS sg13_lv_nmos w=4u l=0.5u ng=1
-* XNB and XNO in 1 um fingers (2 and 4; were 2 um and 2 x 2 um), one row NO NO NB NB NO NO on shared NS sources.
+* XNB and XNO in 1 um fingers (2 and 3), one row NO NB NB NO NO on shared NS sources; XNOC carries 1.5 x XNBC's current
+* in 1.5 x its width.
 XNB   NBM  NB   NS   VSS sg13_lv_nmos w=2u l=0.5u ng=2
-XNOC  VBP  NA   NOM  VSS sg13_lv_nmos w=8u l=0.5u ng=2
-XNO   NOM  NB   NS   VSS sg13_lv_nmos w=4u l=0.5u ng=4
+XNOC  VBP  NA   NOM  VSS sg13_lv_nmos w=6u l=0.5u ng=2
+XNO   NOM  NB   NS   VSS sg13_lv_nmos w=3u l=0.5u ng=3
 
 * ---- wake pull-down: pulls VBP down from VDD until the loads start to conduct; off near balance ----
 * XK senses VBP like a load (PMOS L=0.5, source VDD) against XKS's 2.4 uA from VBN (0.6 um at the tails' 4.06 uA/um): once XK carries 0.75 uA/um, VSG
