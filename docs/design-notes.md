@@ -706,6 +706,22 @@ be6418c).
    (ff_hot): ROUT's wiring (27 fF, 6 of it to VSS, the drops from the replica's three bands to the loads on top) about
    2.7 degrees, DA and DB 2.2, NA, NB, AX and BX 1.5. Closing it needs the replica's devices, the pair and the loads
    in one place, which the bands (NMOS, PMOS, resistors) keep apart: not done.
+4. **The margin taken back in the circuit: the OTA's output mirrors 1.5 instead of 2.** A 60.9-degree margin at ff_hot
+   left 1.5 % on the row servo_pm, where the loop on the schematic bias had 65 degrees (and 75 before the preamp's
+   longer loads raised the replica's gain, section "gf_bias at its final power"). Tried on the schematic first
+   (`signoff sim signoff/gimlet_flash.toml servo_loop --corner ff_hot --schematic -j 1`, work tree at 1bb884a): a 25 %
+   smaller OTA tail (XOT 6 um) 64.9 degrees (the mirror poles fall with the current: no gain); B = 1.5 (XPAO 3 fingers
+   against XPA's 2, XNO 3 against XNB's 2, XPAC and XNOC at 3/4 of their width) 72.9 degrees at 44 MHz. Longer
+   degeneration resistors (the divider's 11.85 um unit) were dropped: the slot they need is the divider's. Drawn (XPA
+   AO AO | AO XPA as two diffusions; the NMOS row NO NB NB NO NO shifted by one finger pitch so that its neighbours keep
+   their tracks; the first try, without the shift, left the router no Metal4 slot for RD1): PM 70.4 / 72.2 / 68.9
+   degrees at 39 / 34 / 43 MHz on the drawn block; the slower loop and the OTA's +-49 uA (was +-65) settle VBP within
+   1 % in 14.7 / 18.7 / 14.6 ns (was 13.4 / 15.1 / 14.2); ROUT - REF -0.2 / -2.0 / +2.4 mV; 483 uA at tt (0.579 mW)
+   (`signoff sim signoff/gimlet_flash.toml servo_loop|bias_start --corner C -j 1`, work tree at 30dd976).
+   Making the wake pull-down trip closer to VBP's final value (XK 2 um, XKS 1.2 um) gave 18.4 ns at ss_cold instead of
+   18.7: the linear tail of the settling, not the slew, sets it; not kept. `signoff run signoff/gf_bias.toml`: SIGNOFF
+   PASS. The preamp at ff_hot with this bias, 8 seeds (`... preamp --corner ff_hot --samples 8 -j 2`): gain_min 3.53,
+   common mode 0.765 to 0.841 V.
 
 Figures of the drawn block against the schematic bias (brackets; e92acde's header, work tree at 661ffd9 with these
 sizes), work tree at 30712cb: `signoff run signoff/gf_bias.toml` passes (DRC, LVS, extraction with 263 fF of wiring,
