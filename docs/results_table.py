@@ -7,7 +7,7 @@ DIR is the gimlet_flash configuration's run folder (default $RUN, else build/sig
 gf_ladder configurations' are its siblings (DIR/../gf_slice, DIR/../gf_ladder). FILE defaults to README.md and
 docs/datasheet.md.
 
-Reads the rows and limits of signoff/gimlet_flash.toml, signoff/gf_slice.toml and signoff/gf_ladder.toml (with their
+Reads the rows and limits of signoff/gimlet_flash.toml and of each drawn block's configuration (with their
 included limits files), and each configuration's spec/values.csv left by `signoff run`; replaces the text between the
 "results table" markers of every FILE (each must have them) with the same table. For each row: its limit, its typical
 value (the value at tt, or the mean over the tt mismatch samples), its worst value with corner and seed, the margin
@@ -34,21 +34,24 @@ import sys
 import tomllib
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-CONFIGS = ["gimlet_flash", "gf_slice", "gf_ladder"]
+CONFIGS = ["gimlet_flash", "gf_slice", "gf_bias", "gf_clkbuf", "gf_ladder"]
 FILES = [ROOT / "README.md", ROOT / "docs" / "datasheet.md"]
 PENDING = ROOT / "signoff" / "pending"
 
-# Benches whose decks include gf_core (every slice extracted) or the drawn slice itself.
-VIEW_CORE = "extracted slice and ladder ends (bias and clock buffer schematic)"
-VIEW_SLICE = "extracted slice (bias and clock buffer schematic)"
+# Benches whose decks include gf_core: every leaf block drawn and extracted, the core's top level not drawn (its wiring
+# stands as the cparasitic loads of ip/gf_core.spice); the slice bench: fifteen extracted slices with the extracted bias
+# and clock buffer, the taps from ideal sources.
+VIEW_CORE = "extracted blocks (top-level wiring estimated)"
+VIEW_SLICE = "extracted blocks (slices, bias, clock buffer; top-level wiring estimated)"
 VIEWS = {
     "ramp": VIEW_CORE, "thresholds": VIEW_CORE, "wake": VIEW_CORE, "pdcur": VIEW_CORE,
     "sine": VIEW_CORE, "preamp": VIEW_CORE, "slice": VIEW_SLICE,
-    "bias_start": "schematic (gf_bias, gf_preamp as its load)",
-    "servo_loop": "schematic (gf_bias, gf_preamp as its load)",
+    "bias_start": "extracted gf_bias (gf_preamp's schematic as its load)",
+    "servo_loop": "extracted gf_bias (gf_preamp's schematic as its load)",
+    "clkbuf": "extracted gf_clkbuf (fifteen gf_latch schematics and the spine's estimate as its load)",
     "model": "model (parameters from block simulations of the extracted core)",
     "model_ramp": "model against the extracted core's ramp",
-    "memory": "extracted slice: copies of slice 12 outside the core, each with its own string (bias lines at gf_bias's operating point)",
+    "memory": "extracted blocks: copies of slice 12 outside the core, each with its own string of the extracted ladder ends (bias lines at the extracted gf_bias's operating point)",
     "logic": "RTL (Icarus Verilog)",
     "flow": "routed back end (OpenROAD, slow and fast libraries)",
     "ladder_switch": "extracted ladder ends alone (DC; the rest of the string as one resistor)",

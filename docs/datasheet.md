@@ -16,15 +16,16 @@ end. Values in the prose below are design values, bench conditions or budgets, a
 
 ## 1. Status
 
-- Drawn: the comparator slice gf_slice (`layout/gf_slice.py`), which `signoff run signoff/gf_slice.toml` checks for
-  zero DRC errors and an LVS match in every run (its report, `build/signoff/gf_slice/report.json`); its extracted
-  netlist (Magic's, with its ten shorted dummies dropped and the eight on signal nets kept as capacitors:
-  `layout/pex_trim.py`) runs in all fifteen positions of every whole-converter bench. Drawn too: the ladder's two
-  ends gf_ladder_lo and gf_ladder_hi (`layout/gf_ladder_lo.py`, `layout/gf_ladder_hi.py`; `signoff run
-  signoff/gf_ladder.toml` checks DRC, LVS and the switches' on-resistance) and the clock buffer gf_clkbuf
-  (`layout/gf_clkbuf.py`, checked by `signoff run signoff/gf_clkbuf.toml`), each simulated as Magic's extraction.
-  Not drawn: gf_bias and the core's top level (estimated wire loads stand in for its routing), so a bench that
-  includes them is judged by the sign-off tool "on the schematic"; the results table names the view.
+- Drawn: every leaf block of the analog core, each with its own configuration that checks zero DRC errors, an LVS
+  match and its extraction in every run, and one row on the block alone: the comparator slice gf_slice
+  (`layout/gf_slice.py`, `signoff/gf_slice.toml`), the bias gf_bias (`layout/gf_bias.py`, `signoff/gf_bias.toml`),
+  the clock and power-down buffer gf_clkbuf (`layout/gf_clkbuf.py`, `signoff/gf_clkbuf.toml`) and the string's two
+  ends gf_ladder_lo and gf_ladder_hi (`layout/gf_ladder_lo.py`, `layout/gf_ladder_hi.py`, `signoff/gf_ladder.toml`);
+  their plots are `docs/gf_slice_layout.png` and `docs/gf_leaves_layout.png`. Every whole-converter bench simulates
+  their extractions (the slice's with its ten shorted dummies dropped and the eight on signal nets kept as capacitors:
+  `layout/pex_trim.py`; the others as Magic writes them). Not drawn: the core's top level, whose wiring stands as the
+  estimated cparasitic loads of `ip/gf_core.spice`, so the view of every transistor row is "extracted blocks
+  (top-level wiring estimated)"; the results table names the view of the run it comes from.
 - The back end (`rtl/gf_backend.sv`) is placed and routed on its own by the kit's stock OpenROAD flow (`make flow`);
   the macro's top level (core beside back end) is not assembled.
 - The sign-off verdict of a run is the last line of `signoff run`: SIGNOFF PASS, SIGNOFF OPEN (everything that
@@ -90,8 +91,9 @@ resistor mismatch) at each corner (the model_match row 2 seeds).
 ```
 
 gf_slice (one comparator: NMOS differential-difference preamplifier, regenerative latch, SR output stage, PD
-switches and its ladder unit with its tap capacitor) is the drawn block. gf_bias makes VBN from a x4 mirror of IREF and
-VBP from a servo on a replica half-preamplifier; gf_clkbuf buffers CLK to the fifteen latches and PD to every switch;
+switches and its ladder unit with its tap capacitor) is repeated fifteen times. gf_bias makes VBN from a 1 : 3.25 mirror
+of IREF (162.5 uA in ten of the preamp tail's fingers) and VBP from a servo on a two-unit replica half-preamplifier
+(0.58 mW at tt with IREF); gf_clkbuf buffers CLK to the fifteen latches and PD to every switch;
 gf_ladder_lo (VREFN, its switch and the 9 units up to tap 9) and gf_ladder_hi (the 8 units from tap 24 and the switch
 at VREFP) hold the unused units and the switches that open the string in PD. The back end corrects single
 bubbles (3-input majority), encodes the corrected thermometer as its number of ones, and counts the wake.
