@@ -348,23 +348,28 @@ PLOT_LAYERS = [((31, 0), "#e8e0a0", 0.6, "NWell"), ((1, 0), "#3c9a3c", 0.8, "Act
                ((30, 0), "#20a0a0", 0.45, "Metal3"), ((50, 0), "#d08020", 0.45, "Metal4")]
 
 
-def cell_size(gds, name):
-    """Width and height (um) of a drawn cell's prBoundary, read back from its GDS."""
+def cell_box(gds, name):
+    """The drawn cell and its prBoundary's corners (x0, y0, x1, y1) in um, read back from its GDS."""
     lib = gdstk.read_gds(gds)
     top = [c for c in lib.top_level() if c.name == name][0]
     (bx0, by0), (bx1, by1) = [p for p in top.get_polygons(layer=BOUNDARY[0], datatype=BOUNDARY[1])][0].bounding_box()
+    return top, (bx0, by0, bx1, by1)
+
+
+def cell_size(gds, name):
+    """Width and height (um) of a drawn cell's prBoundary, read back from its GDS."""
+    _, (bx0, by0, bx1, by1) = cell_box(gds, name)
     return bx1 - bx0, by1 - by0
 
 
 def draw_cell(ax, gds, name, title, sideways=False, labels=True):
     """Draw a cell read back from its GDS into a matplotlib axis (its layers as in PLOT_LAYERS, its port labels)."""
     from matplotlib.collections import PolyCollection
-    lib = gdstk.read_gds(gds)
-    top = [c for c in lib.top_level() if c.name == name][0]
-    W, H = cell_size(gds, name)
+    top, (bx0, by0, bx1, by1) = cell_box(gds, name)
+    W, H = bx1 - bx0, by1 - by0
 
     def xy(pts):
-        return [(p[1], W - p[0]) for p in pts] if sideways else pts
+        return [(p[1] - by0, bx1 - p[0]) for p in pts] if sideways else [(p[0] - bx0, p[1] - by0) for p in pts]
     for (ly, dt), c, a, lname in PLOT_LAYERS:
         polys = [xy(p.points) for p in top.get_polygons(layer=ly, datatype=dt)]
         if polys:
@@ -384,7 +389,7 @@ def draw_cell(ax, gds, name, title, sideways=False, labels=True):
     return PW, PH
 
 
-def plot_cell(gds, name, path, title, sideways=False):
+def plot_cell(gds, name, path, title, sideways=False, xlabel=None):
     """A small PNG of a drawn cell read back from its GDS (as layout/gf_slice.py plots the slice). sideways: a tall
     cell drawn on its side, its y to the right, so that a column of units stays legible."""
     import matplotlib
@@ -395,7 +400,7 @@ def plot_cell(gds, name, path, title, sideways=False):
     scale = max(PW, PH) / 14.0
     fig, ax = plt.subplots(figsize=(PW / scale + 0.4, PH / scale + 1.0), dpi=100)
     draw_cell(ax, gds, name, title, sideways)
-    ax.set_xlabel("um (the cell's y)" if sideways else "um", fontsize=7)
+    ax.set_xlabel(xlabel or ("um (the cell's y)" if sideways else "um"), fontsize=7)
     ax.legend(loc="upper center", bbox_to_anchor=(0.5, -0.35 if sideways else -0.07), ncol=8, fontsize=6,
               frameon=False)
     fig.tight_layout()
