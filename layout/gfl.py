@@ -406,3 +406,14 @@ def plot_cell(gds, name, path, title, sideways=False, xlabel=None):
     fig.tight_layout()
     fig.savefig(path, dpi=100)
     plt.close(fig)
+
+
+def write_cell(d, name, path):
+    """Write a Drawing's top cell with every cell it references (the kit's PCells) to a GDS file."""
+    import os
+    lib = gdstk.Library(name, unit=1e-6, precision=1e-9)
+    lib.add(d.cell)
+    for c in d.cell.dependencies(True):
+        lib.add(c)
+    os.makedirs(os.path.dirname(path), exist_ok=True)
+    lib.write_gds(path)
