@@ -4,14 +4,14 @@
 *         Assumes: IREF = 50 uA into the pin from a source that cannot rise above vdd and stays on in PD;
 *         VBN loads 30 tail gates (about 1.8 pF) and VBP 30 load gates (about 1.9 pF with their Miller part) plus gf_core's 60 fF wires; PD/PDB full swing.
 * Measured on the drawn, extracted block (layout/gf_bias.py; signoff sim signoff/gimlet_flash.toml bias_start / servo_loop,
-*   tt / ss_cold / ff_hot, loads = the fifteen gf_preamp): PM 70.4 / 72.2 / 68.9 degrees at 39 / 34 / 43 MHz; VBN settled to
-*   1 % in 9.4 / 9.9 / 10.9 ns, VBP in 14.7 / 18.7 / 14.6 ns (worse of a cold and a warm wake); ROUT - REF -0.2 / -2.0 / +2.4 mV;
-*   483 / 427 / 536 uA with IREF (0.579 mW at tt).
-* Current at tt: IREF 50 + M1 50 + MB 162.5 + replica 2 x 65 + servo OTA 72 + wake pull-down 3 + divider 7 uA (the first cut's
+*   tt / ss_cold / ff_hot, loads = the fifteen gf_preamp): PM 68.1 / 69.6 / 66.9 degrees at 44 / 39 / 45 MHz; VBN settled to
+*   1 % in 9.5 / 9.6 / 11.2 ns, VBP in 15.1 / 16.9 / 15.9 ns (worse of a cold and a warm wake); ROUT - REF +0.5 / -1.4 / +3.1 mV;
+*   490 / 433 / 545 uA with IREF (0.588 mW at tt).
+* Current at tt: IREF 50 + M1 50 + MB 162.5 + replica 2 x 65 + servo OTA 80 + wake pull-down 3 + divider 7 uA (the first cut's
 *   x4 stage spent 200 uA in M1/MP1 and its replica four units: 821 uA, 0.99 mW).
 *
 * Tables: sizing/tables/{nmos,pmos}_<corner>_vds0.3.csv and _vds0.6.csv (W = 5 um, ng = 2 sweeps); a row is named by its (L, VGS).
-* Loop: VBP -> replica load XRL (inverting, gain gm(XRL) x R(ROUT), about 3.5) -> ROUT -> OTA (+ input, DC gain about 140) -> VBP.
+* Loop: VBP -> replica load XRL (inverting, gain gm(XRL) x R(ROUT), about 2.7) -> ROUT -> OTA (+ input, DC gain about 140) -> VBP.
 *   Dominant pole: VBP's 1.9 pF over the OTA's cascoded output. Next poles: ROUT (replica resistor with the replica's own
 *   capacitance, about 300 MHz), then the OTA's PMOS mirror poles (DA, DB, above 500 MHz) and its NMOS mirror (NA/NB).
 *   The OTA's input pair is degenerated (XRGA/XRGB): its transconductance (0.2 mS) sets the crossover, while its linear range
@@ -44,11 +44,11 @@ XMP2  VBN  GP   VDD  VDD sg13_lv_pmos w=26u l=0.5u ng=13
 XMB   VBN  VBN  SB   VSS sg13_lv_nmos w=40u l=0.5u ng=10
 
 * ---- replica half-preamp, two units in parallel: each unit is one load carrying one tail's current, as at the preamp's balance ----
-* A unit: XRL || XRLR = one preamp output's load (gf_preamp XMLP || XRLP: PMOS 8/0.5 with gate VBP, rppd 0.5 x 41 um to VDD);
+* A unit: XRL || XRLR = one preamp output's load (gf_preamp XMLP || XRLP: PMOS 8/0.5 with gate VBP, rppd 0.5 x 29 um to VDD);
 * XRI = the two input devices that share one load at balance (2 x 20/0.2 at 1.6 uA/um); XRT = a preamp tail (16/0.5 on VBN)
 * with the preamp's 4/0.13 stack (XSRa/XSRb). Every device is drawn with the preamp's own fingers (XRL 4 um, XRI 5 um,
 * XRT 4 um at L 0.5), so that the replica tracks the preamp. Each tail carries 65 uA at tt, each load the share of it
-* that the resistor leaves (the resistor carries 0.4 / 0.28 / 0.52 V over 21 / 24 / 19 kOhm, 19 / 12 / 27 uA).
+* that the resistor leaves (the resistor carries 0.4 / 0.28 / 0.52 V over 14.9 / 16.2 / 13.5 kOhm, 27 / 17 / 39 uA).
 * Why two units (130 uA): the replica's own mismatch shifts the output common mode of all fifteen preamps together, by the
 * replica tail's current error times the load resistance. With one unit (8/0.3 tail) the preamp bench's per-seed mean common
 * mode spread over 0.716 to 0.788 V at ss_cold (8 seeds); four units (260 uA) halved that spread, and two (the tails at
@@ -60,8 +60,8 @@ XMB   VBN  VBN  SB   VSS sg13_lv_nmos w=40u l=0.5u ng=10
 * when ROUT = REF = 0.8 V: the replica tail then carries what the preamps' tails carry (see REF).
 * In series with the tail, XRI is still a current source: ROUT's impedance is the load's (resistor || XRL || tail).
 XRL   ROUT VBPR VDD  VDD sg13_lv_pmos w=16u l=0.5u ng=4
-XRLR1 ROUT VDD  VSS rppd w=0.5u l=41u b=0
-XRLR2 ROUT VDD  VSS rppd w=0.5u l=41u b=0
+XRLR1 ROUT VDD  VSS rppd w=0.5u l=29u b=0
+XRLR2 ROUT VDD  VSS rppd w=0.5u l=29u b=0
 XRI   ROUT ROUT RS   VSS sg13_lv_nmos w=80u l=0.2u ng=16
 XRT   RS   VBN  RT   VSS sg13_lv_nmos w=32u l=0.5u ng=8
 * VBPR (the replica load's gate) is a port: gf_core joins it to VBP; benches/servo_loop.sp puts its own 0 V source
@@ -96,8 +96,8 @@ XR2c  R2b  R2c  VSS rppd w=0.5u l=11.85u b=0
 XR2d  R2c  RD1  VSS rppd w=0.5u l=11.85u b=0
 XRD   RD2  RD2  RD1  RD1 sg13_lv_pmos w=0.5u l=0.13u ng=1
 
-* ---- servo OTA: current-mirror OTA, degenerated NMOS pair, output mirrors B = 1.5, cascoded outputs ----
-* Output current = 1.5 (IA - IB) into VBP; ROUT on the + input (ROUT up -> VBP up -> load weaker -> ROUT down).
+* ---- servo OTA: current-mirror OTA, degenerated NMOS pair, output mirrors B = 2, cascoded outputs ----
+* Output current = 2 (IA - IB) into VBP; ROUT on the + input (ROUT up -> VBP up -> load weaker -> ROUT down).
 * XOT tail: 32.5 uA from VBN at the preamp-tail density (4.06 uA/um, nmos_*_vds0.3.csv L=0.5, id_w 4.06e-6: vdsat 0.15 / 0.13 /
 * 0.17 V against a VDS of about 0.3 V).
 XOT   OT   VBN  OTS  VSS sg13_lv_nmos w=8u  l=0.5u ng=2
@@ -113,14 +113,11 @@ XOA   DA   ROUT OTA  VSS sg13_lv_nmos w=8u l=0.5u ng=2
 XOB   DB   REF  OTB  VSS sg13_lv_nmos w=8u l=0.5u ng=2
 * PMOS mirrors, 16 uA in 12 um (1.3 uA/um): VSG 0.45 / 0.51 / 0.38 V, gm/ID 15 / 17 / 14 (pmos_*_vds0.3.csv L=0.3,
 * VGS 0.46 / 0.52 / 0.36); L=0.3 and 3.6 um^2 for 1.2 mV of threshold sigma (together with the NMOS mirror, 8 mV sigma
-* of servo offset at ROUT over 12 mismatch seeds at tt). XPAO = 1.5 x XPA sources into VBP, XPBO = XPB feeds the NMOS mirror.
-* Why B = 1.5 (was 2): with the drawn wiring on ROUT, DA/DB and NA/NB the loop's phase margin at ff_hot was 60.9 degrees at
-* a 55 MHz crossover; B = 1.5 puts the crossover at 34 to 43 MHz and the margin at 68.9 to 72.2 degrees, and the OTA's
-* +-49 uA of slew still settles VBP within 1 % by 18.7 ns at ss_cold (design notes, "The drawn bias").
-* Drawn in 6 um fingers: XPA | XPAO 2 : 3 as two diffusions A AO AO | AO A about the mirror's axis (an odd count cannot
-* share one diffusion symmetrically), XPB | XPBO as one row XPB BO BO XPB.
+* of servo offset at ROUT over 12 mismatch seeds at tt). XPAO = 2 x XPA sources into VBP, XPBO = XPB feeds the NMOS mirror.
+* Drawn in 6 um fingers (the first cut's 4 um gave 3 : 6 and 3 : 3, which no row with shared sources interdigitates
+* symmetrically): each mirror is one row with its diode's two fingers at the ends, XPA AO AO AO AO XPA and XPB BO BO XPB.
 XPA   DA   DA   VDD  VDD sg13_lv_pmos w=12u l=0.3u ng=2
-XPAO  AX   DA   VDD  VDD sg13_lv_pmos w=18u l=0.3u ng=3
+XPAO  AX   DA   VDD  VDD sg13_lv_pmos w=24u l=0.3u ng=4
 XPB   DB   DB   VDD  VDD sg13_lv_pmos w=12u l=0.3u ng=2
 XPBO  BX   DB   VDD  VDD sg13_lv_pmos w=12u l=0.3u ng=2
 * PMOS cascodes with their gates on GP (VDD - 0.64 / 0.68 / 0.59 V): at 0.9 uA/um their VSG is 0.46 / 0.52 / 0.38 V with body
@@ -128,11 +125,10 @@ XPBO  BX   DB   VDD  VDD sg13_lv_pmos w=12u l=0.3u ng=2
 * VBP does: the two output mirrors see the same VDS and the OTA's output resistance is the cascodes'. In the first cut the
 * uncascoded L=0.3 NMOS output mirror's VDS followed VBP (0.53 V above its diode's at ff_hot, 10 uA of error) and the slew
 * assist leaked 4.4 uA: ROUT sat 48 mV above REF at ff_hot.
-* Drawn in 8 um fingers (3 and 2): the two have no net in common but GP, so they stand side by side. XPAC carries 1.5 x
-* XPBC's current in 1.5 x its width, so both sit at the same density and VSG.
-XPAC  VBP  GP   AX   VDD sg13_lv_pmos w=24u l=0.2u ng=3
+* Drawn in 8 um fingers (4 and 2; were 4 um): the two have no net in common but GP, so they stand side by side.
+XPAC  VBP  GP   AX   VDD sg13_lv_pmos w=32u l=0.2u ng=4
 XPBC  NA   GP   BX   VDD sg13_lv_pmos w=16u l=0.2u ng=2
-* NMOS output mirror, 1 : 1.5, as a self-biased (Sooch) cascode: the input current through XRSO (rppd 0.5 x 30 um, about 15 kOhm,
+* NMOS output mirror, 1 : 2, as a self-biased (Sooch) cascode: the input current through XRSO (rppd 0.5 x 30 um, about 15 kOhm,
 * 0.2 V at 14 uA) sets the cascodes' gate NA above the mirror gate NB, so the input cascode stays saturated
 * (VDS 0.19 / 0.26 / 0.12 V) and both bottom devices sit at VDS 0.22 to 0.29 V, 3 to 25 mV apart: 1 to 3 mV of systematic
 * servo error (nmos_*_vds0.3.csv L=0.5: bottoms at 7 uA/um, VGS 0.42 / 0.50 / 0.36, vdsat 0.17 / 0.16 / 0.20 V; cascodes at
@@ -140,11 +136,10 @@ XPBC  NA   GP   BX   VDD sg13_lv_pmos w=16u l=0.2u ng=2
 * these paths (DR5).
 XRSO  NA   NB   VSS rppd w=0.5u l=30u b=0
 XNBC  NB   NA   NBM  VSS sg13_lv_nmos w=4u l=0.5u ng=1
-* XNB and XNO in 1 um fingers (2 and 3), one row NO NB NB NO NO on shared NS sources; XNOC carries 1.5 x XNBC's current
-* in 1.5 x its width.
+* XNB and XNO in 1 um fingers (2 and 4; were 2 um and 2 x 2 um), one row NO NO NB NB NO NO on shared NS sources.
 XNB   NBM  NB   NS   VSS sg13_lv_nmos w=2u l=0.5u ng=2
-XNOC  VBP  NA   NOM  VSS sg13_lv_nmos w=6u l=0.5u ng=2
-XNO   NOM  NB   NS   VSS sg13_lv_nmos w=3u l=0.5u ng=3
+XNOC  VBP  NA   NOM  VSS sg13_lv_nmos w=8u l=0.5u ng=2
+XNO   NOM  NB   NS   VSS sg13_lv_nmos w=4u l=0.5u ng=4
 
 * ---- wake pull-down: pulls VBP down from VDD until the loads start to conduct; off near balance ----
 * XK senses VBP like a load (PMOS L=0.5, source VDD) against XKS's 2.4 uA from VBN (0.6 um at the tails' 4.06 uA/um): once XK carries 0.75 uA/um, VSG

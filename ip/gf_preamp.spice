@@ -44,12 +44,15 @@ XMTB SB   VBN  TB   VSS sg13_lv_nmos w=16u l=0.5u ng=4
 * a 0.28 V drop; pmos_ss_cold_vds0.3.csv, L=0.5, VGS 0.6); W L = 4 um^2 keeps its current mismatch near 1 %.
 XMLP OUTP VBP  VDD  VDD sg13_lv_pmos w=8u l=0.5u ng=2
 XMLN OUTN VBP  VDD  VDD sg13_lv_pmos w=8u l=0.5u ng=2
-* XRLP/XRLN: rppd 0.5 x 41 um: 507 ohm/um of body and 148 ohm of heads (rppd 0.5 x 19 um measured 9.79 kOhm at res_typ,
-* 10.7 k at res_wcs, 8.9 k at res_bcs) give 21 / 23 / 19 kOhm (tt / ss_cold / ff_hot), carrying 19 / 12 / 27 uA of
-* the 65 uA branch at the 0.4 / 0.28 / 0.52 V drop. The gain is R || ro/2 of the input devices (gm/gds 12.4 at ff_hot,
-* nmos_ff_hot_vds0.3.csv L=0.2): with 0.5 x 19 um it was 3.0 at ff_hot, with 0.5 x 29 um 3.09 at the worst seed (ff_hot).
-XRLP OUTP VDD  VSS rppd w=0.5u l=41u b=0
-XRLN OUTN VDD  VSS rppd w=0.5u l=41u b=0
+* XRLP/XRLN: rppd 0.5 x 29 um: 507 ohm/um of body and 148 ohm of heads (rppd 0.5 x 19 um measured 9.79 kOhm at res_typ,
+* 10.7 k at res_wcs, 8.9 k at res_bcs) give 14.9 / 16.2 / 13.5 kOhm (tt / ss_cold / ff_hot), carrying 27 / 17 / 39 uA of
+* the 65 uA branch at the 0.4 / 0.28 / 0.52 V drop. The gain is gm x (R || ro/2), ro the input devices' (gm/gds 12.4 at
+* ff_hot, nmos_ff_hot_vds0.3.csv L=0.2); with 0.5 x 19 um it was 3.0 at ff_hot. 0.5 x 41 um gave 3.53 at the worst seed
+* but slowed the outputs (tau 428 ps against 381 extracted) and put the common offset 2.18 mV high at ss_cold (the
+* threshold bench's staircase rises 1 LSB a cycle, so the lag reads as offset): not kept (design notes, "gf_bias at its
+* final power and the preamp's gain").
+XRLP OUTP VDD  VSS rppd w=0.5u l=29u b=0
+XRLN OUTN VDD  VSS rppd w=0.5u l=29u b=0
 
 * --- Power-down only (DR5): two stacked minimum-length switches under each tail, gates on PDB. ---
 * 4 um each: 18 mV drop at 65 uA (nmos_tt_vds0.3.csv, L=0.13, VGS 1.2, in triode); off in PD the stack leaks about 0.06 nA/um at ff_hot

@@ -18,16 +18,14 @@ Matching, and why:
   * MB (VBN diode): ten fingers of the preamp tail's 4 um x 0.5 um, vertical gates as gf_slice draws its tails,
     between dummies on its source, so that the tails copy MB's current density and its diffusion edges.
   * replica half-preamp: drawn as gf_slice draws what it copies. XRL as the slice's XMLP (4 um fingers, L 0.5,
-    VDD dummies); XRLR1/XRLR2 the slice's XRLP PCell (rppd 0.5 x 41 um), horizontal as there; XRI in the slice's quad
+    VDD dummies); XRLR1/XRLR2 the slice's XRLP PCell (rppd 0.5 x 29 um), horizontal as there; XRI in the slice's quad
     fingers (5 um at L 0.2) between dummies on RS; XRT in the tail's 4 um fingers between dummies on RT; its stack
     XSRa/XSRb in the slice's 4 um switch fingers at L 0.13.
   * OTA: the input pair XOA / XOB common-centroid A | B B | A (the sources OTA and OTB are two nets, the degeneration
     resistors', so each of the three is its own diffusion; A's two halves are mirror images about the pair's axis, with
     dummies at the outer ends); XRGA / XRGB one rppd unit each, side by side, their OT heads facing and joined on the
-    axis. PMOS mirrors with the diode at both ends (6 um fingers): XPA | XPAO (2 : 3) as two diffusions XPA AO AO | AO XPA,
-    both centroids on the mirror's axis (an odd count cannot share one diffusion symmetrically), XPB BO BO XPB one row;
-    NMOS mirror NO NB NB NO NO on shared NS (1 um fingers, 3 : 2: NO's centroid 0.8 finger pitch off NB's, the row
-    shifted by one finger pitch so that the rows beside it keep their places and their tracks); the cascodes (XPAC | XPBC, XNBC | XNOC) share no net
+    axis. PMOS mirrors one row each with the diode at both ends: XPA AO AO AO AO XPA and XPB BO BO XPB (6 um fingers);
+    NMOS mirror NO NO NB NB NO NO on shared NS (1 um fingers); the cascodes (XPAC | XPBC, XNBC | XNOC) share no net
     but their gates, so they stand side by side in the same orientation.
   * REF divider: thirteen identical rppd units (0.5 x 11.85 um) in series, XR1 nine over XR2 four, in a serpentine of
     horizontal rows: the ratio is a count of units (heads included), as the schematic says.
@@ -272,13 +270,11 @@ def build():
     # ================= band C2: the OTA's PMOS standing on the VDD rail (gates on top) ========================
     YC2 = g(RAIL_P + 1.75)
     c2 = [
-        # XPA | XPAO 2 : 3 as A O O | O A, two diffusions about the mirror's axis (an odd count of one side cannot share
-        # one diffusion symmetrically): both centroids on the axis
-        ("XPAM", ["d", "XPA", "XPAO", "XPAO"], ["DA", "DA", "VDD", "AX", "VDD"], (), ["DA", "AX"]),
-        ("XPAN", ["XPAO", "XPA", "d"], ["AX", "VDD", "DA", "DA"], (), ["DA", "AX"]),
+        ("XPAM", ["d", "XPA", "XPAO", "XPAO", "XPAO", "XPAO", "XPA", "d"],
+         ["DA", "DA", "VDD", "AX", "VDD", "AX", "VDD", "DA", "DA"], (), ["DA", "AX"]),
         ("XPBM", ["d", "XPB", "XPBO", "XPBO", "XPB", "d"],
          ["DB", "DB", "VDD", "BX", "VDD", "DB", "DB"], (), ["DB", "BX"]),
-        ("XPAC", ["XPAC"] * 3, ["AX", "VBP", "AX", "VBP"], (), ["AX", "VBP"]),
+        ("XPAC", ["XPAC"] * 4, ["AX", "VBP", "AX", "VBP", "AX"], (), ["AX", "VBP"]),
         ("XPBC", ["XPBC"] * 2, ["BX", "NA", "BX"], (), ["BX", "NA"]),
     ]
     rows.update(place(d, c2, 2.0, YC2, "p", "t", rail="VDD", rail_y=RAIL_P))
@@ -317,8 +313,8 @@ def build():
         ("XOA1", ["d", "XOA"], ["OTA", "OTA", "DA"], (), ["OTA", "DA"], 0.5),
         ("XOB", ["XOB", "XOB"], ["OTB", "DB", "OTB"], (), ["OTB", "DB"], -0.3),
         ("XOA2", ["XOA", "d"], ["DA", "OTA", "OTA"], (), ["OTA", "DA"], -0.3),
-        ("XNBO", ["d", "XNO", "XNB", "XNB", "XNO", "XNO", "d"],
-         ["NOM", "NOM", "NS", "NBM", "NS", "NOM", "NS", "NS"], (), ["NS", "NOM", "NBM"], 0.5 + 0.88),
+        ("XNBO", ["d", "XNO", "XNO", "XNB", "XNB", "XNO", "XNO", "d"],
+         ["NS", "NS", "NOM", "NS", "NBM", "NS", "NOM", "NS", "NS"], (), ["NS", "NOM", "NBM"], 0.5),
         ("XNBC", ["XNBC"], ["NBM", "NB"], (), ["NBM", "NB"]),
         ("XNOC", ["XNOC", "XNOC"], ["NOM", "VBP", "NOM"], (), ["NOM", "VBP"]),
         ("XKS", ["XKS"], ["K", "NS"], (), ["NS", "K"]),
