@@ -508,7 +508,7 @@ extracted: `signoff sim signoff/gimlet_flash.toml bias_start|servo_loop --corner
    908 uA; VBN within 1 % in 9.0 / 9.1 / 10.0 ns (was 6.4 / 6.4 / 7.1: MB's diode is 19 % weaker), VBP in 12.5 / 14.1 /
    12.6 ns; ROUT - REF +0.4 / -1.4 / +2.9 mV; PM 67.3 / 69.2 / 65.4 degrees (was 75.8 / 76.7 / 74.7: the longer load
    resistors of item 4 raise the replica's gain, so the crossover moved from 40 to 46 MHz to 45 to 58 MHz).
-4. **The preamp's gain, attempt 1 (kept): longer rppd loads.** At the worst seed (ff_hot sample 6) the gain was 3.09.
+4. **The preamp's gain, attempt 1 (dropped, item 8): longer rppd loads.** At the worst seed (ff_hot sample 6) the gain was 3.09.
    The gain is gm x (R || ro/2): the input devices' own output resistance (gm/gds 12.4 at ff_hot, L = 0.2) takes more
    of it than the 13.5 kOhm load. Loads of 0.5 x 41 um (were 29; 19 kOhm at ff_hot) give a least gain of 3.33 at
    ff_hot (sample 1, comparator 15) and 4.48 at ss_cold; at the sampling instant on the extracted slice 3.42 at ff_hot
@@ -530,6 +530,21 @@ extracted: `signoff sim signoff/gimlet_flash.toml bias_start|servo_loop --corner
    with the loads' own longer bodies on OUTP and OUTN. The stretch row memory_stretch (0.5 mV) was missed before and
    is missed by more; the gain row was the margin that the review asked for. The way back is the one the memory's trace
    names: less wiring capacitance on the preamplifier's outputs (section "The comparator's memory").
+
+8. **Attempt 1 undone: the threshold budget.** With every leaf block drawn, the threshold bench gave offset_systematic
+   1.91 mV at tt and 2.18 mV at ss_cold (8 seeds each; `signoff sim signoff/gimlet_flash.toml thresholds --corner C
+   --samples 8 -j 4`, work tree at 30dd976: loads 0.5 x 41 um, the OTA's mirrors at 1.5, item 4 of "The drawn bias")
+   against the row's 2 mV and 1.00 / 1.23 mV in the CI run at 77acf9b. The bench's staircase rises 1 LSB a cycle, so a
+   lag of the preamplifier reads as a positive common offset of about half the memory. Taken apart on the same netlist
+   (work tree wt at 8a1d687 + changes): loads 0.5 x 29 um with B = 1.5 gave 1.81 mV at ss_cold (8 seeds) and memory_mv
+   -1.60 at tt (-2.24 with 41 um; -1.28 before the drawn clock buffer, whose CLKI comes 147 ps earlier); 29 um with
+   the OTA's mirrors back at 2 gave 1.20 mV at ss_cold. The issue asked the gain to rise with the threshold budget
+   kept; the loads are 0.5 x 29 um again. With the drawn bias, the least gain is 3.16 at ff_hot (sample 2, 8 seeds,
+   common mode 0.768 to 0.864 V; `... preamp --corner ff_hot --samples 8 -j 2`, same tree) against 3.09 before and the
+   3.3 aimed for: 5 % of margin on the row, not 10 %. What is left to try, not done: a faster preamplifier at the same
+   gain needs less capacitance on its outputs (section "The comparator's memory": the drawn wiring is five sixths of
+   the slice's share) or more current (power); the end comparators' gain is set by the high pair's VDS at the output
+   common mode (item 5), so a tighter common-mode spread (a servo with less offset) would raise the least gain.
 
 ## The drawn slice
 
@@ -706,7 +721,7 @@ be6418c).
    (ff_hot): ROUT's wiring (27 fF, 6 of it to VSS, the drops from the replica's three bands to the loads on top) about
    2.7 degrees, DA and DB 2.2, NA, NB, AX and BX 1.5. Closing it needs the replica's devices, the pair and the loads
    in one place, which the bands (NMOS, PMOS, resistors) keep apart: not done.
-4. **The margin taken back in the circuit: the OTA's output mirrors 1.5 instead of 2.** A 60.9-degree margin at ff_hot
+4. **The margin taken back in the circuit: the OTA's output mirrors 1.5 instead of 2 (undone, item 5).** A 60.9-degree margin at ff_hot
    left 1.5 % on the row servo_pm, where the loop on the schematic bias had 65 degrees (and 75 before the preamp's
    longer loads raised the replica's gain, section "gf_bias at its final power"). Tried on the schematic first
    (`signoff sim signoff/gimlet_flash.toml servo_loop --corner ff_hot --schematic -j 1`, work tree at 1bb884a): a 25 %
@@ -722,6 +737,13 @@ be6418c).
    18.7: the linear tail of the settling, not the slew, sets it; not kept. `signoff run signoff/gf_bias.toml`: SIGNOFF
    PASS. The preamp at ff_hot with this bias, 8 seeds (`... preamp --corner ff_hot --samples 8 -j 2`): gain_min 3.53,
    common mode 0.765 to 0.841 V.
+
+5. **Undone with the preamp's longer loads.** With the loads back at 0.5 x 29 um (section "gf_bias at its final power",
+   item 8) the replica's gain fell back, and with B = 1.5 the loop crossed at 30 to 35 MHz: VBP took 21.1 ns to settle
+   at ss_cold against the 20 ns row. With B = 2 again (the drawing of commit 1bb884a) and the 29 um loads: PM 68.1 /
+   69.6 / 66.9 degrees at 44 / 39 / 45 MHz, VBP within 1 % by 15.1 / 16.9 / 15.9 ns, VBN by 9.5 / 9.6 / 11.2 ns,
+   ROUT - REF +0.5 / -1.4 / +3.1 mV, 490 uA with IREF at tt (0.588 mW) (`signoff sim signoff/gimlet_flash.toml
+   servo_loop|bias_start --corner C -j 1`, work tree at 8a1d687 with these changes, commit 26f7211).
 
 Figures of the drawn block against the schematic bias (brackets; e92acde's header, work tree at 661ffd9 with these
 sizes), work tree at 30712cb: `signoff run signoff/gf_bias.toml` passes (DRC, LVS, extraction with 263 fF of wiring,

@@ -18,9 +18,9 @@ cost"); "the run before" is the same at commit 78ec85c.
 | RR1 | the sign-off costs 401 to 485 CPU-min, 56 to 78 min on eight cores, of CI's 120; more drawn blocks would take it past | shorted dummies out of the simulated netlist (layout/pex_trim.py, the `extracted` key); the threshold start window centred on the model's level plus its measured bias, three main passes; a wake run that stops once READY has missed edge 25 (the fault's reruns); the slice bench judged on edges 6 to 21; the preamp's .dc in 2 mV steps | per-bench table of the run before, each lever's ratio on the same machine, and the CI run's table (design notes, "CI cost") | levers kept, each by its ratio on the same machine: dummies 0.86 to 0.88, threshold window 0.78, wake fault 0.73, slice bench 0.85, preamp sweep 0.67; weighed by the run before's per-bench table, 20.2 % less CPU time for the same work (every row, corner, seed and cycle of the specification kept; figures within their resolution). Whole runs: 512 CPU-min before, 380.5 and 415.1 CPU-min in the two runs after (the machine's speed moved 8 % between them). Open: CI took 54.2 and 60.4 min, so the 60-minute bound does not hold with a fifth to spare (`signoff/pending`, ci:wall_time); the budget for the next issues is in the design notes |
 | RR2 | the drawn latch couples CLK 1.60 fF to xn and 0.84 fF to xp: every threshold about +7 mV high | every latch drop a mirror pair about the axis, M0's CLK track on the CLK line, CLK's Metal4 track above the PMOS rows, XN and XP on two tracks that swap at the axis (layout/gf_slice.py; design notes, "The drawn slice", item 6) | the extraction's couplings before and after; the thresholds bench's offset_mv and the project's row offset_systematic (mean over the 8 seeds within +-2 mV at every corner); the transistor sine at tt | fixed: CLK-XN / XP 0.777 / 0.738 fF (was 1.601 / 0.838), CLK-XNS / XPS 0.403 / 0.403 (1.590 / 1.334), CLK-OUTN / OUTP 0.072 / 0.036 (0.103 / 0.041); the model's common latch offset -0.15 to -0.94 mV (was +5.6 at tt, +8.2 to +9.0 at ff_hot); offset_systematic +1.00 / +1.23 / +0.40 mV at tt / ss_cold / ff_hot (CI run), the ramp's offset -0.002 LSB (+0.118 before); the transistor sine at tt 3.893 bits with 9 codes off (3.864 and 17 before). What stays is written down with its weight (design notes, "The drawn slice", item 6): both output inverters right of the latch (XP-OP2 0.360 against XN-ON2 0.002 fF), the pair's middle fingers under the CLK line, and the preamp's outputs (OUTN 18.81 against OUTP 17.84 fF; SB-ON1 3.37 against SB-OP1 1.92 fF) |
 | RR3 | a level moves about 2 mV with the previous cycle's input; cause not traced | the bench memory (copies of slice 12, ideal and core-like taps and inputs, clocked at 250 MS/s) and its trace (design notes, "The comparator's memory"): a linear lag of the preamplifier (tau 327 to 435 ps extracted against 222 to 298 ps on the schematic: the drawn wiring on its outputs) and the Vd step's kick on the taps; no node left unreset, no part that follows the decision, so no circuit change | the memory bench at every corner, in the CI run through the stretch row memory_stretch (gates nothing) | traced: memory_mv -1.28 / -1.28 / -0.88 mV at tt / ss_cold / ff_hot (CI run; the slice alone -0.80 to -0.88 at tt and ss_cold, the taps about 0.3); the stretch row's goal of 0.5 mV is missed and printed. Lowering it is a layout matter (less wiring on the preamp's outputs: 0.16 mV with none), not a defect; not done |
-| RR4 | preamp gain 3.03 against 3: a 1 % margin | the preamp's rppd loads 0.5 x 41 um (were 29): the gain is gm x (R \|\| ro/2), and the longer load moves it (attempt 1, kept); input devices at L = 0.25 um (attempt 2) raised the middle comparators but lowered the end ones, whose high pair is left with 50 to 60 mV of VDS at ff_hot, and was dropped (design notes, "gf_bias at its final power and the preamp's gain") | the preamp bench, 8 seeds at every corner, with the drawn bias; the slice bench's gain at the sampling instant | met on work runs: least gain 3.33 at ff_hot with the schematic bias (sample 1), 3.53 with the drawn one (sample 1; the draws differ once gf_bias is extracted), common mode 0.765 to 0.841 V at ff_hot; at the sampling instant 3.42 (ff_hot, extracted slice, 0 wrong decisions). Cost: the preamp's lag (memory_mv -2.24 against -1.28 mV at tt, preamp_tau_ps 428 against 381) |
-| RR5 | power 5.587 mW against 6; gf_bias 0.99 mW against 0.45 | the x4 taken in the PMOS mirror at 50 uA (M1 = M0, MP1 : MP2 = 4 : 13 into MB, ten of the preamp tail's fingers, 162.5 uA), the replica two units (was four); after drawing, the OTA's output mirrors 1.5 (were 2) for the phase margin (design notes, "gf_bias at its final power" and "The drawn bias") | bias_start (current, settling), servo_loop (phase margin) at every corner; the sine bench's analog power at tt | met on work runs: gf_bias 483 uA with IREF at tt (0.579 mW, was 0.99); the sine's analog power 4.031 mW at tt (was 4.451), 5.138 mW with the back end's 1.107; VBN and VBP within 1 % by 10.9 and 18.7 ns at the worst corner, phase margin 68.9 degrees at the worst (ff_hot), ROUT - REF within 2.4 mV, on the drawn block |
-| RR6 | only the slice is drawn | gf_bias, gf_clkbuf and the string's two ends gf_ladder_lo and gf_ladder_hi drawn (one gdstk script each, `layout/`), each with its own configuration (`signoff/gf_bias.toml`, `signoff/gf_clkbuf.toml`, `signoff/gf_ladder.toml`: drc, lvs, pex, one row on the block alone, a planted layout fault); every whole-converter bench simulates their extractions; gf_slice's two rows judged on extracted blocks | `signoff run` of each block's configuration; the converter's benches | drawn: each block's configuration SIGNOFF PASS on work runs (gf_bias vbp_settle 18.7 ns at ss_cold; gf_clkbuf delay 0.139 ns at ss_cold; switch_r 22.6 ohm at ss_cold); the core's top level is still estimated (next) |
+| RR4 | preamp gain 3.03 against 3: a 1 % margin | three attempts (design notes, "gf_bias at its final power and the preamp's gain"): rppd loads 0.5 x 41 um (least gain 3.53 at ff_hot, but the slower outputs read as a 2.18 mV common offset at ss_cold against the 2 mV row: undone); input devices at L = 0.25 um (the end comparators' high pair left with too little VDS: dropped); the drawn bias's tighter common-mode spread, kept | the preamp bench, 8 seeds at every corner, with the drawn bias; the threshold bench's offset_systematic | partly met: least gain 3.16 at ff_hot (sample 2) on work runs, against 3.09 before and the 3.3 aimed for (5 % margin, not 10 %; `signoff/pending`, review:preamp_gain_margin); common mode 0.768 to 0.864 V at ff_hot; CI figures in the results table |
+| RR5 | power 5.587 mW against 6; gf_bias 0.99 mW against 0.45 | the x4 taken in the PMOS mirror at 50 uA (M1 = M0, MP1 : MP2 = 4 : 13 into MB, ten of the preamp tail's fingers, 162.5 uA), the replica two units (was four) (design notes, "gf_bias at its final power"); an OTA with output mirrors of 1.5 was tried for phase margin and undone ("The drawn bias") | bias_start (current, settling), servo_loop (phase margin) at every corner; the sine bench's total power at tt | met on work runs: gf_bias 490 uA with IREF at tt (0.588 mW, was 0.99); VBN and VBP within 1 % by 11.2 and 16.9 ns at the worst corners, phase margin 66.9 degrees at the worst (ff_hot), ROUT - REF within 3.1 mV, on the drawn block; CI figures (power) in the results table |
+| RR6 | only the slice is drawn | gf_bias, gf_clkbuf and the string's two ends gf_ladder_lo and gf_ladder_hi drawn (one gdstk script each, `layout/`), each with its own configuration (`signoff/gf_bias.toml`, `signoff/gf_clkbuf.toml`, `signoff/gf_ladder.toml`: drc, lvs, pex, one row on the block alone, a planted layout fault); every whole-converter bench simulates their extractions; gf_slice's two rows judged on extracted blocks | `signoff run` of each block's configuration; the converter's benches | drawn: each block's configuration SIGNOFF PASS on work runs (gf_bias vbp_settle 16.9 ns at ss_cold; gf_clkbuf delay 0.139 ns at ss_cold; switch_r 22.6 ohm at ss_cold); the core's top level is still estimated (next) |
 | RR7 | the preamp's loads depart from "triode PMOS loads" | accepted as a measured design decision; the README states it; the architecture describes the loads as built | none further (as the review wrote it) | accepted |
 | RR8 | `make` and `make test` fail on a fresh clone | the Makefile makes the venv from requirements.txt itself (`make venv`, which `.ci/run` uses), checks the tools and the kit (`make tools`), and builds the drawn slice and its netlist before the ramp | a fresh clone of commit 9100943 with an empty HOME and nothing set but PATH, PDK_ROOT and FLOW_HOME: `make`, then `make test`, no step before them; `make tools` with ngspice off PATH, with PDK_ROOT unset and with PDK_ROOT=/nokit | fixed: `make` made the venv, the back end, the slice's GDS and its netlist, converted the ramp (codes_seen 16) and wrote build/ramp_tt.png, exit 0 in 1,070 s; `make test` 189 passed, exit 0 in 13 s; the three `make tools` runs stop naming ngspice, PDK_ROOT and the missing kit. `.ci/run` makes the venv with `make venv` and calls `make test` as the README writes it |
 
@@ -29,7 +29,7 @@ cost"); "the run before" is the same at commit 78ec85c.
 | id | finding (short) | fix here | result |
 |---|---|---|---|
 | BR1 | a flat netlist of a drawn gf_core would hide the slices from the model's decks | open | open |
-| BR2 | gf_bias's loop-break source VLB cannot be drawn | VBPR, the replica load's gate, is a port of gf_bias; gf_core joins it to VBP; `benches/servo_loop.sp` puts its own 0 V source VLB between the two | done: servo_pm measured on the drawn block, 70.4 / 72.2 / 68.9 degrees at tt / ss_cold / ff_hot (work runs) |
+| BR2 | gf_bias's loop-break source VLB cannot be drawn | VBPR, the replica load's gate, is a port of gf_bias; gf_core joins it to VBP; `benches/servo_loop.sp` puts its own 0 V source VLB between the two | done: servo_pm measured on the drawn block, 68.1 / 69.6 / 66.9 degrees at tt / ss_cold / ff_hot (work runs; CI figures in the results table) |
 | BR3 | a skew row between the end latches reads zero | open | open |
 | BR4 | circuit faults that patch only schematics stop reaching the benches once a block is drawn | `mirror_switch_bypassed` patches `ip/gf_bias.spice` and `layout/gf_bias.py` alike (XM0's source on VSS in both, so LVS still matches), `build = "make layout"`; `reference_taps_swapped` stays a patch of `ip/gf_core.spice` while the core's top level is a schematic (it moves with the core's drawing) | mirror_switch_bypassed: pd_current at ff_hot 50.64 uA with it against 0.640 uA without (work runs on a patched copy with `make layout`); reference_taps_swapped as before |
 | BR5 | the cost target must be same-machine ratios, figures within their resolution | each lever judged as a ratio of the changed bench at one corner, old and new side by side, figures compared within their resolution; the budget left for the drawn blocks written down (design notes, "CI cost") | done: the ratios, the per-bench tables before and after and the budget are in the design notes, "CI cost" |
