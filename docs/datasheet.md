@@ -93,7 +93,7 @@ resistor mismatch) at each corner (the model_match row 2 seeds).
 gf_slice (one comparator: NMOS differential-difference preamplifier, regenerative latch, SR output stage, PD
 switches and its ladder unit with its tap capacitor) is repeated fifteen times. gf_bias makes VBN from a 1 : 3.25 mirror
 of IREF (162.5 uA in ten of the preamp tail's fingers) and VBP from a servo on a two-unit replica half-preamplifier
-(0.58 mW at tt with IREF); gf_clkbuf buffers CLK to the fifteen latches and PD to every switch;
+(0.59 mW at tt with IREF); gf_clkbuf buffers CLK to the fifteen latches and PD to every switch;
 gf_ladder_lo (VREFN, its switch and the 9 units up to tap 9) and gf_ladder_hi (the 8 units from tap 24 and the switch
 at VREFP) hold the unused units and the switches that open the string in PD. The back end corrects single
 bubbles (3-input majority), encodes the corrected thermometer as its number of ones, and counts the wake.
@@ -149,7 +149,7 @@ Wake and READY:
 - Active power (row power): the current into VDD, VREFP and IREF's supply over the sine bench's 128 conversions,
   times VDD, plus the routed back end's OpenROAD power at typical and 250 MHz. The analog and back-end parts are in the
   run figures; the total and its limit (6 mW at tt) in the results table. Budget by block (architecture, section 3, a
-  design budget, not a measurement): preamplifiers 15 x 130 uA, latches, SR and clock <= 0.6 mW, bias <= 0.45 mW,
+  design budget, not a measurement): preamplifiers 15 x 130 uA, latches, SR and clock <= 0.6 mW, bias <= 0.45 mW (as built 0.59 mW, with IREF),
   ladder 0.8 V over at least 3.2 kOhm, back end <= 1.0 mW. The routed back end's power in the run figures is over
   its share of that budget (about 0.45 mW of it the 27 flip-flops' clock pins); the total stays inside the limit.
 - Power-down (row pd_current): the current into VDD, VREFP and IREF with PD high and the clock stopped low, at every

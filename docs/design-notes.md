@@ -539,7 +539,7 @@ extracted: `signoff sim signoff/gimlet_flash.toml bias_start|servo_loop --corner
    (work tree wt at 8a1d687 + changes): loads 0.5 x 29 um with B = 1.5 gave 1.81 mV at ss_cold (8 seeds) and memory_mv
    -1.60 at tt (-2.24 with 41 um; -1.28 before the drawn clock buffer, whose CLKI comes 147 ps earlier); 29 um with
    the OTA's mirrors back at 2 gave 1.20 mV at ss_cold. The issue asked the gain to rise with the threshold budget
-   kept; the loads are 0.5 x 29 um again. With the drawn bias, the least gain is 3.16 at ff_hot (sample 2, 8 seeds,
+   kept; the loads are 0.5 x 29 um again (the slice 53.8 um wide again). With the drawn bias, the least gain is 3.16 at ff_hot (sample 2, 8 seeds,
    common mode 0.768 to 0.864 V; `... preamp --corner ff_hot --samples 8 -j 2`, same tree) against 3.09 before and the
    3.3 aimed for: 5 % of margin on the row, not 10 %. What is left to try, not done: a faster preamplifier at the same
    gain needs less capacitance on its outputs (section "The comparator's memory": the drawn wiring is five sixths of
