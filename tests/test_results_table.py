@@ -14,14 +14,17 @@ DNL = [("tt sample 1", 0.10), ("tt sample 2", 0.30), ("ss_cold sample 1", 0.45),
 
 
 def run_tree(tmp_path, gf_rows=None, slice_rows=None):
-    """build/signoff/{gimlet_flash,gf_slice,gf_ladder}/spec/values.csv under tmp_path; returns the gimlet_flash
-    folder."""
+    """build/signoff/{gimlet_flash,gf_slice,gf_bias,gf_clkbuf,gf_ladder}/spec/values.csv under tmp_path; returns the
+    gimlet_flash folder."""
     gf_rows = gf_rows if gf_rows is not None else (
         [("dnl", w, v) for w, v in DNL] + [("codes", "tt", 16), ("codes", "ss_cold", 15)]
         + [("enob_tran", "tt", 3.86), ("enob_tran", "ss_cold", 3.84)])
     slice_rows = slice_rows if slice_rows is not None else [("slice_decide", "tt sample 1", 0)]
     ladder_rows = [("switch_r", "tt", 19.5), ("switch_r", "ss_cold", 22.6)]
-    for name, rows in (("gimlet_flash", gf_rows), ("gf_slice", slice_rows), ("gf_ladder", ladder_rows)):
+    bias_rows = [("vbp_settle", "tt", 15.1), ("vbp_settle", "ss_cold", 16.9)]
+    clkbuf_rows = [("clkbuf_delay", "tt", 0.093), ("clkbuf_delay", "ss_cold", 0.139)]
+    for name, rows in (("gimlet_flash", gf_rows), ("gf_slice", slice_rows), ("gf_bias", bias_rows),
+                       ("gf_clkbuf", clkbuf_rows), ("gf_ladder", ladder_rows)):
         d = tmp_path / "build" / "signoff" / name / "spec"
         d.mkdir(parents=True)
         (d / "values.csv").write_text("row,where,value,unit,netlist\n"
