@@ -180,23 +180,23 @@ unknown state fails on any X or Z output (rows logic_failures, ready_clocks, res
 
 ![code against input, ramp bench at tt](plot_ramp_tt.png)
 
-*Figure 1.* Code against input: the ramp bench at tt, the 200 conversions that READY flags valid, whole converter with the back end in d_cosim; the levels, DNL and INL in the box are the ramp's (200 steps: +-0.04 LSB). View: extracted slice (bias, clock buffer and ladder ends schematic). Made by `make plots` from the run `.ci/run` at commit 77acf9b (`spec/ramp/tt/ramp.txt`).
+*Figure 1.* Code against input: the ramp bench at tt, the 200 conversions that READY flags valid, whole converter with the back end in d_cosim; the levels, DNL and INL in the box are the ramp's (200 steps: +-0.04 LSB). View: extracted blocks (top-level wiring estimated). Made by `make plots` from the run `.ci/run` at commit ff8c373 (`spec/ramp/tt/ramp.txt`).
 
 ![spectra of the transistor sine and the model](plot_sine_spectrum.png)
 
-*Figure 2.* Spectrum of the transistor sine bench at tt (128 conversions from READY's rise) beside the model's on the same stimulus at tt, mismatch sample 1 (the transistor sine has no mismatch). View: extracted slice (bias, clock buffer and ladder ends schematic); model (parameters from block simulations of the extracted core). Made by `make plots` from the run `.ci/run` at commit 77acf9b (`spec/sine/tt/sine.txt`, `spec/model/tt_sample_1/model_sine128.txt`).
+*Figure 2.* Spectrum of the transistor sine bench at tt (128 conversions from READY's rise) beside the model's on the same stimulus at tt, mismatch sample 1 (the transistor sine has no mismatch). View: extracted blocks (top-level wiring estimated); model (parameters from block simulations of the extracted core). Made by `make plots` from the run `.ci/run` at commit ff8c373 (`spec/sine/tt/sine.txt`, `spec/model/tt_sample_1/model_sine128.txt`).
 
 ![cold wake at tt: tap errors and READY](plot_wake_tt.png)
 
-*Figure 3.* Cold wake at tt (every tap capacitor at 0 V, PD falling 50 ps before a rising edge, DC input at the centre of code 8): each used tap's distance to its final value (the operating point with PD low), and READY. The dotted lines are the sampling edge of the first conversion READY flags valid and READY's rise, the two instants the wake_taps row judges. View: extracted slice (bias, clock buffer and ladder ends schematic). Made by `make plots` from the run `.ci/run` at commit 77acf9b (`spec/wake/tt/cold_c8/cold_c8.txt`, `spec/wake/tt/final.log`).
+*Figure 3.* Cold wake at tt (every tap capacitor at 0 V, PD falling 50 ps before a rising edge, DC input at the centre of code 8): each used tap's distance to its final value (the operating point with PD low), and READY. The dotted lines are the sampling edge of the first conversion READY flags valid and READY's rise, the two instants the wake_taps row judges. View: extracted blocks (top-level wiring estimated). Made by `make plots` from the run `.ci/run` at commit ff8c373 (`spec/wake/tt/cold_c8/cold_c8.txt`, `spec/wake/tt/final.log`).
 
 ![DNL and INL over seeds and corners](plot_linearity.png)
 
-*Figure 4.* DNL and INL of the 15 transition levels from the threshold bench (whole core with its ladder, untrimmed), every mismatch seed at every corner; endpoint definitions (measure/ramp.py). View: extracted slice (bias, clock buffer and ladder ends schematic). Made by `make plots` from the run `.ci/run` at commit 77acf9b (`spec/thresholds/CORNER_sample_N/command.log`).
+*Figure 4.* DNL and INL of the 15 transition levels from the threshold bench (whole core with its ladder, untrimmed), every mismatch seed at every corner; endpoint definitions (measure/ramp.py). View: extracted blocks (top-level wiring estimated). Made by `make plots` from the run `.ci/run` at commit ff8c373 (`spec/thresholds/CORNER_sample_N/command.log`).
 
 ![model against transistors, ramp levels](plot_model_match.png)
 
-*Figure 5.* The model's transition levels against the transistors' on the same 200-cycle ramp, same corner and seed (row model_match); the model's levels come from block simulations, never from the ramp. Both records go through the same ramp measurement, so a difference comes in steps of the ramp's 4 mV (0.08 LSB). View: model against the extracted core's ramp. Made by `make plots` from the run `.ci/run` at commit 77acf9b (`spec/model_ramp/CORNER_sample_N/command.log`).
+*Figure 5.* The model's transition levels against the transistors' on the same 200-cycle ramp, same corner and seed (row model_match); the model's levels come from block simulations, never from the ramp. Both records go through the same ramp measurement, so a difference comes in steps of the ramp's 4 mV (0.08 LSB). View: model against the extracted core's ramp. Made by `make plots` from the run `.ci/run` at commit ff8c373 (`spec/model_ramp/CORNER_sample_N/command.log`).
 
 <!-- end of plots -->
 
@@ -212,40 +212,43 @@ legend says; margin: the worst run's distance to its limit; view: what the bench
 
 <!-- results table: generated by docs/results_table.py; do not edit by hand -->
 
-Run: `.ci/run` at commit 77acf9b.
+Run: `.ci/run` at commit ff8c373.
 
 Typical: the value at tt, or the mean over the tt mismatch samples for a row that has them. Worst: the run nearest its limit (or furthest past it), with its corner and seed; margin: its distance to the limit.
 
 | row | figure | limit | typical | worst (where) | margin | range over runs | view |
 |---|---|---|---|---|---|---|---|
-| codes | `ramp.codes_seen` | >= 16 codes | 16 | 16 (tt) | 0 | 16 to 16 (3 runs) | extracted slice (bias, clock buffer and ladder ends schematic) |
-| dnl | `thresholds.dnl_max_lsb` | <= 0.5 LSB | 0.2621 | 0.3506 (ff_hot sample 8) | 0.1494 | 0.1865 to 0.3506 (24 runs) | extracted slice (bias, clock buffer and ladder ends schematic) |
-| inl | `thresholds.inl_max_lsb` | <= 0.5 LSB | 0.2031 | 0.3089 (ss_cold sample 5) | 0.1911 | 0.1397 to 0.3089 (24 runs) | extracted slice (bias, clock buffer and ladder ends schematic) |
-| wake_taps | `wake.tap_error_lsb` | <= 0.25 LSB | 0.0061 | 0.0093 (ff_hot) | 0.2407 | 0.0059 to 0.0093 (3 runs) | extracted slice (bias, clock buffer and ladder ends schematic) |
-| wake_decode | `wake.code_errors` | <= 0 codes | 0 | 0 (tt) | 0 | 0 to 0 (3 runs) | extracted slice (bias, clock buffer and ladder ends schematic) |
-| pd_current | `pdcur.idd_pd_ua` | <= 5 uA | 0.05572 | 0.646 (ff_hot) | 4.354 | 0.03742 to 0.646 (3 runs) | extracted slice (bias, clock buffer and ladder ends schematic) |
-| power | `sine.total_power_mw` | <= 6 mW | 5.557 | 5.557 (tt) | 0.4427 | 5.557 to 5.557 (1 run) | extracted slice (bias, clock buffer and ladder ends schematic), plus the routed back end's OpenROAD power at typical |
-| enob | `model.enob_bits` | >= 3.5 bits | 3.955 | 3.929 (tt sample 8) | 0.4293 | 3.929 to 4.009 (24 runs) | model (parameters from block simulations of the extracted core) |
-| model_match | `model_ramp.ramp_match_lsb` | <= 0.2 LSB | 0.0808 | 0.0808 (tt sample 1) | 0.1192 | 0.0027 to 0.0808 (6 runs) | model against the extracted core's ramp |
+| codes | `ramp.codes_seen` | >= 16 codes | 16 | 16 (tt) | 0 | 16 to 16 (3 runs) | extracted blocks (top-level wiring estimated) |
+| dnl | `thresholds.dnl_max_lsb` | <= 0.5 LSB | 0.2645 | 0.384 (ff_hot sample 6) | 0.116 | 0.1896 to 0.384 (24 runs) | extracted blocks (top-level wiring estimated) |
+| inl | `thresholds.inl_max_lsb` | <= 0.5 LSB | 0.2081 | 0.2594 (ss_cold sample 3) | 0.2406 | 0.1702 to 0.2594 (24 runs) | extracted blocks (top-level wiring estimated) |
+| wake_taps | `wake.tap_error_lsb` | <= 0.25 LSB | 0.0055 | 0.01 (ff_hot) | 0.24 | 0.0055 to 0.01 (3 runs) | extracted blocks (top-level wiring estimated) |
+| wake_decode | `wake.code_errors` | <= 0 codes | 0 | 0 (tt) | 0 | 0 to 0 (3 runs) | extracted blocks (top-level wiring estimated) |
+| pd_current | `pdcur.idd_pd_ua` | <= 5 uA | 0.05609 | 0.7084 (ff_hot) | 4.292 | 0.0379 to 0.7084 (3 runs) | extracted blocks (top-level wiring estimated) |
+| power | `sine.total_power_mw` | <= 6 mW | 5.181 | 5.181 (tt) | 0.8195 | 5.181 to 5.181 (1 run) | extracted blocks (top-level wiring estimated), plus the routed back end's OpenROAD power at typical |
+| enob | `model.enob_bits` | >= 3.5 bits | 3.943 | 3.901 (ss_cold sample 4) | 0.4015 | 3.901 to 3.971 (24 runs) | model (parameters from block simulations of the extracted core) |
+| model_match | `model_ramp.ramp_match_lsb` | <= 0.2 LSB | 0.0801 | 0.0812 (ss_cold sample 1) | 0.1188 | 0.0795 to 0.0812 (6 runs) | model against the extracted core's ramp |
 | logic_failures | `logic.failures` | <= 0 mismatches | 0 | 0 (tt) | 0 | 0 to 0 (1 run) | RTL (Icarus Verilog) |
 | ready_clocks | `logic.ready_clocks` | >= 24 and <= 24 clocks | 24 | 24 (tt) | 0 | 24 to 24 (1 run) | RTL (Icarus Verilog) |
 | reset_unknowns | `logic.reset_unknowns` | <= 0 bits | 0 | 0 (tt) | 0 | 0 to 0 (1 run) | RTL (Icarus Verilog) |
 | route_violations | `flow.route_violations` | <= 0 violations | 0 | 0 (tt) | 0 | 0 to 0 (1 run) | routed back end (OpenROAD, slow and fast libraries) |
 | setup_slack | `flow.setup_slack_ns` | >= 0 ns | 0.1733 | 0.1733 (tt) | 0.1733 | 0.1733 to 0.1733 (1 run) | routed back end (OpenROAD, slow and fast libraries) |
 | hold_slack | `flow.hold_slack_ns` | >= 0 ns | 0.1154 | 0.1154 (tt) | 0.1154 | 0.1154 to 0.1154 (1 run) | routed back end (OpenROAD, slow and fast libraries) |
-| pd_current_stretch (stretch) | `pdcur.idd_pd_ua` | <= 1 uA | 0.05572 | 0.646 (ff_hot) | 0.354 | 0.03742 to 0.646 (3 runs) | extracted slice (bias, clock buffer and ladder ends schematic) |
-| enob_stretch (stretch) | `model.enob_bits` | >= 3.7 bits | 3.955 | 3.929 (tt sample 8) | 0.2293 | 3.929 to 4.009 (24 runs) | model (parameters from block simulations of the extracted core) |
-| enob_tran | `sine.enob_tran_bits` | >= 3.5 bits | 3.893 | 3.836 (ss_cold) | 0.3361 | 3.836 to 3.926 (3 runs) | extracted slice (bias, clock buffer and ladder ends schematic) |
-| preamp_gain | `preamp.gain_min` | >= 3 V/V | 3.89 | 3.093 (ff_hot sample 6) | 0.09332 | 3.093 to 4.516 (24 runs) | extracted slice (bias, clock buffer and ladder ends schematic) |
-| preamp_cm_low | `preamp.cm_min_v` | >= 0.7 V | 0.7801 | 0.74 (ss_cold sample 1) | 0.04002 | 0.74 to 0.8065 (24 runs) | extracted slice (bias, clock buffer and ladder ends schematic) |
-| preamp_cm_high | `preamp.cm_max_v` | <= 0.9 V | 0.8106 | 0.8313 (tt sample 5) | 0.06868 | 0.7713 to 0.8313 (24 runs) | extracted slice (bias, clock buffer and ladder ends schematic) |
-| offset_systematic | `thresholds.offset_mv` | >= -2 and <= 2 mV | 0.9956 | 1.232 (ss_cold, mean of 8 samples) | 0.7684 | 0.403 to 1.232 (3 runs) | extracted slice (bias, clock buffer and ladder ends schematic) |
-| memory_stretch (stretch) | `memory.memory_mv` | >= -0.5 and <= 0.5 mV | -1.28 | -1.28 (tt) | -0.78 | -1.28 to -0.88 (3 runs) | extracted slice: copies of slice 12 outside the core, each with its own string (bias lines at gf_bias's operating point) |
-| servo_pm | `servo_loop.pm_deg` | >= 60 degrees | 75.82 | 74.73 (ff_hot) | 14.73 | 74.73 to 76.74 (3 runs) | schematic (gf_bias, gf_preamp as its load) |
-| bias_vbn_settle | `bias_start.vbn_settle_ns` | <= 20 ns | 6.359 | 7.103 (ff_hot) | 12.9 | 6.359 to 7.103 (3 runs) | schematic (gf_bias, gf_preamp as its load) |
-| bias_vbp_settle | `bias_start.vbp_settle_ns` | <= 20 ns | 12.54 | 14.89 (ss_cold) | 5.113 | 11.75 to 14.89 (3 runs) | schematic (gf_bias, gf_preamp as its load) |
-| slice_decide | `slice.decision_errors` | <= 0 decisions | 0 | 0 (tt sample 1) | 0 | 0 to 0 (24 runs) | extracted slice (bias and clock buffer schematic) |
-| preamp_gain_sampled | `slice.gain_sampled_min` | >= 3 V/V | 3.974 | 3.24 (ff_hot sample 1) | 0.2403 | 3.24 to 4.563 (24 runs) | extracted slice (bias and clock buffer schematic) |
+| pd_current_stretch (stretch) | `pdcur.idd_pd_ua` | <= 1 uA | 0.05609 | 0.7084 (ff_hot) | 0.2916 | 0.0379 to 0.7084 (3 runs) | extracted blocks (top-level wiring estimated) |
+| enob_stretch (stretch) | `model.enob_bits` | >= 3.7 bits | 3.943 | 3.901 (ss_cold sample 4) | 0.2015 | 3.901 to 3.971 (24 runs) | model (parameters from block simulations of the extracted core) |
+| enob_tran | `sine.enob_tran_bits` | >= 3.5 bits | 3.837 | 3.776 (ss_cold) | 0.276 | 3.776 to 3.896 (3 runs) | extracted blocks (top-level wiring estimated) |
+| preamp_gain | `preamp.gain_min` | >= 3 V/V | 3.91 | 3.16 (ff_hot sample 2) | 0.1597 | 3.16 to 4.505 (24 runs) | extracted blocks (top-level wiring estimated) |
+| preamp_cm_low | `preamp.cm_min_v` | >= 0.7 V | 0.7959 | 0.7573 (ss_cold sample 2) | 0.05726 | 0.7573 to 0.8425 (24 runs) | extracted blocks (top-level wiring estimated) |
+| preamp_cm_high | `preamp.cm_max_v` | <= 0.9 V | 0.8274 | 0.8684 (tt sample 8) | 0.03162 | 0.7941 to 0.8684 (24 runs) | extracted blocks (top-level wiring estimated) |
+| offset_systematic | `thresholds.offset_mv` | >= -2 and <= 2 mV | 0.8362 | 1.199 (ss_cold, mean of 8 samples) | 0.8008 | 0.146 to 1.199 (3 runs) | extracted blocks (top-level wiring estimated) |
+| memory_stretch (stretch) | `memory.memory_mv` | >= -0.5 and <= 0.5 mV | -1.6 | -1.84 (ss_cold) | -1.34 | -1.84 to -1.12 (3 runs) | extracted blocks: copies of slice 12 outside the core, each with its own string of the extracted ladder ends (bias lines at the extracted gf_bias's operating point) |
+| servo_pm | `servo_loop.pm_deg` | >= 60 degrees | 68.15 | 66.88 (ff_hot) | 6.882 | 66.88 to 69.62 (3 runs) | extracted gf_bias (gf_preamp's schematic as its load) |
+| bias_vbn_settle | `bias_start.vbn_settle_ns` | <= 20 ns | 9.505 | 11.16 (ff_hot) | 8.836 | 9.505 to 11.16 (3 runs) | extracted gf_bias (gf_preamp's schematic as its load) |
+| bias_vbp_settle | `bias_start.vbp_settle_ns` | <= 20 ns | 15.06 | 16.9 (ss_cold) | 3.105 | 15.06 to 16.9 (3 runs) | extracted gf_bias (gf_preamp's schematic as its load) |
+| slice_decide | `slice.decision_errors` | <= 0 decisions | 0 | 0 (tt sample 1) | 0 | 0 to 0 (24 runs) | extracted blocks (slices, bias, clock buffer; top-level wiring estimated) |
+| preamp_gain_sampled | `slice.gain_sampled_min` | >= 3 V/V | 3.957 | 3.285 (ff_hot sample 5) | 0.2849 | 3.285 to 4.471 (24 runs) | extracted blocks (slices, bias, clock buffer; top-level wiring estimated) |
+| vbp_settle | `bias_start.vbp_settle_ns` | <= 20 ns | 15.06 | 16.9 (ss_cold) | 3.105 | 15.06 to 16.9 (3 runs) | extracted gf_bias (gf_preamp's schematic as its load) |
+| clkbuf_delay | `clkbuf.delay_ns` | <= 0.2 ns | 0.09338 | 0.1388 (ss_cold) | 0.06119 | 0.07179 to 0.1388 (3 runs) | extracted gf_clkbuf (fifteen gf_latch schematics and the spine's estimate as its load) |
+| switch_r | `ladder_switch.r_max_ohm` | <= 32 ohm | 19.53 | 22.65 (ss_cold) | 9.353 | 16.43 to 22.65 (3 runs) | extracted ladder ends alone (DC; the rest of the string as one resistor) |
 
 <!-- end of results table -->
 
@@ -256,29 +259,29 @@ READY's time in the wake bench, the logic bench's sweep and window, and the back
 
 <!-- run figures: generated by docs/results_table.py; do not edit by hand -->
 
-From the bench logs of the run of the results table (`.ci/run` at commit 77acf9b; each figure's log under its run folder `build/signoff/gimlet_flash/spec/`). These figures judge no row.
+From the bench logs of the run of the results table (`.ci/run` at commit ff8c373; each figure's log under its run folder `build/signoff/gimlet_flash/spec/`). These figures judge no row.
 
 | figure | value | where | log |
 |---|---|---|---|
-| analog power: VDD, VREFP and IREF's supply, sine bench (128 conversions at 250 MS/s) | 4.451 mW | tt | `sine/tt/run.log`: `analog_power_mw` |
+| analog power: VDD, VREFP and IREF's supply, sine bench (128 conversions at 250 MS/s) | 4.074 mW | tt | `sine/tt/run.log`: `analog_power_mw` |
 | back-end power, routed (OpenROAD at typical, 250 MHz, activity of a sine's codes) | 1.107 mW | no corner | `flow/tt/command.log`: `backend_power_mw` |
 | back-end power, vectorless bound | 2.493 mW | no corner | `flow/tt/command.log`: `backend_power_vectorless_bound_mw` |
-| SNDR, transistors, sine bench (63/128 fs = 123.05 MHz, -0.5 dBFS, 128 conversions) | 25.2 dB | tt | `sine/tt/post.log`: `sndr_db` |
-| SNDR, transistors, sine bench (63/128 fs = 123.05 MHz, -0.5 dBFS, 128 conversions) | 24.85 dB | ss_cold | `sine/ss_cold/post.log`: `sndr_db` |
-| SNDR, transistors, sine bench (63/128 fs = 123.05 MHz, -0.5 dBFS, 128 conversions) | 25.39 dB | ff_hot | `sine/ff_hot/post.log`: `sndr_db` |
-| SNDR, model, the sine bench's stimulus (128 conversions) | 25.58 dB | tt sample 1 | `model/tt_sample_1/command.log`: `sine_stimulus_sndr_db` |
-| SNDR, model (1983/4096 fs = 121.03 MHz, -0.5 dBFS, 4096 conversions) | 25.59 dB | tt sample 1 | `model/tt_sample_1/command.log`: `sndr_db` |
-| SFDR, model (4096 conversions) | 35.75 dB | tt sample 1 | `model/tt_sample_1/command.log`: `sfdr_db` |
-| comparator noise, model's estimate (largest sigma of the fifteen, from .noise) | 0.3218 mV rms | tt sample 1 | `model/tt_sample_1/command.log`: `noise_estimate_mv` |
-| offset, ramp bench (mid-point of T1 and T15) | -0.0023 LSB | tt | `ramp/tt/post.log`: `offset_lsb` |
-| offset, ramp bench (mid-point of T1 and T15) | -0.0023 LSB | ss_cold | `ramp/ss_cold/post.log`: `offset_lsb` |
-| offset, ramp bench (mid-point of T1 and T15) | -0.0023 LSB | ff_hot | `ramp/ff_hot/post.log`: `offset_lsb` |
-| gain error, ramp bench | -1.202 % | tt | `ramp/tt/post.log`: `gain_error_pct` |
-| gain error, ramp bench | -2.351 % | ss_cold | `ramp/ss_cold/post.log`: `gain_error_pct` |
-| gain error, ramp bench | -1.178 % | ff_hot | `ramp/ff_hot/post.log`: `gain_error_pct` |
-| PD falling to READY rising, wake bench (PD falls 50 ps before a rising edge) | 92.1 ns | tt | `wake/tt/command.log`: `ready_ns` |
-| PD falling to READY rising, wake bench (PD falls 50 ps before a rising edge) | 92.1 ns | ss_cold | `wake/ss_cold/command.log`: `ready_ns` |
-| PD falling to READY rising, wake bench (PD falls 50 ps before a rising edge) | 92.09 ns | ff_hot | `wake/ff_hot/command.log`: `ready_ns` |
+| SNDR, transistors, sine bench (63/128 fs = 123.05 MHz, -0.5 dBFS, 128 conversions) | 24.86 dB | tt | `sine/tt/post.log`: `sndr_db` |
+| SNDR, transistors, sine bench (63/128 fs = 123.05 MHz, -0.5 dBFS, 128 conversions) | 24.49 dB | ss_cold | `sine/ss_cold/post.log`: `sndr_db` |
+| SNDR, transistors, sine bench (63/128 fs = 123.05 MHz, -0.5 dBFS, 128 conversions) | 25.21 dB | ff_hot | `sine/ff_hot/post.log`: `sndr_db` |
+| SNDR, model, the sine bench's stimulus (128 conversions) | 25.57 dB | tt sample 1 | `model/tt_sample_1/command.log`: `sine_stimulus_sndr_db` |
+| SNDR, model (1983/4096 fs = 121.03 MHz, -0.5 dBFS, 4096 conversions) | 25.5 dB | tt sample 1 | `model/tt_sample_1/command.log`: `sndr_db` |
+| SFDR, model (4096 conversions) | 38.03 dB | tt sample 1 | `model/tt_sample_1/command.log`: `sfdr_db` |
+| comparator noise, model's estimate (largest sigma of the fifteen, from .noise) | 0.3201 mV rms | tt sample 1 | `model/tt_sample_1/command.log`: `noise_estimate_mv` |
+| offset, ramp bench (mid-point of T1 and T15) | -0.0021 LSB | tt | `ramp/tt/post.log`: `offset_lsb` |
+| offset, ramp bench (mid-point of T1 and T15) | -0.0021 LSB | ss_cold | `ramp/ss_cold/post.log`: `offset_lsb` |
+| offset, ramp bench (mid-point of T1 and T15) | -0.0022 LSB | ff_hot | `ramp/ff_hot/post.log`: `offset_lsb` |
+| gain error, ramp bench | -1.211 % | tt | `ramp/tt/post.log`: `gain_error_pct` |
+| gain error, ramp bench | -1.215 % | ss_cold | `ramp/ss_cold/post.log`: `gain_error_pct` |
+| gain error, ramp bench | -1.193 % | ff_hot | `ramp/ff_hot/post.log`: `gain_error_pct` |
+| PD falling to READY rising, wake bench (PD falls 50 ps before a rising edge) | 92.09 ns | tt | `wake/tt/command.log`: `ready_ns` |
+| PD falling to READY rising, wake bench (PD falls 50 ps before a rising edge) | 92.09 ns | ss_cold | `wake/ss_cold/command.log`: `ready_ns` |
+| PD falling to READY rising, wake bench (PD falls 50 ps before a rising edge) | 92.1 ns | ff_hot | `wake/ff_hot/command.log`: `ready_ns` |
 | rising CLK edges from PD falling to READY, least over the PD phase sweep | 24 clocks | no corner | `logic/tt/command.log`: `ready_clocks_least` |
 | rising CLK edges from PD falling to READY, greatest over the PD phase sweep | 24 clocks | no corner | `logic/tt/command.log`: `ready_clocks_greatest` |
 | PD phases swept (1 ps steps outside the window) | 1599 phases | no corner | `logic/tt/command.log`: `pd_phases` |
