@@ -269,6 +269,31 @@ are a designer's aid and judge no row.
   transistor sine 3.893 / 3.836 / 3.926 bits at tt / ss_cold / ff_hot (3.864 / 3.837 / 3.904) with 9 / 8 / 7 of its
   128 codes one off the ideal quantiser's (17 / 15 / 22), 9 / 7 / 5 of them toward the previous conversion's code
   (the memory, next section).
+- **The leaves drawn: CI run at ff8c373** (`.ci/run`, clean clone, empty HOME): green, 3,957 s (66.0 min), ngspice 447.8
+  CPU-min (sampled from every ngspice process, /proc), against 400.3 at 77acf9b (x 1.12, inside the +15 % budget); every
+  block configuration ran beside the flow. Per bench and fault:
+
+  | configuration | bench or fault | runs | ngspice processes | CPU-min | share |
+  |---|---|---|---|---|---|
+  | gimlet_flash | model_ramp | 6 | 23 | 102.6 | 22.9 % |
+  | gimlet_flash | thresholds | 24 | 132 | 82.7 | 18.5 % |
+  | gimlet_flash | ramp | 3 | 3 | 49.7 | 11.1 % |
+  | gimlet_flash | wake | 3 | 21 | 37.3 | 8.3 % |
+  | gimlet_flash | sine | 3 | 3 | 37.1 | 8.3 % |
+  | gf_slice | slice | 24 | 26 | 36.1 | 8.1 % |
+  | gimlet_flash | model | 24 | 68 | 24.3 | 5.4 % |
+  | gimlet_flash | fault ready_held_low (wake) | 3 | 21 | 23.6 | 5.3 % |
+  | gimlet_flash | fault reference_taps_swapped (model) | 24 | 68 | 21.4 | 4.8 % |
+  | gimlet_flash | memory | 3 | 13 | 7.1 | 1.6 % |
+  | gf_bias | bias_start | 3 | 3 | 6.8 | 1.5 % |
+  | gimlet_flash | bias_start | 3 | 3 | 6.0 | 1.3 % |
+  | gimlet_flash | preamp | 24 | 24 | 4.0 | 0.9 % |
+  | gimlet_flash | pdcur | 3 | 4 | 3.5 | 0.8 % |
+  | gimlet_flash | servo_loop | 3 | 3 | 3.1 | 0.7 % |
+  | gimlet_flash | fault mirror_switch_bypassed (pdcur) | 3 | 3 | 2.1 | 0.5 % |
+  | gf_clkbuf | clkbuf | 3 | 3 | 0.5 | 0.1 % |
+  | gf_ladder | ladder_switch | 3 | 3 | 0.0 | 0.0 % |
+  | all | | | | 447.8 | |
 - **The 60-minute bound and the budget left.** The bound of benches.md is not met with a fifth to spare: the runs
   after took 54.2 and 60.4 min, so `ci:wall_time` stays on `signoff/pending`. CI's own limit is 120 minutes. What the
   next two issues add, an estimate from the costs above: the drawn gf_bias, gf_clkbuf and gf_ladder_end in the
