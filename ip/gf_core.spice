@@ -3,8 +3,8 @@
 * Assumes: VREFP = 1.2 V, VREFN = 0.4 V, IREF = 50 uA into IREF from a source that stays on in PD (its pin floats to VDD, cut inside gf_bias);
 *          CLK 250 MHz from the bench; PD active high, asynchronous. T1..T15 go to gf_backend (Tk = 1 when Vd > T_k; 0 in PD).
 * Ladder: tap j = VREFN + j x 25 mV; slice k takes LO = tap 8+k (positive reference, with its gf_tap up to tap 9+k) and RN = tap 24-k.
-* Wire loads (cparasitic) stand in for the routing between blocks until the core is drawn: about 0.1 fF/um of metal 2 or 3;
-* the slices sit in a column about 15 x 40 um = 600 um tall, and the shared lines run its length.
+* Drawn: layout/gf_core.py (the column of slices by abutment, the band of gf_clkbuf at its middle, gf_bias beside it, the
+* RN channel); its wiring reaches the benches through the core's extraction, not through wire loads here.
 * Subcircuits used: gf_slice, gf_ladder_lo, gf_ladder_hi, gf_bias, gf_clkbuf; a deck includes this file, and the cells come
 * from the sign-off tool's cell list (signoff/gimlet_flash.toml): gf_slice, gf_ladder_lo and gf_ladder_hi as the
 * extracted netlists of their layouts (layout/gf_slice.py, layout/gf_ladder_lo.py, layout/gf_ladder_hi.py), the other
@@ -31,29 +31,4 @@ XS12  VDD VSS INP INN TAP20 TAP21 TAP12 VBN VBP CLKI PDI PDB T12 gf_slice
 XS13  VDD VSS INP INN TAP21 TAP22 TAP11 VBN VBP CLKI PDI PDB T13 gf_slice
 XS14  VDD VSS INP INN TAP22 TAP23 TAP10 VBN VBP CLKI PDI PDB T14 gf_slice
 XS15  VDD VSS INP INN TAP23 TAP24 TAP9  VBN VBP CLKI PDI PDB T15 gf_slice
-* shared lines, 600 um each (the clock as a spine from the middle: skew from the wire alone, about 2 ps at 0.1 fF and 0.1 ohm a um)
-XCWCLKI CLKI VSS cparasitic c=60f
-XCWVBN  VBN  VSS cparasitic c=60f
-XCWVBP  VBP  VSS cparasitic c=60f
-XCWPDB  PDB  VSS cparasitic c=60f
-XCWPDI  PDI  VSS cparasitic c=60f
-XCWINP  INP  VSS cparasitic c=60f
-XCWINN  INN  VSS cparasitic c=60f
-* taps: each runs about 50 um from the string to its two comparators
-XCWT9 TAP9 VSS cparasitic c=5f
-XCWT10 TAP10 VSS cparasitic c=5f
-XCWT11 TAP11 VSS cparasitic c=5f
-XCWT12 TAP12 VSS cparasitic c=5f
-XCWT13 TAP13 VSS cparasitic c=5f
-XCWT14 TAP14 VSS cparasitic c=5f
-XCWT15 TAP15 VSS cparasitic c=5f
-XCWT16 TAP16 VSS cparasitic c=5f
-XCWT17 TAP17 VSS cparasitic c=5f
-XCWT18 TAP18 VSS cparasitic c=5f
-XCWT19 TAP19 VSS cparasitic c=5f
-XCWT20 TAP20 VSS cparasitic c=5f
-XCWT21 TAP21 VSS cparasitic c=5f
-XCWT22 TAP22 VSS cparasitic c=5f
-XCWT23 TAP23 VSS cparasitic c=5f
-XCWT24 TAP24 VSS cparasitic c=5f
 .ends gf_core

@@ -281,6 +281,26 @@ def edge_frame(gds, name, pcell_prefix="rppd_"):
     return dict(w=round(x1 - x0, 4), h=round(y1 - y0, 4), pins=pins, refs=refs)
 
 
+def pin_boxes(gds, name):
+    """Every port of the drawn cell `name` read from its GDS: {label: (metal k, (x1, y1, x2, y2))}, the box of the pin
+    shape under the label on that metal's pin layer (the label's point where it has none), in the cell's own um."""
+    lib = gdstk.read_gds(gds)
+    top = [c for c in lib.top_level() if c.name == name][0]
+    out = {}
+    for lb in top.get_labels(depth=0):
+        ks = [k for k, t in TEXT.items() if t == (lb.layer, lb.texttype)]
+        if not ks:
+            continue
+        k, (lx, ly) = ks[0], lb.origin
+        box = (round(lx, 4), round(ly, 4), round(lx, 4), round(ly, 4))
+        for p in top.get_polygons(layer=PIN[k][0], datatype=PIN[k][1], depth=0):
+            (a, b), (c, e) = p.bounding_box()
+            if a - 1e-6 <= lx <= c + 1e-6 and b - 1e-6 <= ly <= e + 1e-6:
+                box = (round(a, 4), round(b, 4), round(c, 4), round(e, 4))
+        out[lb.text] = (k, box)
+    return out
+
+
 def string_order(x, start, end):
     """The rppd units of a subcircuit (read_subckts' X lines) from net start to net end in order, as (name, low net,
     high net); stops on a unit off that string."""
