@@ -7,7 +7,6 @@
 .param iref = 50u
 .model gf_backend_lib d_cosim simulation="$ROOT/build/rtl/gf_backend_cosim.so" delay=10p
 .include $ROOT/benches/gf_backend.inc
-.include $ROOT/ip/gf_core.spice
 .include $ROOT/benches/gf_fixture.inc
 VCLK CLK 0 PULSE(0 {vdd} 1n 50p 50p 1.95n 4n 5)
 VPD  PD  0 PWL(0 0 19.975n 0 20.025n {vdd})

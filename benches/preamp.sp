@@ -14,7 +14,6 @@
 * vbp_v, and gf_bias's replica output rout_v and its target ref_v (the servo holds rout_v at ref_v).
 * The deck sets no seed: signoff runs it at each corner and mismatch sample.
 .param iref = 50u
-.include $ROOT/ip/gf_core.spice
 VVDD   VDD   0 {vdd}
 VVREFP VREFP 0 {vrefp}
 VVREFN VREFN 0 {vrefn}

@@ -250,7 +250,6 @@ class Search:
 DIAG = """* thresholds: operating point of comparator {k} at Vd = {vd:.6f} V (PD low, CLK low), after a failed search
 .include {header}
 .include {netlist}
-.include {root}/ip/gf_core.spice
 .param iref = 50u
 VVDD   VDD   0 {{vdd}}
 VVREFP VREFP 0 {{vrefp}}

@@ -10,7 +10,6 @@
 * gf_clkbuf, gf_ladder_lo, gf_ladder_hi) from the sign-off tool, and the core ----
 .include @HEADER@
 .include @NETLIST@
-.include @ROOT@/ip/gf_core.spice
 
 * ---- parameters ----
 .param iref = 50u

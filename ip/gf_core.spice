@@ -5,10 +5,9 @@
 * Ladder: tap j = VREFN + j x 25 mV; slice k takes LO = tap 8+k (positive reference, with its gf_tap up to tap 9+k) and RN = tap 24-k.
 * Drawn: layout/gf_core.py (the column of slices by abutment, the band of gf_clkbuf at its middle, gf_bias beside it, the
 * RN channel); its wiring reaches the benches through the core's extraction, not through wire loads here.
-* Subcircuits used: gf_slice, gf_ladder_lo, gf_ladder_hi, gf_bias, gf_clkbuf; a deck includes this file, and the cells come
-* from the sign-off tool's cell list (signoff/gimlet_flash.toml): gf_slice, gf_ladder_lo and gf_ladder_hi as the
-* extracted netlists of their layouts (layout/gf_slice.py, layout/gf_ladder_lo.py, layout/gf_ladder_hi.py), the other
-* two as schematics.
+* Subcircuits used: gf_slice, gf_ladder_lo, gf_ladder_hi, gf_bias, gf_clkbuf. This file is the schematic that gf_core's
+* LVS matches (signoff/gf_core.toml, signoff/gimlet_flash.toml); the benches simulate the extracted core
+* (build/layout/gf_core_pex.spice, layout/core_pex.py), which calls the blocks with these X lines.
 
 .subckt gf_core VDD VSS INP INN VREFP VREFN IREF CLK PD T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15
 XBI  VDD VSS IREF PDI PDB VBN VBP VBP gf_bias

@@ -64,6 +64,7 @@ YTAP = 12.0        # height in a slice where its LO column takes the RN track of
 YTIE = {"VDD": (6.0, 18.0), "VSS": (5.0, 17.0)}   # heights in a slice where the bus lines tie to the trunks
 PITCH = 0.6        # RN track pitch (0.24 um Metal3; its via pads 0.38 um)
 TW = 0.24
+RN_FROM = {k: 16 - k for k in range(1, 16)}   # comparator k's RN: tap 24 - k, the LO column of slice 16 - k
 
 
 def center(box):
@@ -139,10 +140,11 @@ def build():
     xtrack = {k: g(XC - 1.0 - i * PITCH) for i, k in enumerate(order)}
     ry = center(sp["RN"][1])[1]
     for k in range(1, 16):
-        net = f"TAP{24 - k}"
+        j = RN_FROM[k]
+        net = f"TAP{8 + j}"
         xt = xtrack[k]
         y_rn = g(y_slice[k] + ry)
-        y_tp = g(y_slice[16 - k] + YTAP)
+        y_tp = g(y_slice[j] + YTAP)
         d.wire(3, xt, y_rn, xt, y_tp, w=TW, net=net)
         d.stack(xt, y_rn, 3, 4, net)
         d.stack(xt, y_tp, 3, 4, net)

@@ -14,7 +14,7 @@ LAYOUT_PYTHON ?= $(shell python3 -c 'import gdstk, matplotlib' 2>/dev/null && ec
 LAYOUT_SPICE := ip/gf_preamp.spice ip/gf_latch.spice ip/gf_sr.spice ip/gf_tap.spice
 
 .PHONY: layout
-layout: build/layout/gf_slice.gds build/layout/gf_slice_pex.spice build/layout/gf_ladder_lo.gds build/layout/gf_ladder_hi.gds build/layout/gf_clkbuf.gds build/layout/gf_bias.gds docs/gf_leaves_layout.png build/layout/gf_core.gds
+layout: build/layout/gf_slice.gds build/layout/gf_slice_pex.spice build/layout/gf_ladder_lo.gds build/layout/gf_ladder_hi.gds build/layout/gf_clkbuf.gds build/layout/gf_bias.gds docs/gf_leaves_layout.png build/layout/gf_core.gds build/layout/gf_core_pex.spice
 
 build/layout/gf_pcells.gds: layout/pcells.py layout/netlist.py ip/gf_preamp.spice ip/gf_tap.spice
 	@mkdir -p build/layout
@@ -79,3 +79,22 @@ build/layout/gf_core.gds: layout/gf_core.py layout/gfl.py build/layout/gf_slice.
 	$(LAYOUT_PYTHON) layout/gf_core.py
 
 docs/gf_core_layout.png: build/layout/gf_core.gds
+
+# build/layout/gf_core_pex.spice: the extracted core that signoff/gimlet_flash.toml simulates (its `extracted` key),
+# hierarchical (layout/core_pex.py): each block's own extraction called as in ip/gf_core.spice, plus the top level's
+# wiring and coupling from Magic's flat extraction of the core (capacitance only: a copy of signoff/gf_core.toml
+# without its `parasitics` key). The blocks' extractions come from `signoff extract` with their own configurations
+# (gf_slice's is build/layout/gf_slice_pex.spice). Any failure stops make and leaves no netlist.
+CORE_MAGIC := build/layout/magic_core
+build/layout/gf_core_pex.spice: build/layout/gf_core.gds build/layout/gf_slice_pex.spice layout/core_pex.py signoff/gf_core.toml signoff/gf_bias.toml signoff/gf_clkbuf.toml signoff/gf_ladder.toml ip/gf_core.spice ip/gf_bias.spice ip/gf_clkbuf.spice ip/gf_ladder_lo.spice ip/gf_ladder_hi.spice $(LAYOUT_SPICE) ip/gf_slice.spice
+	rm -rf $(CORE_MAGIC) $@
+	mkdir -p $(CORE_MAGIC)
+	grep -v '^parasitics = ' signoff/gf_core.toml > $(CORE_MAGIC)/gf_core_c.toml
+	signoff extract $(CORE_MAGIC)/gf_core_c.toml gf_core --out build/signoff/gf_core_magic --to $(CORE_MAGIC)/core > $(CORE_MAGIC)/extract.log 2>&1 && \
+	signoff extract signoff/gf_bias.toml gf_bias --out build/signoff/gf_bias_magic --to $(CORE_MAGIC)/bias >> $(CORE_MAGIC)/extract.log 2>&1 && \
+	signoff extract signoff/gf_clkbuf.toml gf_clkbuf --out build/signoff/gf_clkbuf_magic --to $(CORE_MAGIC)/clkbuf >> $(CORE_MAGIC)/extract.log 2>&1 && \
+	signoff extract signoff/gf_ladder.toml gf_ladder_lo gf_ladder_hi --out build/signoff/gf_ladder_magic --to $(CORE_MAGIC)/ladder >> $(CORE_MAGIC)/extract.log 2>&1 || \
+	    { cat $(CORE_MAGIC)/extract.log; echo "pex: signoff extract failed: no $@" >&2; exit 1; }
+	$(LAYOUT_PYTHON) layout/core_pex.py $(CORE_MAGIC)/core/gf_core.spice $@ gf_slice=build/layout/gf_slice_pex.spice \
+	    gf_bias=$(CORE_MAGIC)/bias/gf_bias.spice gf_clkbuf=$(CORE_MAGIC)/clkbuf/gf_clkbuf.spice \
+	    gf_ladder_lo=$(CORE_MAGIC)/ladder/gf_ladder_lo.spice gf_ladder_hi=$(CORE_MAGIC)/ladder/gf_ladder_hi.spice

@@ -144,7 +144,6 @@ FIXTURE = """\
 .include {header}
 .include {netlist}
 .include {root}/benches/gf_backend.inc
-.include {root}/ip/gf_core.spice
 .include {root}/benches/gf_fixture.inc
 """
 
