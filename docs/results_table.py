@@ -38,11 +38,11 @@ CONFIGS = ["gimlet_flash", "gf_slice", "gf_bias", "gf_clkbuf", "gf_ladder"]
 FILES = [ROOT / "README.md", ROOT / "docs" / "datasheet.md"]
 PENDING = ROOT / "signoff" / "pending"
 
-# Benches whose decks include gf_core: every leaf block drawn and extracted, the core's top level not drawn (its wiring
-# stands as the cparasitic loads of ip/gf_core.spice); the slice bench: fifteen extracted slices with the extracted bias
-# and clock buffer, the taps from ideal sources.
-VIEW_CORE = "extracted blocks (top-level wiring estimated)"
-VIEW_SLICE = "extracted blocks (slices, bias, clock buffer; top-level wiring estimated)"
+# Benches that instantiate gf_core: the drawn core's extraction (build/layout/gf_core_pex.spice: every block's own
+# extraction and the top level's drawn wiring); the slice bench (signoff/gf_slice.toml): fifteen extracted slices with
+# the extracted bias and clock buffer, the taps from ideal sources and the shared lines' wiring estimated in its deck.
+VIEW_CORE = "extracted core"
+VIEW_SLICE = "extracted blocks (slices, bias, clock buffer; shared lines' wiring estimated)"
 VIEWS = {
     "ramp": VIEW_CORE, "thresholds": VIEW_CORE, "wake": VIEW_CORE, "pdcur": VIEW_CORE,
     "sine": VIEW_CORE, "preamp": VIEW_CORE, "slice": VIEW_SLICE,

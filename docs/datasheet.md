@@ -23,9 +23,11 @@ end. Values in the prose below are design values, bench conditions or budgets, a
   ends gf_ladder_lo and gf_ladder_hi (`layout/gf_ladder_lo.py`, `layout/gf_ladder_hi.py`, `signoff/gf_ladder.toml`);
   their plots are `docs/gf_slice_layout.png` and `docs/gf_leaves_layout.png`. Every whole-converter bench simulates
   their extractions (the slice's with its ten shorted dummies dropped and the eight on signal nets kept as capacitors:
-  `layout/pex_trim.py`; the others as Magic writes them). Not drawn: the core's top level, whose wiring stands as the
-  estimated cparasitic loads of `ip/gf_core.spice`, so the view of every transistor row is "extracted blocks
-  (top-level wiring estimated)"; the results table names the view of the run it comes from.
+  `layout/pex_trim.py`; the others as Magic writes them). The core's top level is drawn too (`layout/gf_core.py`,
+  `signoff/gf_core.toml`, plot `docs/gf_core_layout.png`; section 2a), and every whole-converter bench simulates the
+  extracted core: each block's own extraction called as in `ip/gf_core.spice` plus the top level's drawn wiring and
+  its coupling (`layout/core_pex.py`), so the view of every transistor row is "extracted core"; the results table
+  names the view of the run it comes from.
 - The back end (`rtl/gf_backend.sv`) is placed and routed on its own by the kit's stock OpenROAD flow (`make flow`);
   the macro's top level (core beside back end) is not assembled.
 - The sign-off verdict of a run is the last line of `signoff run`: SIGNOFF PASS, SIGNOFF OPEN (everything that
@@ -48,6 +50,25 @@ end. Values in the prose below are design values, bench conditions or budgets, a
 
 Inside the macro the core (`ip/gf_core.spice`: VDD VSS INP INN VREFP VREFN IREF CLK PD T1..T15) hands the thermometer
 T1..T15 to the back end (`rtl/gf_backend.sv`: clk pd t[15:1] d[3:0] ready); T is not a pin.
+
+## 2a. The analog core as drawn
+
+`layout/gf_core.py` (`make layout`), 115.3 x 945.4 um = 0.109 mm^2 (`gf_core.area_um2` = 1.0904e+05 um^2, signoff
+run signoff/gf_core.toml): one column of the fifteen slices by abutment with gf_ladder_lo below slice 1 and
+gf_ladder_hi above slice 15, gf_clkbuf as a band between slices 7 and 8 (the clock spine from the middle), gf_bias
+left of the column beside the band, the RN channel between them. Pin map (the core's edge; every pin labelled on its
+metal):
+
+| pin | edge | metal | place |
+|---|---|---|---|
+| INP, INN | left | Metal4 | y 465.2 and 466.0 um, a pair between VSS guard lines, at the column's middle |
+| IREF | left | Metal4 | y 500.75 um (gf_bias's pin) |
+| CLK, PD | right | Metal4 | y 470.9 and 473.9 um (gf_clkbuf's pins, at the band) |
+| T1 .. T15 | right | Metal4 | slice k's Q at 18.0 um up its slice: T1 at y 290.0, T7 at 453.2, T8 at 501.0, T15 at 691.4 um (27.2 um apart within each half) |
+| VREFN | bottom | Metal3 | x 61.3 to 63.3 um (gf_ladder_lo's pin) |
+| VREFP | top | Metal3 | x 61.3 to 62.8 um (gf_ladder_hi's pin) |
+| VDD | bottom and top | Metal5 | the VDD trunk, x 67.6 to 73.7 um |
+| VSS | bottom and top | Metal5 | the VSS trunk, x 74.4 to 100.6 um (it joins the slices' cap_cmim bottom plates) |
 
 Transfer: transition k (k = 1 .. 15) lies ideally at Vd = (k - 8) x 50 mV, and D is the number of transitions below
 Vd (0 .. 15). The ladder is one rppd string of 32 equal units from VREFN to VREFP (tap j = VREFN + j x 25 mV); the
