@@ -2,7 +2,7 @@
 * Models, temperature, vdd and cells come from signoff; the deck loads none itself and sets no seed.
 * Loads as gf_core puts them on the bias lines: fifteen gf_preamp (30 tails on VBN, 30 PMOS load gates on VBP), each
 * at its own threshold (INP, INN at vcm +- (k - 8) x 25 mV, RP = tap 8+k, RN = tap 24-k from ideal sources), outputs
-* loaded as in gf_slice (latch input about 30 fF and the 3 fF wire), and gf_core's 60 fF wires (cparasitic) on VBN, VBP.
+* loaded as in gf_slice (latch input about 30 fF and the 3 fF wire), and the drawn core's wiring (cparasitic) on VBN and VBP.
 * IREF = 50 uA from the supply IRS through a source that cannot rise above it, on through power-down (as gf_fixture.inc).
 * Sequence: every node at 0 V (operating point with all supplies at 0); VDD, IRS and the preamps' supply ramp to vdd
 * in 5 ns with PD high; PD falls at 25 ns (cold wake: the nodes that float in PD are where the ramp left them), rises
@@ -27,10 +27,16 @@ vpd   pd   0 pwl(0 0 {tr} {vdd} {tpd1} {vdd} {tpd1+50p} 0 {tpu1} 0 {tpu1+50p} {v
 vpdb  pdb  0 pwl(0 0 {tpd1} 0 {tpd1+50p} {vdd} {tpu1} {vdd} {tpu1+50p} 0 {tpd2} 0 {tpd2+50p} {vdd})
 biref irs iref i = {iref}*(1-exp(-max(v(irs)-v(iref),0)/0.05))
 
-* --- device under test and gf_core's wires on the bias lines
+* --- device under test and the drawn core's wiring on the bias lines: 320 fF on VBN and 225 fF on VBP, the bus lines of
+*     fifteen slices (19.3 and 13.0 fF a slice) and the top level's own (30.1 and 27.6 fF), summed from the extracted
+*     core's netlist (build/layout/gf_core_pex.spice, layout/core_pex.py, at commit 5409d6e); 60 fF each before the
+*     core was drawn
 xb vdd 0 iref pd pdb vbn vbp vbp gf_bias
-xcwn vbn 0 cparasitic c=60f
-xcwp vbp 0 cparasitic c=60f
+* gf_bias as the extracted core holds it: Magic's extraction of its layout, a build product of `make layout`
+* (build/layout/gf_core_pex.spice takes the same file); signoff lists only gf_core, which this deck does not use
+.include $ROOT/build/layout/magic_core/bias/gf_bias.spice
+xcwn vbn 0 cparasitic c=320f
+xcwp vbp 0 cparasitic c=225f
 
 * --- the fifteen preamps: comparator k at its own threshold (Vd = (k - 8) x 50 mV), references from the ladder's taps
 .param tap0={vrefn} du={(vrefp-vrefn)/32}

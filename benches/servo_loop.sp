@@ -1,7 +1,7 @@
 * servo_loop: stability of gf_bias's VBP servo (loop gain through the bench's 0 V source VLB) and its step response
 * Models, temperature, vdd and cells come from signoff; the deck loads none itself and sets no seed.
 * Loads as gf_core puts them on the bias lines: fifteen gf_preamp (30 tails on VBN, 30 PMOS load gates on VBP, whose
-* drains swing with VBP), outputs loaded as in gf_slice (latch about 30 fF and a 3 fF wire), gf_core's 60 fF wires.
+* drains swing with VBP), outputs loaded as in gf_slice (latch about 30 fF and a 3 fF wire), the drawn core's wiring on VBN and VBP.
 * IREF = 50 uA from a source that cannot rise above VDD, as in every bench. PD low.
 * Loop gain: voltage injection (Middlebrook) in VLB, the bench's source between VBP (the OTA's output with the 30 load gates,
 *   about 1.9 pF with their Miller part: the low-impedance side) and gf_bias's port VBPR, the replica load's gate (16/0.5, about 40 fF with its Miller
@@ -28,12 +28,18 @@ biref irs iref i = {iref}*(1-exp(-max(v(irs)-v(iref),0)/0.05))
 vsel sel 0 1
 istp vbp 0 pulse(0 {istep} {tstep} 100p 100p {tlen} 1)
 
-* --- device under test and gf_core's wires on the bias lines
+* --- device under test and the drawn core's wiring on the bias lines: 320 fF on VBN and 225 fF on VBP, the bus lines of
+*     fifteen slices (19.3 and 13.0 fF a slice) and the top level's own (30.1 and 27.6 fF), summed from the extracted
+*     core's netlist (build/layout/gf_core_pex.spice, layout/core_pex.py, at commit 5409d6e); 60 fF each before the
+*     core was drawn
 xb vdd 0 iref pd pdb vbn vbp vbpr gf_bias
 * the loop-break source: gf_core joins gf_bias's VBPR (its replica load's gate) to VBP; here a 0 V source joins them
 vlb vbpr vbp 0
-xcwn vbn 0 cparasitic c=60f
-xcwp vbp 0 cparasitic c=60f
+* gf_bias as the extracted core holds it: Magic's extraction of its layout, a build product of `make layout`
+* (build/layout/gf_core_pex.spice takes the same file); signoff lists only gf_core, which this deck does not use
+.include $ROOT/build/layout/magic_core/bias/gf_bias.spice
+xcwn vbn 0 cparasitic c=320f
+xcwp vbp 0 cparasitic c=225f
 vddp vddp 0 {vdd}
 
 * --- the fifteen preamps, references from the ladder's taps; inputs: sel = 1 puts comparator k at its own threshold

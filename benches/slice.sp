@@ -48,7 +48,8 @@ VCLK CLK 0 PULSE(0 {vdd} 1n 50p 50p 1.95n 4n)
 VPD  PD  0 PWL(0 {vdd} {tpdf - 25p} {vdd} {tpdf + 25p} 0)
 XBI  VDD 0 IREF PDI PDB VBN VBP VBP gf_bias
 XCB  VDD 0 CLK PD CLKI PDI PDB gf_clkbuf
-* the core's wire loads on the shared lines (ip/gf_core.spice)
+* wire loads on the shared lines, 60 fF each, as ip/gf_core.spice estimated them before the core was drawn (the drawn
+* core's top level holds 1.8 to 35 fF on them: build/layout/gf_core_pex.spice at commit 5409d6e)
 XCWCLKI CLKI 0 cparasitic c=60f
 XCWVBN  VBN  0 cparasitic c=60f
 XCWVBP  VBP  0 cparasitic c=60f
