@@ -2,9 +2,9 @@
 * CLKI drives what the fifteen slices put on it: fifteen gf_latch instances (their CLK gates: M0 4 um NMOS, M7 to
 * M10 3 um PMOS a latch; inputs at vcm +- 5 mV, so every latch decides every cycle as in the core) and the drawn
 * slice's own CLK wiring, 9.49 fF a slice (Magic's extraction of layout/gf_slice.py, build/layout/magic/gf_slice.spice
-* at commit 661ffd9: 142 fF for fifteen), plus 60 fF for the spine's top-level wire
-* (an upper bound: the drawn core's top level holds 1.8 fF on CLKI, the spine being the slices' own CLK line;
-* build/layout/gf_core_pex.spice at commit 5409d6e).
+* at commit 661ffd9: 142 fF for fifteen), plus the core's top-level wiring on CLKI,
+* 100 fF: the spine's Metal5 strap and its ties (99.8 fF in build/layout/gf_core_pex.spice, layout/gf_core.py with the
+* strap; 60 fF were estimated before the core was drawn).
 * PDB drives about 1 pF and PDI about 0.3 pF (ip/gf_clkbuf.spice's header): ideal capacitors here, plus the core's
 * 60 fF wire on each. CLK 250 MHz, 0 to vdd, 50 ps edges (edge m crosses vdd/2 at tclk0 + m x 4 ns); PD high at
 * the start (CLKI held low), falling 1 ns before edge 1; edges 1 to 4 run.
@@ -40,7 +40,7 @@ XL13 VDD 0 LIP LIN CLKI PDI OP13 ON13 gf_latch
 XL14 VDD 0 LIN LIP CLKI PDI OP14 ON14 gf_latch
 XL15 VDD 0 LIP LIN CLKI PDI OP15 ON15 gf_latch
 XCWSL   CLKI 0 cparasitic c=142f
-XCWCLKI CLKI 0 cparasitic c=60f
+XCWCLKI CLKI 0 cparasitic c=100f
 CPDB PDB 0 1p
 CPDI PDI 0 0.3p
 XCWPDB  PDB  0 cparasitic c=60f

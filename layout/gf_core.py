@@ -168,6 +168,19 @@ def build():
         d.rect(M[4], XC + bx["VSS"], yt - 0.15, XC + VSS_T[0] + 0.45, yt + 0.15, "VSS")
         d.stack(XC + VSS_T[0] + 0.25, yt, 4, 5, "VSS")
 
+    # ---- the clock spine's strap: Metal5 beside the VSS trunk (M5.f: 0.7 um from it), tied to the slices' CLK line
+    # (Metal3) by Metal4 at every block boundary of the column, where the slices leave Metal4 free over the line
+    # (their own Metal4 starts 0.63 um above a slice's bottom and ends 2.3 um below its top)
+    CLK_T = (VSS_T[1] + 0.7, VSS_T[1] + 3.7)
+    xs = g(XC + (CLK_T[0] + CLK_T[1]) / 2)
+    xk = g(XC + bx["CLK"])
+    d.rect(M[5], XC + CLK_T[0], LL_H, XC + CLK_T[1], YHI, "CLKI")
+    bounds = [y_slice[1]] + [g(y_slice[k] + S_H) for k in range(1, 16)] + [y_slice[8], g(YBAND + 16.0)]
+    for yb in bounds:
+        d.stack(xk, yb, 3, 4, "CLKI")
+        d.rect(M[4], xk, yb - 0.15, xs, yb + 0.15, "CLKI")
+        d.stack(xs, yb, 4, 5, "CLKI", nx=2)
+
     # ---- the bias's lines down to the band (Metal3 right of it), then across the band on Metal4
     def bias_y(n):
         return g(YB + center(bp[n][1])[1])

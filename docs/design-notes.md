@@ -911,3 +911,43 @@ gf_latch, the drawn slice's CLK wiring of 9.49 fF a slice and the 60 fF spine; b
    which the schematic's junction areas (the kit's wrapper, from w and ng) do not, and the cell's wiring is 48.6 fF in
    all, about 10 fF of it on CLKI. CI cost: Magic gives the buffer 29 MOS (one a finger) against 18 schematic
    instances, so the whole core goes from 1040 to 1051 MOS evaluations a step (about 1 %).
+
+## The core's top level drawn (gf_core; RR6, BR1, BR3, BR4)
+
+`layout/gf_core.py` places the drawn blocks and wires between them (floorplan and reasons in its opening comment):
+115.3 x 945.4 um, the fifteen slices in one column by abutment with the ladder's ends at its ends, gf_clkbuf as a
+band between slices 7 and 8, gf_bias left of the column beside the band, the RN channel between them, Metal5 supply
+trunks. `signoff/gf_core.toml` checks it (drc, lvs, pex with resistance, the skew row, a layout fault).
+
+1. **First LVS: VDD and VSS shorted.** The first cut tied the bus's VSS line to the VSS trunk with Metal4 at the same
+   height as the VDD line's via stack, whose Metal4 pad lay on that route. Fix: the VSS ties at 5 and 17 um up a slice,
+   the VDD ties at 6 and 18 um. The same first DRC pass found a Metal3 notch between the VBP and VBPR via pads (the
+   line now as wide as its pads), two via pads 0.19 um apart at the bias's PD lines (PDB moved to x 0.4), and M5.f
+   (0.6 um beside a Metal5 line wider than 5 um): the VDD trunk ends 0.7 um short of the VSS trunk. `signoff run
+   signoff/gf_core.toml --only drc,lvs` then passed.
+2. **The clock skew was 13 to 15 ps against the architecture's 10 ps** (`signoff run signoff/gf_core.toml`, work
+   tree at 2d944ea, benches/skew.py on the extraction with resistance): 13.9 ps at tt, 12.9 at ss_cold, 15.1 at
+   ff_hot, slice 8 earliest, slice 15 latest (tt: 98.4 to 112.4 ps from the CLK pin). Cause: the spine was the slices'
+   own CLK line alone, one 0.24 um Metal3 line about 470 um long each way from the band (about 390 ohm from the
+   buffer to slice 15 over the extracted resistors). The slice's cap_cmim plates (Metal5 and TopMetal1) cover the
+   line, so no strap can lie over it. Fix: a Metal5 strap 3 um wide beside the VSS trunk (0.7 um from it), tied to the
+   CLK line by Metal4 at every block boundary of the column, where the slices leave Metal4 free over the line; each
+   latch is then at most half a slice of Metal3 from a tie. The strap puts 99.8 fF of top-level wiring on CLKI
+   (build/layout/gf_core_pex.spice), which benches/clkbuf.sp now loads the buffer with (60 fF were estimated).
+   Figures after the fix: see item 5.
+3. **The hierarchical extraction** (`layout/core_pex.py`, `make layout`; BR1): each block's own extraction called as in
+   ip/gf_core.spice, plus the top level's own wiring: for every pair of the core's nets, Magic's flat extraction of
+   the core less the blocks' own extractions between the same nets (inner nets matched by the instance prefix;
+   Magic's unnamed nets net_<x>_<y> moved by the instance's origin). At fe2a650 + the strap: 4.126 pF against 4.106
+   pF flat (+0.5 %); 42.6 fF between a core net and a block's inner net went to VSS from the core net's side (a
+   subcircuit's inner node is out of reach), 1.2 fF between two blocks' inner nets and -21.9 fF of negative
+   differences (a neighbour shielding a block's own wire) dropped; 1401 devices in both. The model's decks read it
+   as before: `signoff sim signoff/gimlet_flash.toml model --corner tt --samples 2` (work tree at 5409d6e) gave enob
+   3.945 to 3.967 bits; thresholds at tt (2 samples) offset 0.694 mV, inl 0.196 LSB; wake at tt wake_taps 0.0056 LSB,
+   0 code errors; pdcur at tt 0.056 uA; memory at tt -1.6 mV (stretch row, as before).
+4. **The bias benches' loads were light.** benches/servo_loop.sp and bias_start.sp loaded VBN and VBP with the 60 fF
+   that ip/gf_core.spice estimated, but the drawn slices' bus lines alone hold 19.3 fF (VBN) and 13.0 fF (VBP) a slice
+   (gf_slice's extraction), so the drawn core puts 320 fF on VBN and 225 fF on VBP with the top level's 30.1 and 27.6
+   fF. Both benches now carry those figures (and include gf_bias's extraction themselves: with gf_core the one listed
+   cell, the tool gives a deck only the cells it instantiates). servo_pm rose: 69.6 degrees at tt and 68.4 at ff_hot
+   (`signoff sim signoff/gimlet_flash.toml servo_loop --corner C -j 1`, work tree at 981927c), against 68.1 and 66.9.
