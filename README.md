@@ -94,7 +94,9 @@ everything that failed is on `signoff/pending`.
                   # ends build/layout/gf_ladder_lo.gds and gf_ladder_hi.gds (layout/gf_ladder_lo.py, gf_ladder_hi.py); and the clock
                   # buffer build/layout/gf_clkbuf.gds (layout/gf_clkbuf.py; checked by signoff/gf_clkbuf.toml); the bias
                   # block build/layout/gf_bias.gds (layout/gf_bias.py; checked by signoff/gf_bias.toml), and the plot of the
-                  # three drawn leaf blocks docs/gf_leaves_layout.png (layout/plot_leaves.py)
+                  # three drawn leaf blocks docs/gf_leaves_layout.png (layout/plot_leaves.py); the core's top level
+                  # build/layout/gf_core.gds (layout/gf_core.py; checked by signoff/gf_core.toml) and the extracted core
+                  # that the converter's benches simulate, build/layout/gf_core_pex.spice (layout/core_pex.py)
     make flow     # the back end through the kit's stock OpenROAD flow: routed layout, slow/fast STA, typical power
     make signoff  # the back end, the slice's layout, the flow, then signoff run signoff/gimlet_flash.toml
     make results COMMIT=... RUN=...  # the results table (here and in the datasheet) from a run's spec/values.csv
@@ -126,12 +128,12 @@ on the plot.
 ## Layout of the repository
 
 `ip/` one block a file (gf_preamp, gf_latch, gf_sr, gf_tap, gf_ladder_lo, gf_ladder_hi, gf_bias, gf_clkbuf, gf_slice, gf_core);
-`layout/` the gdstk scripts of the drawn slice, of the bias block (`gf_bias.py`, on the slice's router), of the clock buffer (`gf_clkbuf.py`, a band across the slice column at its middle) and of the ladder's two ends (`gf_ladder_lo.py` below slice 1, `gf_ladder_hi.py`
+`layout/` the gdstk scripts of the drawn slice, of the bias block (`gf_bias.py`, on the slice's router), of the clock buffer (`gf_clkbuf.py`, a band across the slice column at its middle), of the core's top level (`gf_core.py`: the blocks placed and wired; `core_pex.py` writes its hierarchical extraction) and of the ladder's two ends (`gf_ladder_lo.py` below slice 1, `gf_ladder_hi.py`
 above slice 15: the slice's string units continued at its pitch, a dummy unit at each far end, the PD switch), their
 shared drawing functions (`gfl.py`), the KLayout PCell step and the generator of the slice's simulated netlist (`pex_trim.py`);
 `rtl/` the back end and its cosim wrapper; `flow/` the back end's OpenROAD configuration, SDC and STA/power scripts;
 `model/` the behavioural model and its block extraction; `benches/` the decks and command benches; `measure/` ramp DNL/INL, FFT
 SNDR, wake time and conversions; `sizing/` gm/ID and latch-delay tables; `signoff/` the configurations
 (`gimlet_flash.toml`, the whole converter; `gf_slice.toml`, the drawn slice; `gf_ladder.toml`, the ladder's two drawn ends,
-with its own limits file `gf_ladder.limits.toml`; `gf_clkbuf.toml`, the drawn clock buffer, with its own limits file; `gf_bias.toml`, the drawn bias block, with its own limits file), the locked limits and `pending`; `tests/` pytest, `cases/`, `faults/`; `docs/` the datasheet (`datasheet.md`), its plots and their generators, design notes (`design-notes.md`) and the review
+with its own limits file `gf_ladder.limits.toml`; `gf_clkbuf.toml`, the drawn clock buffer, with its own limits file; `gf_bias.toml`, the drawn bias block, with its own limits file; `gf_core.toml`, the drawn core's top level, extracted with resistance, with its own limits file: the clock skew among the fifteen latches), the locked limits and `pending`; `tests/` pytest, `cases/`, `faults/`; `docs/` the datasheet (`datasheet.md`), its plots and their generators, design notes (`design-notes.md`) and the review
 table (`review.md`).

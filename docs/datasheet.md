@@ -127,6 +127,12 @@ and falling edges within 6 ps of each other (row clkbuf_delay, at most 0.2 ns: t
 core's clock load, `benches/clkbuf.sp`); in PD it is held low. PDB rises through 90 % of VDD 0.42, 0.62 and 0.31 ns
 after PD falls, into about 1 pF (the same runs: `signoff run signoff/gf_clkbuf.toml`, work tree at 458d77c). The CLK pin
 sees about 30 fF of gate in the buffer, besides the back end's clock pins.
+With the clock load as drawn (the spine's Metal5 strap puts 100 fF on CLKI) the ss_cold delay is 0.144 ns (`signoff sim
+signoff/gf_clkbuf.toml clkbuf --corner ss_cold`, work tree that became d17e093). The fifteen latches take the clock
+from a spine fed at the column's middle: the latest minus the earliest of their CLK crossings is 2.1 ps at tt and 2.3
+ps at ff_hot on the core extracted with resistance (row clk_skew of `signoff/gf_core.toml`, at most 10 ps, the
+architecture's budget; work runs on the same tree; CI figures in the results table), CLK pin to the latches' tail
+gates about 114 ps at tt.
 
 | step | when | source |
 |---|---|---|

@@ -20,7 +20,7 @@ cost"); "the run before" is the same at commit 78ec85c.
 | RR3 | a level moves about 2 mV with the previous cycle's input; cause not traced | the bench memory (copies of slice 12, ideal and core-like taps and inputs, clocked at 250 MS/s) and its trace (design notes, "The comparator's memory"): a linear lag of the preamplifier (tau 327 to 435 ps extracted against 222 to 298 ps on the schematic: the drawn wiring on its outputs) and the Vd step's kick on the taps; no node left unreset, no part that follows the decision, so no circuit change | the memory bench at every corner, in the CI run through the stretch row memory_stretch (gates nothing) | traced: memory_mv -1.28 / -1.28 / -0.88 mV at tt / ss_cold / ff_hot (CI run; the slice alone -0.80 to -0.88 at tt and ss_cold, the taps about 0.3); the stretch row's goal of 0.5 mV is missed and printed. Lowering it is a layout matter (less wiring on the preamp's outputs: 0.16 mV with none), not a defect; not done |
 | RR4 | preamp gain 3.03 against 3: a 1 % margin | three attempts (design notes, "gf_bias at its final power and the preamp's gain"): rppd loads 0.5 x 41 um (least gain 3.53 at ff_hot, but the slower outputs read as a 2.18 mV common offset at ss_cold against the 2 mV row: undone); input devices at L = 0.25 um (the end comparators' high pair left with too little VDS: dropped); the drawn bias's tighter common-mode spread, kept | the preamp bench, 8 seeds at every corner, with the drawn bias; the threshold bench's offset_systematic | partly met: least gain 3.16 at ff_hot (sample 2) on work runs, against 3.09 before and the 3.3 aimed for (5 % margin, not 10 %; `signoff/pending`, review:preamp_gain_margin); common mode 0.768 to 0.864 V at ff_hot; CI figures in the results table |
 | RR5 | power 5.587 mW against 6; gf_bias 0.99 mW against 0.45 | the x4 taken in the PMOS mirror at 50 uA (M1 = M0, MP1 : MP2 = 4 : 13 into MB, ten of the preamp tail's fingers, 162.5 uA), the replica two units (was four) (design notes, "gf_bias at its final power"); an OTA with output mirrors of 1.5 was tried for phase margin and undone ("The drawn bias") | bias_start (current, settling), servo_loop (phase margin) at every corner; the sine bench's total power at tt | met on work runs: gf_bias 490 uA with IREF at tt (0.588 mW, was 0.99); VBN and VBP within 1 % by 11.2 and 16.9 ns at the worst corners, phase margin 66.9 degrees at the worst (ff_hot), ROUT - REF within 3.1 mV, on the drawn block; CI figures (power) in the results table |
-| RR6 | only the slice is drawn | gf_bias, gf_clkbuf and the string's two ends gf_ladder_lo and gf_ladder_hi drawn (one gdstk script each, `layout/`), each with its own configuration (`signoff/gf_bias.toml`, `signoff/gf_clkbuf.toml`, `signoff/gf_ladder.toml`: drc, lvs, pex, one row on the block alone, a planted layout fault); every whole-converter bench simulates their extractions; gf_slice's two rows judged on extracted blocks | `signoff run` of each block's configuration; the converter's benches | drawn: each block's configuration SIGNOFF PASS on work runs (gf_bias vbp_settle 16.9 ns at ss_cold; gf_clkbuf delay 0.139 ns at ss_cold; switch_r 22.6 ohm at ss_cold); the core's top level is still estimated (next) |
+| RR6 | only the slice is drawn | every leaf block drawn (gf_bias, gf_clkbuf, gf_ladder_lo, gf_ladder_hi: one gdstk script each, `layout/`, each with its own configuration, a row on the block alone and a planted layout fault); then the core's top level (`layout/gf_core.py`: the blocks placed by abutment and wired, pins at the edge), listed as the converter's one drawn cell and checked by `signoff/gf_core.toml` (drc, lvs, pex with resistance, row clk_skew, layout fault core_t_outputs_crossed) | `signoff run` of each configuration; the converter's benches on the extracted core | drawn: gf_core drc and lvs clean, clk_skew 2.1 / 2.3 ps at tt / ff_hot (work runs on the tree that became d17e093); the view of every transistor row is the extracted core (CI figures in the results table) |
 | RR7 | the preamp's loads depart from "triode PMOS loads" | accepted as a measured design decision; the README states it; the architecture describes the loads as built | none further (as the review wrote it) | accepted |
 | RR8 | `make` and `make test` fail on a fresh clone | the Makefile makes the venv from requirements.txt itself (`make venv`, which `.ci/run` uses), checks the tools and the kit (`make tools`), and builds the drawn slice and its netlist before the ramp | a fresh clone of commit 9100943 with an empty HOME and nothing set but PATH, PDK_ROOT and FLOW_HOME: `make`, then `make test`, no step before them; `make tools` with ngspice off PATH, with PDK_ROOT unset and with PDK_ROOT=/nokit | fixed: `make` made the venv, the back end, the slice's GDS and its netlist, converted the ramp (codes_seen 16) and wrote build/ramp_tt.png, exit 0 in 1,070 s; `make test` 189 passed, exit 0 in 13 s; the three `make tools` runs stop naming ngspice, PDK_ROOT and the missing kit. `.ci/run` makes the venv with `make venv` and calls `make test` as the README writes it |
 
@@ -28,10 +28,10 @@ cost"); "the run before" is the same at commit 78ec85c.
 
 | id | finding (short) | fix here | result |
 |---|---|---|---|
-| BR1 | a flat netlist of a drawn gf_core would hide the slices from the model's decks | open | open |
+| BR1 | a flat netlist of a drawn gf_core would hide the slices from the model's decks | gf_core is simulated through the `extracted` key as `build/layout/gf_core_pex.spice`, built by `make layout` (`layout/core_pex.py`): each block's own extraction called as in `ip/gf_core.spice`, plus the top level's wiring and coupling from Magic's flat extraction (net pair by net pair, less the blocks' own); the script stops if the devices differ or the capacitance is off by more than 5 % | done: 4.126 pF against Magic's flat 4.106 pF (+0.5 %), 1401 devices in both; the model bench at tt gave enob 3.945 to 3.967 bits on it (work run, design notes "The core's top level drawn") |
 | BR2 | gf_bias's loop-break source VLB cannot be drawn | VBPR, the replica load's gate, is a port of gf_bias; gf_core joins it to VBP; `benches/servo_loop.sp` puts its own 0 V source VLB between the two | done: servo_pm measured on the drawn block, 68.1 / 69.6 / 66.9 degrees at tt / ss_cold / ff_hot (work runs; CI figures in the results table) |
-| BR3 | a skew row between the end latches reads zero | open | open |
-| BR4 | circuit faults that patch only schematics stop reaching the benches once a block is drawn | `mirror_switch_bypassed` patches `ip/gf_bias.spice` and `layout/gf_bias.py` alike (XM0's source on VSS in both, so LVS still matches), `build = "make layout"`; `reference_taps_swapped` stays a patch of `ip/gf_core.spice` while the core's top level is a schematic (it moves with the core's drawing) | mirror_switch_bypassed: pd_current at ff_hot 50.64 uA with it against 0.640 uA without (work runs on a patched copy with `make layout`); reference_taps_swapped as before |
+| BR3 | a skew row between the end latches reads zero | row clk_skew in `signoff/gf_core.toml`: the latest minus the earliest of all fifteen latches' CLK crossings (their tail gates' nodes in the extraction), on gf_core extracted with `parasitics = "rc"` (`benches/skew.py`) | done: the first drawing measured 13 to 15 ps (a 0.24 um Metal3 spine); with a Metal5 strap tied at every block boundary 2.1 ps at tt and 2.3 ps at ff_hot (work runs; CI figures in the results table) |
+| BR4 | circuit faults that patch only schematics stop reaching the benches once a block is drawn | `mirror_switch_bypassed` patches `ip/gf_bias.spice` and `layout/gf_bias.py` alike; `reference_taps_swapped` patches `ip/gf_core.spice` and `layout/gf_core.py` alike (RN of comparators 4 and 12 to their own LO taps, in the X lines and in the RN tracks, so LVS still matches); both `build = "make layout"` | mirror_switch_bypassed: pd_current at ff_hot 50.64 uA with it against 0.640 uA without (work runs on a patched copy); reference_taps_swapped: lvs of the patched copy matches (work run); caught by enob in the CI run |
 | BR5 | the cost target must be same-machine ratios, figures within their resolution | each lever judged as a ratio of the changed bench at one corner, old and new side by side, figures compared within their resolution; the budget left for the drawn blocks written down (design notes, "CI cost") | done: the ratios, the per-bench tables before and after and the budget are in the design notes, "CI cost" |
 | BR6 | the ladder's end block must be split into a low and a high end | `ip/gf_ladder_lo.spice` and `ip/gf_ladder_hi.spice`, one end a file, each drawn (`layout/gf_ladder_lo.py`, `layout/gf_ladder_hi.py`) to abut the slice column's ends; gf_core instantiates both (XLL, XLH); `signoff/gf_ladder.toml` checks them (row switch_r) | done: drc and lvs clean for both, switch_r 22.6 ohm at worst (ss_cold) against 32 ohm, the planted fault ladder_unit_head_open caught by lvs (`signoff run signoff/gf_ladder.toml`, work tree at 661ffd9 + changes) |
 
