@@ -951,3 +951,12 @@ trunks. `signoff/gf_core.toml` checks it (drc, lvs, pex with resistance, the ske
    fF. Both benches now carry those figures (and include gf_bias's extraction themselves: with gf_core the one listed
    cell, the tool gives a deck only the cells it instantiates). servo_pm rose: 69.6 degrees at tt and 68.4 at ff_hot
    (`signoff sim signoff/gimlet_flash.toml servo_loop --corner C -j 1`, work tree at 981927c), against 68.1 and 66.9.
+5. **After the strap** (`signoff run signoff/gf_core.toml -j 3`, work tree that became d17e093: SIGNOFF PASS, drc, lvs,
+   pex, the fault core_t_outputs_crossed caught by lvs): clk_skew 2.139 ps at tt, 1.984 at ss_cold, 2.26 at ff_hot;
+   slice 8 earliest and 15 latest at every corner (tt: 112.4 to 114.5 ps from the CLK pin to the tail gates; 98.4 to
+   112.4 ps before, so the strap's capacitance costs the nearest latches 14 ps of delay and the farthest 2 ps). The
+   whole gf_core configuration took 177 s on three jobs.
+6. **VBP's settling with the drawn load.** With 225 fF on VBP (item 4) bias_vbp_settle at ss_cold is 19.35 ns against
+   its 20 ns row (16.9 ns with 60 fF), bias_vbn_settle 10.70 ns (`signoff sim signoff/gimlet_flash.toml bias_start
+   --corner ss_cold -j 1`, work tree at 981927c): met, with 3 % margin. The wake rows, on the whole extracted core,
+   hold (wake at tt: wake_taps 0.0056 LSB, 0 code errors, work tree at 5409d6e); the CI run has all three corners.
