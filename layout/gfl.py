@@ -382,7 +382,7 @@ def cell_size(gds, name):
     return bx1 - bx0, by1 - by0
 
 
-def draw_cell(ax, gds, name, title, sideways=False, labels=True):
+def draw_cell(ax, gds, name, title, sideways=False, labels=True, layers=None):
     """Draw a cell read back from its GDS into a matplotlib axis (its layers as in PLOT_LAYERS, its port labels)."""
     from matplotlib.collections import PolyCollection
     top, (bx0, by0, bx1, by1) = cell_box(gds, name)
@@ -390,7 +390,7 @@ def draw_cell(ax, gds, name, title, sideways=False, labels=True):
 
     def xy(pts):
         return [(p[1] - by0, bx1 - p[0]) for p in pts] if sideways else [(p[0] - bx0, p[1] - by0) for p in pts]
-    for (ly, dt), c, a, lname in PLOT_LAYERS:
+    for (ly, dt), c, a, lname in (layers or PLOT_LAYERS):
         polys = [xy(p.points) for p in top.get_polygons(layer=ly, datatype=dt)]
         if polys:
             ax.add_collection(PolyCollection(polys, facecolors=c, edgecolors="none", alpha=a, label=lname))
@@ -409,7 +409,7 @@ def draw_cell(ax, gds, name, title, sideways=False, labels=True):
     return PW, PH
 
 
-def plot_cell(gds, name, path, title, sideways=False, xlabel=None):
+def plot_cell(gds, name, path, title, sideways=False, xlabel=None, layers=None):
     """A small PNG of a drawn cell read back from its GDS (as layout/gf_slice.py plots the slice). sideways: a tall
     cell drawn on its side, its y to the right, so that a column of units stays legible."""
     import matplotlib
@@ -419,7 +419,7 @@ def plot_cell(gds, name, path, title, sideways=False, xlabel=None):
     PW, PH = (H, W) if sideways else (W, H)
     scale = max(PW, PH) / 14.0
     fig, ax = plt.subplots(figsize=(PW / scale + 0.4, PH / scale + 1.0), dpi=100)
-    draw_cell(ax, gds, name, title, sideways)
+    draw_cell(ax, gds, name, title, sideways, layers=layers)
     ax.set_xlabel(xlabel or ("um (the cell's y)" if sideways else "um"), fontsize=7)
     ax.legend(loc="upper center", bbox_to_anchor=(0.5, -0.35 if sideways else -0.07), ncol=8, fontsize=6,
               frameon=False)
