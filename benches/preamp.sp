@@ -42,8 +42,12 @@ let gmin = 1e9
 let cmlo = 1e9
 let cmhi = -1e9
 meas dc vbp_v find v(xcore.vbp) at=0
-meas dc rout_v find v(xcore.xbi.rout) at=0
-meas dc ref_v find v(xcore.xbi.ref) at=0
+* the bias's servo nodes through variables too: signoff rewrites a literal path into an extracted cell to the flat
+* netlist's names (xcore.xbi.rout to xcore.xbi_rout), while the extracted core here is hierarchical
+set sbr = .xbi.rout
+set sbf = .xbi.ref
+meas dc rout_v find v(xcore$sbr) at=0
+meas dc ref_v find v(xcore$sbf) at=0
 * suffixes in variables: ngspice would read "$k.op1" as the variable "k.op1"
 set sop = .op1
 set son = .on1
