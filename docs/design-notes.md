@@ -960,3 +960,10 @@ trunks. `signoff/gf_core.toml` checks it (drc, lvs, pex with resistance, the ske
    its 20 ns row (16.9 ns with 60 fF), bias_vbn_settle 10.70 ns (`signoff sim signoff/gimlet_flash.toml bias_start
    --corner ss_cold -j 1`, work tree at 981927c): met, with 3 % margin. The wake rows, on the whole extracted core,
    hold (wake at tt: wake_taps 0.0056 LSB, 0 code errors, work tree at 5409d6e); the CI run has all three corners.
+7. **The CI run at 9ee81af lost the preamp rows.** `.ci/run` on a clean clone of 9ee81af: preamp_gain, preamp_cm_low
+   and preamp_cm_high gave no value in 24 of 24 runs: "no such vector as v(xcore.xbi_rout)". The deck reads gf_bias's
+   servo nodes as `v(xcore.xbi.rout)`; with gf_core listed through the `extracted` key, signoff rewrites a literal
+   probe path into that cell to the flat netlist's names (x1/n becomes x1_n), while the project's extracted core is
+   hierarchical. The slices' probes were untouched: the deck builds them from variables at run time. Fix
+   (benches/preamp.sp, 6eee293): the two bias probes built from variables too. The command benches (model, thresholds,
+   wake, memory) write their own decks and were not affected.
