@@ -34,7 +34,7 @@ import sys
 import tomllib
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-CONFIGS = ["gimlet_flash", "gf_slice", "gf_bias", "gf_clkbuf", "gf_ladder"]
+CONFIGS = ["gimlet_flash", "gf_slice", "gf_bias", "gf_clkbuf", "gf_ladder", "gf_core"]
 FILES = [ROOT / "README.md", ROOT / "docs" / "datasheet.md"]
 PENDING = ROOT / "signoff" / "pending"
 
@@ -46,9 +46,10 @@ VIEW_SLICE = "extracted blocks (slices, bias, clock buffer; shared lines' wiring
 VIEWS = {
     "ramp": VIEW_CORE, "thresholds": VIEW_CORE, "wake": VIEW_CORE, "pdcur": VIEW_CORE,
     "sine": VIEW_CORE, "preamp": VIEW_CORE, "slice": VIEW_SLICE,
-    "bias_start": "extracted gf_bias (gf_preamp's schematic as its load)",
-    "servo_loop": "extracted gf_bias (gf_preamp's schematic as its load)",
-    "clkbuf": "extracted gf_clkbuf (fifteen gf_latch schematics and the spine's estimate as its load)",
+    "bias_start": "extracted gf_bias (gf_preamp's schematic and the drawn core's wiring as its load)",
+    "servo_loop": "extracted gf_bias (gf_preamp's schematic and the drawn core's wiring as its load)",
+    "clkbuf": "extracted gf_clkbuf (fifteen gf_latch schematics and the drawn core's CLKI wiring as its load)",
+    "skew": "extracted core with resistance (signoff/gf_core.toml)",
     "model": "model (parameters from block simulations of the extracted core)",
     "model_ramp": "model against the extracted core's ramp",
     "memory": "extracted blocks: copies of slice 12 outside the core, each with its own string of the extracted ladder ends (bias lines at the extracted gf_bias's operating point)",

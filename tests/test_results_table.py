@@ -14,7 +14,7 @@ DNL = [("tt sample 1", 0.10), ("tt sample 2", 0.30), ("ss_cold sample 1", 0.45),
 
 
 def run_tree(tmp_path, gf_rows=None, slice_rows=None):
-    """build/signoff/{gimlet_flash,gf_slice,gf_bias,gf_clkbuf,gf_ladder}/spec/values.csv under tmp_path; returns the
+    """build/signoff/{gimlet_flash,gf_slice,gf_bias,gf_clkbuf,gf_ladder,gf_core}/spec/values.csv under tmp_path; returns the
     gimlet_flash folder."""
     gf_rows = gf_rows if gf_rows is not None else (
         [("dnl", w, v) for w, v in DNL] + [("codes", "tt", 16), ("codes", "ss_cold", 15)]
@@ -23,8 +23,9 @@ def run_tree(tmp_path, gf_rows=None, slice_rows=None):
     ladder_rows = [("switch_r", "tt", 19.5), ("switch_r", "ss_cold", 22.6)]
     bias_rows = [("vbp_settle", "tt", 15.1), ("vbp_settle", "ss_cold", 16.9)]
     clkbuf_rows = [("clkbuf_delay", "tt", 0.093), ("clkbuf_delay", "ss_cold", 0.139)]
+    core_rows = [("clk_skew", "tt", 2.14), ("clk_skew", "ff_hot", 2.26)]
     for name, rows in (("gimlet_flash", gf_rows), ("gf_slice", slice_rows), ("gf_bias", bias_rows),
-                       ("gf_clkbuf", clkbuf_rows), ("gf_ladder", ladder_rows)):
+                       ("gf_clkbuf", clkbuf_rows), ("gf_ladder", ladder_rows), ("gf_core", core_rows)):
         d = tmp_path / "build" / "signoff" / name / "spec"
         d.mkdir(parents=True)
         (d / "values.csv").write_text("row,where,value,unit,netlist\n"
@@ -56,6 +57,8 @@ def test_worst_margin_and_columns(tmp_path):
     assert dnl[7] == rt.VIEW_CORE
     codes = row_line(block, "codes")                    # a row past its limit: negative margin
     assert codes[3] == "16" and codes[4] == "15 (ss_cold)" and codes[5] == "-1"
+    skew = row_line(block, "clk_skew")                  # the drawn core's own configuration
+    assert skew[4] == "2.26 (ff_hot)" and skew[7] == rt.VIEWS["skew"]
 
 
 def test_unmeasured_rows_name_their_reason(tmp_path):
