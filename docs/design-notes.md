@@ -967,3 +967,14 @@ trunks. `signoff/gf_core.toml` checks it (drc, lvs, pex with resistance, the ske
    hierarchical. The slices' probes were untouched: the deck builds them from variables at run time. Fix
    (benches/preamp.sp, 6eee293): the two bias probes built from variables too. The command benches (model, thresholds,
    wake, memory) write their own decks and were not affected.
+8. **CI cost with the core drawn** (`.ci/run`, clean clone of 9ee81af, empty HOME): 5,076 s (84.6 min), ngspice
+   522.5 CPU-min against 447.8 at ff8c373 (x 1.17; the budget for the top level was +10 %). The same machine speed:
+   the slice bench, which does not use the core, took 36.1 CPU-min in both runs. Per bench against ff8c373: model_ramp
+   122.6 (102.6), thresholds 92.5 (82.7), ramp 55.6 (49.7), sine 44.7 (37.1), wake 42.0 (37.3), model 25.6 (24.3),
+   fault ready_held_low 29.2 (23.6), fault reference_taps_swapped 29.3 (21.4; it now rebuilds the layout), skew 7.2
+   (new). The whole-core benches grew 12 to 20 %. The cause is not traced: gf_core's own subcircuit adds only 204
+   capacitors (101 of them under 0.1 fF) and no device; the clock strap's 100 fF on CLKI and the couplings between
+   the taps, INP, INN and the clock may cost time steps rather than matrix work, but the step counts of the two runs
+   were not compared. Not yet paid back: the levers left are lumping the smallest couplings to VSS in
+   layout/core_pex.py (keeping the total within its 5 %
+   check) and the earlier list of this section. ci:wall_time and ci:green_run stay on signoff/pending.
