@@ -31,7 +31,7 @@ cost"); "the run before" is the same at commit 78ec85c.
 | BR1 | a flat netlist of a drawn gf_core would hide the slices from the model's decks | gf_core is simulated through the `extracted` key as `build/layout/gf_core_pex.spice`, built by `make layout` (`layout/core_pex.py`): each block's own extraction called as in `ip/gf_core.spice`, plus the top level's wiring and coupling from Magic's flat extraction (net pair by net pair, less the blocks' own); the script stops if the devices differ or the capacitance is off by more than 5 % | done: 4.126 pF against Magic's flat 4.106 pF (+0.5 %), 1401 devices in both; the model bench at tt gave enob 3.945 to 3.967 bits on it (work run, design notes "The core's top level drawn") |
 | BR2 | gf_bias's loop-break source VLB cannot be drawn | VBPR, the replica load's gate, is a port of gf_bias; gf_core joins it to VBP; `benches/servo_loop.sp` puts its own 0 V source VLB between the two | done: servo_pm measured on the drawn block, 68.1 / 69.6 / 66.9 degrees at tt / ss_cold / ff_hot (work runs; CI figures in the results table) |
 | BR3 | a skew row between the end latches reads zero | row clk_skew in `signoff/gf_core.toml`: the latest minus the earliest of all fifteen latches' CLK crossings (their tail gates' nodes in the extraction), on gf_core extracted with `parasitics = "rc"` (`benches/skew.py`) | done: the first drawing measured 13 to 15 ps (a 0.24 um Metal3 spine); with a Metal5 strap tied at every block boundary 2.1 ps at tt and 2.3 ps at ff_hot (work runs; CI figures in the results table) |
-| BR4 | circuit faults that patch only schematics stop reaching the benches once a block is drawn | `mirror_switch_bypassed` patches `ip/gf_bias.spice` and `layout/gf_bias.py` alike; `reference_taps_swapped` patches `ip/gf_core.spice` and `layout/gf_core.py` alike (RN of comparators 4 and 12 to their own LO taps, in the X lines and in the RN tracks, so LVS still matches); both `build = "make layout"` | mirror_switch_bypassed: pd_current at ff_hot 50.64 uA with it against 0.640 uA without (work runs on a patched copy); reference_taps_swapped: lvs of the patched copy matches (work run); caught by enob in the CI run |
+| BR4 | circuit faults that patch only schematics stop reaching the benches once a block is drawn | `mirror_switch_bypassed` patches `ip/gf_bias.spice` and `layout/gf_bias.py` alike; `reference_taps_swapped` patches `ip/gf_core.spice` and `layout/gf_core.py` alike (RN of comparators 4 and 12 to their own LO taps, in the X lines and in the RN tracks, so LVS still matches); both `build = "make layout"` | mirror_switch_bypassed: pd_current at ff_hot 50.64 uA with it against 0.640 uA without (work runs on a patched copy); reference_taps_swapped: lvs of the patched copy matches (work run); caught by enob in the CI run at 9ee81af (3.085 to 3.278 bits in 24 runs against 3.5) |
 | BR5 | the cost target must be same-machine ratios, figures within their resolution | each lever judged as a ratio of the changed bench at one corner, old and new side by side, figures compared within their resolution; the budget left for the drawn blocks written down (design notes, "CI cost") | done: the ratios, the per-bench tables before and after and the budget are in the design notes, "CI cost" |
 | BR6 | the ladder's end block must be split into a low and a high end | `ip/gf_ladder_lo.spice` and `ip/gf_ladder_hi.spice`, one end a file, each drawn (`layout/gf_ladder_lo.py`, `layout/gf_ladder_hi.py`) to abut the slice column's ends; gf_core instantiates both (XLL, XLH); `signoff/gf_ladder.toml` checks them (row switch_r) | done: drc and lvs clean for both, switch_r 22.6 ohm at worst (ss_cold) against 32 ohm, the planted fault ladder_unit_head_open caught by lvs (`signoff run signoff/gf_ladder.toml`, work tree at 661ffd9 + changes) |
 
