@@ -973,8 +973,9 @@ trunks. `signoff/gf_core.toml` checks it (drc, lvs, pex with resistance, the ske
    122.6 (102.6), thresholds 92.5 (82.7), ramp 55.6 (49.7), sine 44.7 (37.1), wake 42.0 (37.3), model 25.6 (24.3),
    fault ready_held_low 29.2 (23.6), fault reference_taps_swapped 29.3 (21.4; it now rebuilds the layout), skew 7.2
    (new). The whole-core benches grew 12 to 20 %. The cause is not traced: gf_core's own subcircuit adds only 204
-   capacitors (101 of them under 0.1 fF) and no device; the clock strap's 100 fF on CLKI and the couplings between
-   the taps, INP, INN and the clock may cost time steps rather than matrix work, but the step counts of the two runs
-   were not compared. Not yet paid back: the levers left are lumping the smallest couplings to VSS in
+   capacitors (101 of them under 0.1 fF) and no device, and the time steps did not grow: the sine at tt wrote
+   25,288 points against 25,149 and the ramp at tt 33,869 against 33,681 (the runs' ramp.txt and sine.txt). So the
+   cost is per step: likely the matrix, where those couplings join nets that reach every slice (INP, INN, the taps,
+   CLKI) to each other; not tested. Not yet paid back: the levers left are lumping the smallest couplings to VSS in
    layout/core_pex.py (keeping the total within its 5 %
    check) and the earlier list of this section. ci:wall_time and ci:green_run stay on signoff/pending.
