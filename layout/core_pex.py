@@ -14,7 +14,8 @@ dummies, layout/pex_trim.py; the others Magic's as the sign-off simulates them).
 What cannot be written at the top level is counted and printed, not hidden: a capacitance between a core net and a
 block's inner net (a subcircuit's inner node is out of reach in SPICE) goes to VSS from the core net's side, and a
 negative difference (the neighbour of a block shielding its own wires) is dropped. The script stops (and leaves no
-OUT) if the devices of FLAT and of the blocks differ in model, size or count, or if OUT's capacitance is off FLAT's
+OUT) if the devices of FLAT and of the blocks differ in model or count (sizes are not compared: the dropped dummies' are not
+written), or if OUT's capacitance is off FLAT's
 by more than 5 %.
 Generated file; never committed.
 """
@@ -55,18 +56,16 @@ def caps(lines, skip_dummy=True):
 
 
 def devices(lines):
-    """(model, w, l) -> count of the MOS, resistors and capacitors of a subcircuit (shorted dummies that pex_trim.py
-    dropped are counted back from its comment lines)."""
+    """model -> count of the MOS, resistors and capacitors of a subcircuit (shorted dummies that pex_trim.py dropped
+    are counted back from its comment lines, which give no size)."""
     out = collections.Counter()
     for ln in lines:
         t = ln.split()
         if ln[:1] in "Xx" and not ln.lower().startswith(".subckt"):
-            p = dict(kv.split("=", 1) for kv in t if "=" in kv)
-            model = [x for x in t[1:] if "=" not in x][-1]
-            out[(model, p.get("w"), p.get("l"))] += 1
+            out[[x for x in t[1:] if "=" not in x][-1]] += 1
         m = re.match(r"\* (X\d+) \((\S+) .*shorted dummy, dropped", ln)
         if m:
-            out[(m.group(2).rstrip(","), "dummy", None)] += 1
+            out[m.group(2).rstrip(",")] += 1
     return out
 
 
@@ -91,25 +90,17 @@ def moved(name, ox, oy, known):
     """An unnamed net of a block (net_<x>_<y>..., its point in the block's um with '_' for the decimal point) as the
     flat extraction names it, or None."""
     toks = name.split("_")[1:]
-    for i in range(1, len(toks)):
-        for xs in (toks[:i], ):
-            for nx in (1, 2):
-                if nx > len(xs):
-                    continue
-                x = ".".join(xs[:nx]) if nx == 2 else xs[0]
-                rest = toks[len(xs[:nx]):]
-                for ny in (1, 2):
-                    if ny > len(rest) or not rest:
-                        continue
-                    y = ".".join(rest[:ny]) if ny == 2 else rest[0]
-                    tail = rest[ny:]
-                    try:
-                        cand = "net_" + fmt(float(x) + ox) + "_" + fmt(float(y) + oy)
-                    except ValueError:
-                        continue
-                    cand = "_".join([cand] + tail)
-                    if cand in known:
-                        return cand
+    for nx in (1, 2):
+        for ny in (1, 2):
+            if len(toks) < nx + ny:
+                continue
+            x, y, tail = ".".join(toks[:nx]), ".".join(toks[nx:nx + ny]), toks[nx + ny:]
+            try:
+                cand = "_".join(["net_" + fmt(float(x) + ox) + "_" + fmt(float(y) + oy)] + tail)
+            except ValueError:
+                continue
+            if cand in known:
+                return cand
     return None
 
 
@@ -147,14 +138,7 @@ def main():
                 return f"{name}_{n}"
             kid_caps[tuple(sorted((net(a), net(b))))] += v
         dev.update(devices(sub[cell]))
-    fdev = devices(flat)
-    # the slice's dropped dummies: counted by model in both
-    fd = collections.Counter({(k[0], "any", None): 0 for k in fdev})
-    for (mdl, w, l), n in fdev.items():
-        fd[(mdl, "any", None)] += n
-    kd = collections.Counter()
-    for (mdl, w, l), n in dev.items():
-        kd[(mdl, "any", None)] += n
+    fd, kd = devices(flat), dev
     if fd != kd:
         raise SystemExit(f"core_pex: devices differ between the flat core and its blocks: flat {dict(fd)}, "
                          f"blocks {dict(kd)}")
