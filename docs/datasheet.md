@@ -2,8 +2,9 @@
 
 Gimlet-Flash is a 4-bit, 250 MS/s flash analog-to-digital converter hard macro on IHP SG13G2 (sg13_lv devices, one
 1.2 V supply) for the impulse-radio UWB receiver of a wearable patch. It wakes from full power-down in 24 clocks
-(96 ns at 250 MHz): one PD pin cuts every preamplifier tail, the bias and the reference ladder's current, the ladder's
-tap capacitors keep their charge through sleep, and the back end raises READY after a fixed count of clocks.
+(96 ns at 250 MHz): one PD pin cuts every preamplifier tail, the bias and the reference ladder's current, in sleep the
+open string shares the tap capacitors' charge among the taps and the string recharges them on every wake, and the
+back end raises READY after a fixed count of clocks.
 
 How to read this datasheet. Limits are the specification's (`signoff/gimlet_flash.limits.toml`, locked) and the
 project's own rows (`signoff/gimlet_flash.toml`, `signoff/gf_slice.toml`). Every measured figure is in one of three
@@ -168,8 +169,12 @@ Wake and READY:
 - The wake bench drops PD 50 ps before a rising edge (the earliest READY, inside the window: the co-simulation of the
   RTL counts 24 there); a READY one edge early (23) would flag the sample of edge 21; the wake plot shows each tap's
   error at every rising edge of the wake.
-- The wake bench measures a cold start (every tap capacitor at 0 V) and a warm start after 10 us of sleep. Shorter and
-  longer sleeps are not measured in this run; after a very long sleep leakage may move the taps towards the cold case.
+- The ladder in sleep: PD opens the string at its two ends only and the units still join the taps, so within about the
+  string's R x C of PD rising the tap capacitors share their charge and every tap sits at one common voltage. After a
+  long sleep, leakage of the open VREFP switch pulls every tap towards VREFP, which leaves each tap nearer its final
+  value than a cold start does. Every wake recharges the string from VREFP and VREFN through the closed switches.
+  The wake bench measures a cold start (every tap capacitor at 0 V) and a warm start after 10 us of sleep; shorter
+  and longer sleeps are not measured in this run.
 
 ## 6. Power and power-down
 
