@@ -979,7 +979,9 @@ trunks. `signoff/gf_core.toml` checks it (drc, lvs, pex with resistance, the ske
    CLKI) to each other; not tested. Not yet paid back: the levers left are lumping the smallest couplings to VSS in
    layout/core_pex.py (keeping the total within its 5 %
    check) and the earlier list of this section. ci:wall_time and ci:green_run stay on signoff/pending.
-9. **First green CI run with the core drawn** (`.ci/run`, clean clone of dbcc4da, empty HOME, the lock check run):
-   green, 4,423 s (73.7 min; 507.2 CPU-min of user time for the whole run, ngspice not sampled apart): SIGNOFF PASS
-   on gimlet_flash (23 rows, 4 faults), gf_core, gf_slice, gf_bias, gf_clkbuf and gf_ladder; `make test` 189 passed.
-   ci:green_run is closed; ci:wall_time stays on signoff/pending (over the 60 minutes, the cost not paid back).
+9. **First green CI run with the core drawn** (`.ci/run`, clean clone of dbcc4da, empty HOME, the lock check
+   passed): green, 4,423 s (73.7 min; 507.2 CPU-min of user time for the whole run, from `time`): SIGNOFF PASS on
+   gimlet_flash (23 rows in 3,363 s, 4 faults in 860 s), gf_core, gf_slice, gf_bias, gf_clkbuf and gf_ladder; `make
+   test` 189 passed. ngspice's CPU time was not sampled and no per-bench table was made for this run (its build
+   folder was removed unread), so the per-bench table of item 8 is the latest. ci:green_run is closed; ci:wall_time
+   stays on signoff/pending (over the 60 minutes, the cost not paid back).
